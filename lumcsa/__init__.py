@@ -1,0 +1,1 @@
+"""lumcsa bench measurements."""

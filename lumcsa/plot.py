@@ -1,0 +1,106 @@
+"""Waveform plots"""
+
+import argparse
+import subprocess
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt
+import numpy as np
+
+from lumcsa import measure
+
+CONFIG = "signoff/lumcsa.toml"
+RUNS = Path("build/signoff")
+CORNERS = ["tt", "ss_cold", "ff_hot"]
+CHARGES = ["0.25", "0.5", "1", "1.5", "2"]
+
+
+def log(message):
+    print(f"plot: {message}", file=sys.stderr, flush=True)
+
+
+def figure(title, xlabel, ylabel):
+    fig, axes = plt.subplots(figsize=(5.0, 3.2), dpi=100)
+    axes.set_title(title, fontsize=10)
+    axes.set_xlabel(xlabel)
+    axes.set_ylabel(ylabel)
+    axes.grid(True, alpha=0.3)
+    return fig, axes
+
+
+def save(fig, path):
+    fig.tight_layout()
+    fig.savefig(path)
+    plt.close(fig)
+    log(f"wrote {path}")
+
+
+def simulate(bench, corner):
+    # run one bench and return its run folder
+    log(f"simulating {bench} at {corner}")
+    subprocess.run(["signoff", "sim", CONFIG, bench, "--corner", corner], check=True, stdout=subprocess.DEVNULL)
+    return RUNS / f"lumcsa.sim.{bench}" / "spec" / bench / corner
+
+
+def pulse(source, target):
+    data = measure.read_wrdata(source)
+    time, value = data["time"], data["out"]
+    fig, axes = figure("lumcsa output, 1 pC at tt", "time (us)", "OUT (V)")
+    axes.plot(time * 1e6, value, lw=1.2)
+    save(fig, target)
+
+
+def datasheet(folder):
+    folder = Path(folder)
+
+    # pulse at each corner
+    fig, axes = figure("Output for 1 pC", "time after injection (ns)", "OUT - baseline (mV)")
+    for corner in CORNERS:
+        data = measure.read_wrdata(simulate("pulse", corner) / "pulse.dat")
+        time, value = data["time"], data["out"]
+        base = measure.baseline(time, value, 2e-6)
+        shown = (time > 1.9e-6) & (time < 3.5e-6)
+        axes.plot((time[shown] - 2e-6) * 1e9, (value[shown] - base) * 1e3, lw=1.2, label=corner)
+    axes.legend(fontsize=8)
+    save(fig, folder / "pulse_corners.png")
+
+    # pulses at the linearity charges, tt
+    run = simulate("linearity", "tt")
+    fig, axes = figure("Output for 0.25 to 2 pC at tt", "time after injection (ns)", "OUT (V)")
+    for charge in CHARGES:
+        data = measure.read_wrdata(run / f"lin_{charge}.dat")
+        time, value = data["time"], data["out"]
+        shown = (time > 1.9e-6) & (time < 3.5e-6)
+        axes.plot((time[shown] - 2e-6) * 1e9, value[shown], lw=1.2, label=f"{charge} pC")
+    axes.legend(fontsize=8)
+    save(fig, folder / "pulse_charges.png")
+
+    # output noise density, tt
+    data = measure.read_wrdata(simulate("noise", "tt") / "noise.dat")
+    fig, axes = figure("Output noise density at tt", "frequency (Hz)", "noise (nV/rtHz)")
+    axes.loglog(data["frequency"], data["onoise_spectrum"] * 1e9, lw=1.2)
+    save(fig, folder / "noise_tt.png")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m lumcsa.plot")
+    plots = parser.add_subparsers(dest="plot", required=True)
+    one = plots.add_parser("pulse", help="plot one pulse record")
+    one.add_argument("source")
+    one.add_argument("target")
+    sheet = plots.add_parser("datasheet", help="simulate and plot the datasheet curves")
+    sheet.add_argument("folder")
+    arguments = parser.parse_args(argv)
+    if arguments.plot == "pulse":
+        pulse(arguments.source, arguments.target)
+    else:
+        datasheet(arguments.folder)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,11 @@
+* lumcsa channel
+* One channel: preamp with MOS feedback and pole-zero, two low-pass stages, output buffer, bias.
+* Positive input charge; OUT falls from VPRE by 0.50 V/pC.
+
+.subckt lumcsa IN OUT VFB VPRE IBIAS VDD VSS
+Xbias IBIAS VREF VREFB IBCSA IBOTA1 IBOTA2 IBBUF VDD VSS bias
+Xcsa IN P VFB VDD VSS IBCSA csa_core
+Xsh1 P S1 VREF VDD VSS IBOTA1 shaper1
+Xsh2 S1 S2 VPRE VREFB VDD VSS IBOTA2 shaper2
+Xbuf S2 OUT VDD VSS IBBUF buffer
+.ends lumcsa

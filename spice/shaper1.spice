@@ -1,0 +1,22 @@
+* first low-pass stage
+
+* passive network, also probed by the loop-gain bench
+.subckt shaper1_network P SUM S1 VSS
+
+* input resistor, sets the pole-zero time constant with C2 (21.5 pF)
+XRD P SUM VSS sky130_fd_pr__res_high_po W=1.41 L=16.14 mult=1
+
+* feedback, 12.0 kOhm for a gain of 3.00, 7.08 pF for 85 ns
+XRF1 SUM S1 VSS sky130_fd_pr__res_high_po W=1.41 L=50.82 mult=1
+XCF1 SUM S1 sky130_fd_pr__cap_mim_m3_1 W=59.36 L=59.36
+
+* bottom plate of CF1 on the low-impedance side, and wire loads
+CBF1 S1 VSS 106f
+CWS SUM VSS 20f
+CWO S1 VSS 30f
+.ends shaper1_network
+
+.subckt shaper1 P S1 VREF VDD VSS IB
+XNET P SUM S1 VSS shaper1_network
+XOTA VREF SUM S1 VDD VSS IB ota_lvt
+.ends shaper1
