@@ -1,10 +1,16 @@
 """Loop stability by Tian probe"""
 
+import math
 import os
 import re
 import subprocess
 import sys
 from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from lumcsa import measure  # noqa: E402
 
 # Each loop is broken at one node of one leaf. The listed devices stay on the
 # driving side of the probe; None puts every element of the leaf there, which
@@ -13,7 +19,7 @@ LOOPS = [
     ("preamp", "csa_core", "xdut.xcsa", "X", ["XMs", "XMpx", "XRz"]),
     ("shaper1", "ota_lvt", "xdut.xsh1.xota", "OUT", None),
     ("shaper2", "ota_n", "xdut.xsh2.xota", "OUT", None),
-    ("buffer", "buffer", "xdut.xbuf", "OUT", ["XMon", "XMop"]),
+    ("buffer", "buffer", "xdut.xbuf", "OUT", ["XMPO", "XMNO", "XCC1"]),
 ]
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -80,9 +86,10 @@ def fixture():
     return text.replace("$ROOT", str(ROOT))
 
 
-def control():
-    lines = [".control", "set num_threads=1"]
-    for name, cell, path, node, _ in LOOPS:
+def control(loops):
+    lines = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option numdgt=9"]
+    for index, (name, cell, path, node, _) in enumerate(loops):
+        first = f"ac{2 * index + 1}"
         probe = f"v.{path}.vloopprobe"
         drive = f"v({path}.{node.lower()}_drive)"
         lines += [
@@ -98,15 +105,10 @@ def control():
             "ac dec 40 1k 1g",
             f"let ib = i({probe})",
             f"let vb = {drive}",
-            f"let t = -1/(1-1/(2*(ia_{name}*vb-va_{name}*ib)+va_{name}+ib))",
+            f"let t = -1/(1-1/(2*({first}.ia_{name}*vb-{first}.va_{name}*ib)+{first}.va_{name}+ib))",
             "let gain = mag(t)",
             "let phase = 180/pi*cph(t)",
-            f"meas ac fu_{name} when gain=1 fall=1",
-            f"meas ac ph_{name} find phase when gain=1 fall=1",
-            f"let pm_{name} = 180 + ph_{name}",
-            f"let ft_{name} = fu_{name}/1e6",
-            f"let dc_{name} = gain[0]",
-            f"print pm_{name} ft_{name} dc_{name}",
+            f"wrdata loop_{name}.dat gain phase",
             f"alterparam iprb_{cell} = 0",
         ]
     lines += [".endc", ".end"]
@@ -119,27 +121,42 @@ def main():
     netlist = Path(os.environ["SIGNOFF_NETLIST"])
     lines = logical_lines(netlist.read_text())
 
-    # break each loop inside its leaf
-    for name, cell, path, node, drivers in LOOPS:
+    # one deck for each loop, broken inside its leaf
+    for loop in LOOPS:
+        name, cell, path, node, drivers = loop
         log(f"breaking the {name} loop at {cell}.{node}")
-        lines = split_node(lines, cell, node, drivers)
+        broken = split_node(lines, cell, node, drivers)
+        params = f"qpc=0 t0=1u vprb_{cell}=0 iprb_{cell}=0"
+        deck = [f"lumcsa {name} loop", f".include {header}", *broken, f".param {params}", fixture(), *control([loop])]
+        (folder / f"loop_{name}.sp").write_text("\n".join(deck) + "\n")
 
-    params = " ".join(f"vprb_{cell}=0 iprb_{cell}=0" for _, cell, *_ in LOOPS)
-    deck = ["lumcsa loops", f".include {header}", *lines, f".param {params}", fixture(), *control()]
-    (folder / "loops.sp").write_text("\n".join(deck) + "\n")
+        # run and keep only the figures
+        log(f"running ngspice on the {name} loop")
+        result = subprocess.run(["ngspice", "-b", f"loop_{name}.sp"], cwd=folder, capture_output=True, text=True)
+        (folder / f"loop_{name}.log").write_text(result.stdout + result.stderr)
+        if result.returncode != 0 or re.search(r"^\s*error", result.stdout + result.stderr, re.I | re.M):
+            raise SystemExit(f"loops: ngspice failed, see loop_{name}.log")
+        for key, value in margin(folder / f"loop_{name}.dat").items():
+            print(f"{key}_{name} = {value:.6g}", flush=True)
 
-    # run and keep only the figures
-    log("running ngspice")
-    result = subprocess.run(["ngspice", "-b", "loops.sp"], cwd=folder, capture_output=True, text=True)
-    (folder / "loops.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0 or re.search(r"^\s*error", result.stdout + result.stderr, re.I | re.M):
-        raise SystemExit("loops: ngspice failed, see loops.log")
-    figures = dict(re.findall(r"^(\w+) = (\S+)", result.stdout, re.M))
-    for name, *_ in LOOPS:
-        for key in (f"pm_{name}", f"ft_{name}", f"dc_{name}"):
-            if key not in figures:
-                raise SystemExit(f"loops: no {key} in the ngspice output, see loops.log")
-            print(f"{key} = {figures[key]}")
+
+def margin(path):
+    # phase margin at every unity crossing, the worst one kept
+    data = measure.read_wrdata(path)
+    frequency, gain, phase = data["frequency"], data["gain"], data["phase"]
+    above = gain >= 1
+    crossings = np.nonzero(above[:-1] & ~above[1:])[0]
+    if crossings.size == 0:
+        raise SystemExit(f"loops: {path.name}: the loop gain never falls through 1")
+    margins = []
+    for index in crossings:
+        share = math.log(gain[index]) / math.log(gain[index] / gain[index + 1])
+        at = phase[index] + share * (phase[index + 1] - phase[index])
+        margins.append(180 - abs((at + 180) % 360 - 180))
+    last = crossings[-1]
+    share = math.log(gain[last]) / math.log(gain[last] / gain[last + 1])
+    crossing = frequency[last] * (frequency[last + 1] / frequency[last]) ** share
+    return {"pm": min(margins), "ft": crossing / 1e6, "dc": gain[0], "crossings": crossings.size}
 
 
 if __name__ == "__main__":

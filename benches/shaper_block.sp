@@ -25,9 +25,21 @@ VX XS 0 PWL(0 {vref} {tstep} {vref} {tstep + 5n} {vref - 0.47})
 RX XS X 200
 C2 X P 21.5p
 
+* shaper2 alone for .noise, driven from quiet references
+VS1N S1N 0 {vref} AC 1
+VREFBN VREFBN 0 {vref}
+VPREN VPREN 0 {vpre}
+VDDN VDDN 0 {vdd}
+IBN VDDN IBN 5u
+XS2N S1N S2N VPREN VREFBN VDDN 0 IBN shaper2
+CLN S2N 0 100f
+
 XS1 P S1 VREF VDD1 0 IB1 shaper1
 XS2 S1 S2 VPRE VREFB VDD2 0 IB2 shaper2
 CL S2 0 100f
+
+* KLU gives wrong .noise results
+.options sparse
 
 .control
 set num_threads=1
@@ -62,5 +74,13 @@ echo "i_shaper1_ua = $&i_shaper1"
 echo "i_shaper2_ua = $&i_shaper2"
 echo "i_vpre_ua = $&i_vpre"
 echo "i_vrefb_ua = $&i_vrefb"
+
+* integrate the output noise of shaper2 alone (ngspice gives it in V rms)
+delete all
+noise v(S2N) VS1N dec 20 1k 1g 1
+setplot noise2
+let s2_noise = onoise_total * 1e6
+echo "s2_noise_uv = $&s2_noise"
+
 .endc
 .end

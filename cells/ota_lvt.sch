@@ -12,7 +12,7 @@ C {devices/lab_pin.sym} 20 230 0 1 {name=l1 sig_type=std_logic lab=TAIL}
 C {devices/lab_pin.sym} -20 200 0 0 {name=l2 sig_type=std_logic lab=VBP}
 C {devices/lab_pin.sym} 20 170 0 1 {name=l3 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 20 200 0 1 {name=l4 sig_type=std_logic lab=VDD}
-T {tail} 40 240 0 0 0.2 0.2 {}
+T {tail 12 x MB2, about 27 uA, long for output resistance} 40 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 420 200 0 0 {name=M1 W=60 L=1.5 nf=6 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -21,7 +21,7 @@ C {devices/lab_pin.sym} 440 230 0 1 {name=l5 sig_type=std_logic lab=D1}
 C {devices/lab_pin.sym} 400 200 0 0 {name=l6 sig_type=std_logic lab=INN}
 C {devices/lab_pin.sym} 440 170 0 1 {name=l7 sig_type=std_logic lab=TAIL}
 C {devices/lab_pin.sym} 440 200 0 1 {name=l8 sig_type=std_logic lab=TAIL}
-T {input pair} 460 240 0 0 0.2 0.2 {}
+T {lvt: common mode at VREF = 0.66 V at ss_cold; wide and in weak inversion for gm at 13 uA, L = 1.5 for gain} 460 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 840 200 0 0 {name=M2 W=60 L=1.5 nf=6 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -30,7 +30,7 @@ C {devices/lab_pin.sym} 860 230 0 1 {name=l9 sig_type=std_logic lab=GN}
 C {devices/lab_pin.sym} 820 200 0 0 {name=l10 sig_type=std_logic lab=INP}
 C {devices/lab_pin.sym} 860 170 0 1 {name=l11 sig_type=std_logic lab=TAIL}
 C {devices/lab_pin.sym} 860 200 0 1 {name=l12 sig_type=std_logic lab=TAIL}
-T {input pair} 880 240 0 0 0.2 0.2 {}
+T {as M1} 880 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1260 200 0 0 {name=M3 W=4 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -39,7 +39,7 @@ C {devices/lab_pin.sym} 1280 170 0 1 {name=l13 sig_type=std_logic lab=D1}
 C {devices/lab_pin.sym} 1240 200 0 0 {name=l14 sig_type=std_logic lab=D1}
 C {devices/lab_pin.sym} 1280 230 0 1 {name=l15 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1280 200 0 1 {name=l16 sig_type=std_logic lab=VSS}
-T {mirror load} 1300 240 0 0 0.2 0.2 {}
+T {long, low gm against the pair, for noise and matching} 1300 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1680 200 0 0 {name=M4 W=4 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -48,7 +48,7 @@ C {devices/lab_pin.sym} 1700 170 0 1 {name=l17 sig_type=std_logic lab=GN}
 C {devices/lab_pin.sym} 1660 200 0 0 {name=l18 sig_type=std_logic lab=D1}
 C {devices/lab_pin.sym} 1700 230 0 1 {name=l19 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1700 200 0 1 {name=l20 sig_type=std_logic lab=VSS}
-T {mirror load} 1720 240 0 0 0.2 0.2 {}
+T {as M3} 1720 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2100 200 0 0 {name=MB0 W=4 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -57,7 +57,7 @@ C {devices/lab_pin.sym} 2120 170 0 1 {name=l21 sig_type=std_logic lab=IB}
 C {devices/lab_pin.sym} 2080 200 0 0 {name=l22 sig_type=std_logic lab=IB}
 C {devices/lab_pin.sym} 2120 230 0 1 {name=l23 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 2120 200 0 1 {name=l24 sig_type=std_logic lab=VSS}
-T {IB diode, 5 uA} 2140 240 0 0 0.2 0.2 {}
+T {IB diode, 5 uA, long for mirror accuracy} 2140 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 460 0 0 {name=MB1 W=2 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -66,7 +66,7 @@ C {devices/lab_pin.sym} 20 430 0 1 {name=l25 sig_type=std_logic lab=VBP}
 C {devices/lab_pin.sym} -20 460 0 0 {name=l26 sig_type=std_logic lab=IB}
 C {devices/lab_pin.sym} 20 490 0 1 {name=l27 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 20 460 0 1 {name=l28 sig_type=std_logic lab=VSS}
-T {2.5 uA into the PMOS reference} 40 500 0 0 0.2 0.2 {}
+T {half of IB, 2.5 uA, feeds the PMOS reference} 40 500 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 420 460 0 0 {name=MB2 W=8 L=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -75,7 +75,7 @@ C {devices/lab_pin.sym} 440 490 0 1 {name=l29 sig_type=std_logic lab=VBP}
 C {devices/lab_pin.sym} 400 460 0 0 {name=l30 sig_type=std_logic lab=VBP}
 C {devices/lab_pin.sym} 440 430 0 1 {name=l31 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 440 460 0 1 {name=l32 sig_type=std_logic lab=VDD}
-T {PMOS reference diode} 460 500 0 0 0.2 0.2 {}
+T {PMOS reference diode at 2.5 uA} 460 500 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 840 460 0 0 {name=MA1 W=8 L=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -84,7 +84,7 @@ C {devices/lab_pin.sym} 860 490 0 1 {name=l33 sig_type=std_logic lab=GP}
 C {devices/lab_pin.sym} 820 460 0 0 {name=l34 sig_type=std_logic lab=VBP}
 C {devices/lab_pin.sym} 860 430 0 1 {name=l35 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 860 460 0 1 {name=l36 sig_type=std_logic lab=VDD}
-T {class-AB control current} 880 500 0 0 0.2 0.2 {}
+T {2.5 uA into the PMOS output gate} 880 500 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1260 460 0 0 {name=MA2 W=2 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -93,7 +93,7 @@ C {devices/lab_pin.sym} 1280 430 0 1 {name=l37 sig_type=std_logic lab=GN}
 C {devices/lab_pin.sym} 1240 460 0 0 {name=l38 sig_type=std_logic lab=IB}
 C {devices/lab_pin.sym} 1280 490 0 1 {name=l39 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1280 460 0 1 {name=l40 sig_type=std_logic lab=VSS}
-T {matches MA1} 1300 500 0 0 0.2 0.2 {}
+T {2.5 uA out of the NMOS output gate, matches MA1} 1300 500 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1680 460 0 0 {name=MA3 W=2 L=0.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -102,7 +102,7 @@ C {devices/lab_pin.sym} 1700 430 0 1 {name=l41 sig_type=std_logic lab=GP}
 C {devices/lab_pin.sym} 1660 460 0 0 {name=l42 sig_type=std_logic lab=VABN}
 C {devices/lab_pin.sym} 1700 490 0 1 {name=l43 sig_type=std_logic lab=GN}
 C {devices/lab_pin.sym} 1700 460 0 1 {name=l44 sig_type=std_logic lab=VSS}
-T {floating NMOS} 1720 500 0 0 0.2 0.2 {}
+T {floating NMOS, half of the 2.5 uA class-AB current} 1720 500 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2100 460 0 0 {name=MA4 W=4 L=0.5 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -111,7 +111,7 @@ C {devices/lab_pin.sym} 2120 490 0 1 {name=l45 sig_type=std_logic lab=GN}
 C {devices/lab_pin.sym} 2080 460 0 0 {name=l46 sig_type=std_logic lab=VABP}
 C {devices/lab_pin.sym} 2120 430 0 1 {name=l47 sig_type=std_logic lab=GP}
 C {devices/lab_pin.sym} 2120 460 0 1 {name=l48 sig_type=std_logic lab=VDD}
-T {floating PMOS} 2140 500 0 0 0.2 0.2 {}
+T {floating PMOS, other half} 2140 500 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 720 0 0 {name=MA5 W=4 L=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -120,7 +120,7 @@ C {devices/lab_pin.sym} 20 750 0 1 {name=l49 sig_type=std_logic lab=VABN}
 C {devices/lab_pin.sym} -20 720 0 0 {name=l50 sig_type=std_logic lab=VBP}
 C {devices/lab_pin.sym} 20 690 0 1 {name=l51 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 20 720 0 1 {name=l52 sig_type=std_logic lab=VDD}
-T {stack current} 40 760 0 0 0.2 0.2 {}
+T {1.25 uA for the NMOS translinear stack} 40 760 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 420 720 0 0 {name=MA6 W=2 L=0.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -129,7 +129,7 @@ C {devices/lab_pin.sym} 440 690 0 1 {name=l53 sig_type=std_logic lab=VABN}
 C {devices/lab_pin.sym} 400 720 0 0 {name=l54 sig_type=std_logic lab=VABN}
 C {devices/lab_pin.sym} 440 750 0 1 {name=l55 sig_type=std_logic lab=SN}
 C {devices/lab_pin.sym} 440 720 0 1 {name=l56 sig_type=std_logic lab=VSS}
-T {replica of MA3} 460 760 0 0 0.2 0.2 {}
+T {replica of MA3 at the same current density} 460 760 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 840 720 0 0 {name=MA7 W=2.0 L=0.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -138,7 +138,7 @@ C {devices/lab_pin.sym} 860 690 0 1 {name=l57 sig_type=std_logic lab=SN}
 C {devices/lab_pin.sym} 820 720 0 0 {name=l58 sig_type=std_logic lab=SN}
 C {devices/lab_pin.sym} 860 750 0 1 {name=l59 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 860 720 0 1 {name=l60 sig_type=std_logic lab=VSS}
-T {replica of MO2} 880 760 0 0 0.2 0.2 {}
+T {MO2 / 4: output idles near 5 uA} 880 760 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1260 720 0 0 {name=MA8 W=6.0 L=0.5 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -147,7 +147,7 @@ C {devices/lab_pin.sym} 1280 750 0 1 {name=l61 sig_type=std_logic lab=SP}
 C {devices/lab_pin.sym} 1240 720 0 0 {name=l62 sig_type=std_logic lab=SP}
 C {devices/lab_pin.sym} 1280 690 0 1 {name=l63 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1280 720 0 1 {name=l64 sig_type=std_logic lab=VDD}
-T {replica of MO1} 1300 760 0 0 0.2 0.2 {}
+T {MO1 / 4: output idles near 5 uA} 1300 760 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1680 720 0 0 {name=MA9 W=4 L=0.5 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -156,7 +156,7 @@ C {devices/lab_pin.sym} 1700 750 0 1 {name=l65 sig_type=std_logic lab=VABP}
 C {devices/lab_pin.sym} 1660 720 0 0 {name=l66 sig_type=std_logic lab=VABP}
 C {devices/lab_pin.sym} 1700 690 0 1 {name=l67 sig_type=std_logic lab=SP}
 C {devices/lab_pin.sym} 1700 720 0 1 {name=l68 sig_type=std_logic lab=VDD}
-T {replica of MA4} 1720 760 0 0 0.2 0.2 {}
+T {replica of MA4 at the same current density} 1720 760 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2100 720 0 0 {name=MA10 W=1 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -165,7 +165,7 @@ C {devices/lab_pin.sym} 2120 690 0 1 {name=l69 sig_type=std_logic lab=VABP}
 C {devices/lab_pin.sym} 2080 720 0 0 {name=l70 sig_type=std_logic lab=IB}
 C {devices/lab_pin.sym} 2120 750 0 1 {name=l71 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 2120 720 0 1 {name=l72 sig_type=std_logic lab=VSS}
-T {stack current} 2140 760 0 0 0.2 0.2 {}
+T {1.25 uA for the PMOS translinear stack} 2140 760 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 980 0 0 {name=MO1 W=24 L=0.5 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -174,7 +174,7 @@ C {devices/lab_pin.sym} 20 1010 0 1 {name=l73 sig_type=std_logic lab=OUT}
 C {devices/lab_pin.sym} -20 980 0 0 {name=l74 sig_type=std_logic lab=GP}
 C {devices/lab_pin.sym} 20 950 0 1 {name=l75 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 20 980 0 1 {name=l76 sig_type=std_logic lab=VDD}
-T {sources the pulse} 40 1020 0 0 0.2 0.2 {}
+T {lvt, sources 200 uA at the 2 pC peak with 0.5 V gate drive} 40 1020 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 420 980 0 0 {name=MO2 W=8 L=0.5 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -183,25 +183,25 @@ C {devices/lab_pin.sym} 440 950 0 1 {name=l77 sig_type=std_logic lab=OUT}
 C {devices/lab_pin.sym} 400 980 0 0 {name=l78 sig_type=std_logic lab=GN}
 C {devices/lab_pin.sym} 440 1010 0 1 {name=l79 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 440 980 0 1 {name=l80 sig_type=std_logic lab=VSS}
-T {sinks} 460 1020 0 0 0.2 0.2 {}
+T {lvt, sinks the 40 to 60 uA level-shift current of shaper2 at idle} 460 1020 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 840 980 0 0 {name=CC1 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 840 950 0 1 {name=l81 sig_type=std_logic lab=OUT}
 C {devices/lab_pin.sym} 840 1010 0 1 {name=l82 sig_type=std_logic lab=CP}
-T {Miller cap} 880 1020 0 0 0.2 0.2 {}
+T {Miller cap on the PMOS gate, sets the unity-gain frequency} 880 1020 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1260 980 0 0 {name=RZ1 W=1.41 L=16 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1260 950 0 1 {name=l83 sig_type=std_logic lab=CP}
 C {devices/lab_pin.sym} 1260 1010 0 1 {name=l84 sig_type=std_logic lab=GP}
 C {devices/lab_pin.sym} 1240 980 0 0 {name=l85 sig_type=std_logic lab=VSS}
-T {nulling resistor} 1300 1020 0 0 0.2 0.2 {}
+T {about 4 kOhm, above 1/gm of the idling output, moves the zero into the left half plane} 1300 1020 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1680 980 0 0 {name=CC2 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1680 950 0 1 {name=l86 sig_type=std_logic lab=OUT}
 C {devices/lab_pin.sym} 1680 1010 0 1 {name=l87 sig_type=std_logic lab=CN}
-T {Miller cap} 1720 1020 0 0 0.2 0.2 {}
+T {Miller cap on the NMOS gate} 1720 1020 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 2100 980 0 0 {name=RZ2 W=1.41 L=16 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2100 950 0 1 {name=l88 sig_type=std_logic lab=CN}
 C {devices/lab_pin.sym} 2100 1010 0 1 {name=l89 sig_type=std_logic lab=GN}
 C {devices/lab_pin.sym} 2080 980 0 0 {name=l90 sig_type=std_logic lab=VSS}
-T {nulling resistor} 2140 1020 0 0 0.2 0.2 {}
+T {as RZ1} 2140 1020 0 0 0.2 0.2 {}
 C {devices/capa.sym} 0 1240 0 0 {name=CB1 value=3f}
 C {devices/lab_pin.sym} 0 1210 0 1 {name=l91 sig_type=std_logic lab=CP}
 C {devices/lab_pin.sym} 0 1270 0 1 {name=l92 sig_type=std_logic lab=VSS}

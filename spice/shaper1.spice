@@ -3,14 +3,14 @@
 * passive network, also probed by the loop-gain bench
 .subckt shaper1_network P SUM S1 VSS
 
-* input resistor, sets the pole-zero time constant with C2 (21.5 pF)
+* input resistor, 4.0 kOhm: with C2 (21.5 pF) it sets the 85 ns differentiator
 XRD P SUM VSS sky130_fd_pr__res_high_po W=1.41 L=16.14 mult=1
 
-* feedback, 12.0 kOhm for a gain of 3.00, 7.08 pF for 85 ns
-XRF1 SUM S1 VSS sky130_fd_pr__res_high_po W=1.41 L=50.82 mult=1
-XCF1 SUM S1 sky130_fd_pr__cap_mim_m3_1 W=59.36 L=59.36
+* feedback, 13.4 kOhm for a gain of 3.34, 6.36 pF for 85 ns; G1 raised from 3.00 to make up the buffer and OTA bandwidth loss at tt
+XRF1 SUM S1 VSS sky130_fd_pr__res_high_po W=1.41 L=56.62 mult=1
+XCF1 SUM S1 sky130_fd_pr__cap_mim_m3_1 W=56.26 L=56.26
 
-* bottom plate of CF1 on the low-impedance side, and wire loads
+* bottom plate of CF1 on the OTA output, wire loads
 CBF1 S1 VSS 106f
 CWS SUM VSS 20f
 CWO S1 VSS 30f
