@@ -29,7 +29,7 @@ C {devices/lab_pin.sym} -20 160 0 0 {name=l6 sig_type=std_logic lab=IB}
 C {devices/lab_pin.sym} 20 190 0 1 {name=l7 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 20 160 0 1 {name=l8 sig_type=std_logic lab=VSS}
 T {twice the diode, 10 uA} 60 110 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 320 0 0 {name=Mpd W=4 L=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 0 320 0 0 {name=Mpd W=12 L=4 nf=2 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -38,16 +38,16 @@ C {devices/lab_pin.sym} -20 320 0 0 {name=l10 sig_type=std_logic lab=PB}
 C {devices/lab_pin.sym} 20 350 0 1 {name=l11 sig_type=std_logic lab=PB}
 C {devices/lab_pin.sym} 20 320 0 1 {name=l12 sig_type=std_logic lab=VDD}
 T {load reference, 10 uA} 60 270 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 0 480 0 0 {name=Rpb W=0.35 L=320 mult=1 model=res_high_po spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 0 480 0 0 {name=Rpb W=0.35 L=640 mult=1 model=res_high_po spiceprefix=X}
 C {devices/lab_pin.sym} 0 450 0 1 {name=l13 sig_type=std_logic lab=PB}
 C {devices/lab_pin.sym} 0 510 0 1 {name=l14 sig_type=std_logic lab=PBF}
 C {devices/lab_pin.sym} -20 480 0 0 {name=l15 sig_type=std_logic lab=VSS}
-T {300 kOhm; the 100 uA load would copy the bias noise tenfold} 60 430 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 640 0 0 {name=Cpb W=70 L=70 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+T {600 kOhm; the 100 uA load would copy the bias noise tenfold} 60 430 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 640 0 0 {name=Cpb W=112 L=112 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 610 0 1 {name=l16 sig_type=std_logic lab=PBF}
 C {devices/lab_pin.sym} 0 670 0 1 {name=l17 sig_type=std_logic lab=VDD}
-T {10 pF to VDD, 50 kHz} 60 590 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 520 0 0 0 {name=Min W=500 L=0.5 nf=50 mult=1 model=pfet_01v8 spiceprefix=X
+T {25 pF to VDD, 11 kHz} 60 590 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 520 0 0 0 {name=Min W=1000 L=0.5 nf=100 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -55,8 +55,8 @@ C {devices/lab_pin.sym} 540 -30 0 1 {name=l18 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 500 0 0 0 {name=l19 sig_type=std_logic lab=IN}
 C {devices/lab_pin.sym} 540 30 0 1 {name=l20 sig_type=std_logic lab=F}
 C {devices/lab_pin.sym} 540 0 0 1 {name=l21 sig_type=std_logic lab=VDD}
-T {input device, 100 uA near weak inversion; gate about 1.5 pF} 580 -50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 520 160 0 0 {name=Md W=8 L=4 nf=4 mult=1 model=nfet_01v8 spiceprefix=X
+T {input device, 100 uA in weak inversion; gate about 3 pF} 580 -50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 520 160 0 0 {name=Md W=16 L=8 nf=4 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -64,8 +64,8 @@ C {devices/lab_pin.sym} 540 130 0 1 {name=l22 sig_type=std_logic lab=F}
 C {devices/lab_pin.sym} 500 160 0 0 {name=l23 sig_type=std_logic lab=F}
 C {devices/lab_pin.sym} 540 190 0 1 {name=l24 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 540 160 0 1 {name=l25 sig_type=std_logic lab=VSS}
-T {fold diode, long so its gm is a sixth of the input device} 580 110 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 520 320 0 0 {name=Mm W=8 L=4 nf=4 mult=1 model=nfet_01v8 spiceprefix=X
+T {fold diode, 0.6 V overdrive for low gm; large for 1/f} 580 110 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 520 320 0 0 {name=Mm W=16 L=8 nf=4 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -74,7 +74,7 @@ C {devices/lab_pin.sym} 500 320 0 0 {name=l27 sig_type=std_logic lab=F}
 C {devices/lab_pin.sym} 540 350 0 1 {name=l28 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 540 320 0 1 {name=l29 sig_type=std_logic lab=VSS}
 T {1:1 copy into the gain node} 580 270 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 520 480 0 0 {name=Mpg W=40 L=2 nf=4 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 520 480 0 0 {name=Mpg W=120 L=4 nf=12 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -82,7 +82,7 @@ C {devices/lab_pin.sym} 540 450 0 1 {name=l30 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 500 480 0 0 {name=l31 sig_type=std_logic lab=PBF}
 C {devices/lab_pin.sym} 540 510 0 1 {name=l32 sig_type=std_logic lab=G}
 C {devices/lab_pin.sym} 540 480 0 1 {name=l33 sig_type=std_logic lab=VDD}
-T {100 uA; sets the input current} 580 430 0 0 0.2 0.2 {}
+T {100 uA, sets the input current; long for low gm} 580 430 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1040 0 0 0 {name=Ms W=20 L=0.5 nf=4 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -92,7 +92,7 @@ C {devices/lab_pin.sym} 1020 0 0 0 {name=l35 sig_type=std_logic lab=G}
 C {devices/lab_pin.sym} 1060 30 0 1 {name=l36 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1060 0 0 1 {name=l37 sig_type=std_logic lab=VSS}
 T {sink, 40 uA idle, 250 uA at X = 0.14 V} 1100 -50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1040 160 0 0 {name=Mpx W=16 L=2 nf=2 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 1040 160 0 0 {name=Mpx W=30 L=4 nf=3 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -100,7 +100,7 @@ C {devices/lab_pin.sym} 1060 130 0 1 {name=l38 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1020 160 0 0 {name=l39 sig_type=std_logic lab=PBF}
 C {devices/lab_pin.sym} 1060 190 0 1 {name=l40 sig_type=std_logic lab=X}
 C {devices/lab_pin.sym} 1060 160 0 1 {name=l41 sig_type=std_logic lab=VDD}
-T {pull-up, 40 uA; recovery needs a few uA} 1100 110 0 0 0.2 0.2 {}
+T {pull-up, 25 uA; recovery needs a few uA} 1100 110 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1040 320 0 0 {name=Cc W=40 L=40 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 1040 290 0 1 {name=l42 sig_type=std_logic lab=G}
 C {devices/lab_pin.sym} 1040 350 0 1 {name=l43 sig_type=std_logic lab=CZ}
