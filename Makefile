@@ -9,7 +9,7 @@ CONFIG := signoff/lumcsa.toml
 CORNER ?= tt
 RUNS := build/signoff/lumcsa.sim
 
-.PHONY: all setup netlist pulse bench test signoff check plots clean
+.PHONY: all setup netlist pulse bench drive buffer_sweep test plots clean
 
 all: netlist
 
@@ -37,6 +37,10 @@ pulse: setup netlist
 # run one bench at one corner: make bench BENCH=noise CORNER=ss_cold
 bench: setup netlist
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# benches that no row reads, at every corner
+drive buffer_sweep: setup netlist
+	for corner in tt ss_cold ff_hot; do signoff sim $(CONFIG) $@ --corner $$corner || exit 1; done
 
 # measurement tests, then the whole sign-off
 test: setup netlist

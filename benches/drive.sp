@@ -15,6 +15,7 @@ meas tran x_sink_ua max isink
 * output current into the digitizer load
 let iout = i(vload)*1e6
 meas tran out_source_ua max iout
-meas tran out_sink_ua min iout
+let isinkout = -iout
+meas tran out_sink_ua max isinkout
 .endc
 .end

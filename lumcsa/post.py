@@ -113,7 +113,7 @@ def run_noise(arguments, folder):
         totals = measure.read_raw_ascii(path)
         for rank, (device, noise) in enumerate(measure.noise_contributors(totals)[: arguments.top], 1):
             electrons = noise / gain / measure.ELECTRON_CHARGE
-            print(f"contributor {rank}: {device} {electrons:.0f} e-", flush=True)
+            log(f"contributor {rank}: {device} {electrons:.0f} e-")
     return [("enc", charge), ("noise_gain", gain * PICO)]
 
 

@@ -493,3 +493,125 @@ def test_cli_without_run_folder_fails(tmp_path):
     write_pulse(tmp_path / "pulse.dat", -0.5)
     result = post(PULSE, tmp_path, use_environment=False)
     assert result.returncode != 0 and result.stdout == ""
+
+
+# settling after a supply ramp
+SETTLE_TAU = 10e-6
+
+
+def approach(time, reference, start, tau=SETTLE_TAU):
+    return reference + start * np.exp(-time / tau)
+
+
+def test_settle_time_known():
+    time = np.linspace(0, 200e-6, 20001)
+    value = approach(time, 1.3, 0.1)
+    settled = measure.settle_time(time, value, 1.3, 5e-3, 150e-6)
+    assert settled == pytest.approx(SETTLE_TAU * math.log(20), abs=2e-8)
+
+
+def test_settle_time_from_below():
+    time = np.linspace(0, 200e-6, 20001)
+    value = approach(time, 1.3, -0.4)
+    settled = measure.settle_time(time, value, 1.3, 5e-3, 150e-6)
+    assert settled == pytest.approx(SETTLE_TAU * math.log(80), abs=2e-8)
+
+
+@pytest.mark.parametrize("glitches", [(20e-6, 60e-6), (60e-6, 20e-6)])
+def test_settle_time_takes_last_excursion_either_order(glitches):
+    time = np.linspace(0, 100e-6, 10001)
+    value = np.full_like(time, 1.3)
+    for centre in glitches:
+        value[np.abs(time - centre) < 1e-6] += 0.02
+    settled = measure.settle_time(time, value, 1.3, 5e-3, 90e-6)
+    assert settled == pytest.approx(61e-6, abs=2e-8)
+
+
+def test_settle_time_latched_at_rail_raises():
+    # a channel that ends at a rail settles to its own final value but never to its baseline
+    time = np.linspace(0, 200e-6, 2001)
+    value = approach(time, 1.8, -0.5)
+    assert abs(measure.settle_time(time, value, 1.8, 5e-3, 150e-6) - SETTLE_TAU * math.log(100)) < 1e-7
+    with pytest.raises(MeasureError, match="still"):
+        measure.settle_time(time, value, 1.3, 5e-3, 150e-6)
+
+
+def test_settle_time_short_record_raises():
+    time = np.linspace(0, 100e-6, 101)
+    with pytest.raises(MeasureError, match="record ends"):
+        measure.settle_time(time, np.full_like(time, 1.3), 1.3, 5e-3, 150e-6)
+
+
+# integrated noise per device
+RAW = """Title: noise
+Date: today
+Plotname: Integrated Noise
+Flags: real
+No. Variables: 5
+No. Points: 1
+Variables:
+\t0\tv(onoise_total)\tvoltage
+\t1\tv(onoise_total.m.xdut.xin.msky130_fd_pr__pfet_01v8)\tvoltage
+\t2\tv(onoise_total.m.xdut.xin.msky130_fd_pr__pfet_01v8.id)\tvoltage
+\t3\tv(onoise_total_r.xdut.rf)\tvoltage
+\t4\tv(onoise_total_r.xdut.rf_thermal)\tvoltage
+Values:
+ 0\t5.0e-05
+\t3.0e-05
+\t2.9e-05
+\t4.0e-05
+\t4.0e-05
+"""
+
+
+def test_read_raw_and_contributors(tmp_path):
+    path = tmp_path / "contrib.raw"
+    path.write_text(RAW)
+    totals = measure.read_raw_ascii(path)
+    assert totals["onoise_total"] == pytest.approx(5e-5)
+    ranked = measure.noise_contributors(totals)
+    assert ranked == [("r.xdut.rf", pytest.approx(4e-5)), ("m.xdut.xin.msky130_fd_pr__pfet_01v8", pytest.approx(3e-5))]
+
+
+def test_read_raw_garbled_raises(tmp_path):
+    path = tmp_path / "contrib.raw"
+    path.write_text(RAW.replace("\t4.0e-05\n", "", 1))
+    with pytest.raises(MeasureError, match="variables"):
+        measure.read_raw_ascii(path)
+    path.write_text(RAW.split("Values:")[0])
+    with pytest.raises(MeasureError):
+        measure.read_raw_ascii(path)
+    with pytest.raises(FileNotFoundError):
+        measure.read_raw_ascii(tmp_path / "missing.raw")
+
+
+# start-up command
+def write_startup(folder, final, gain=0.5):
+    time = np.concatenate((np.linspace(0, 500e-6, 5001), 500e-6 + uneven_time(9e-6, 2e-9)[1:]))
+    value = approach(time, final, -1.0) + crrc2(time, 505e-6, -gain)
+    write_wrdata(folder / "startup.dat", {"time": time, "out": value})
+    reference = np.linspace(0, 10e-6, 1001)
+    write_wrdata(folder / "startup_reference.dat", {"time": reference, "out": np.full_like(reference, 1.3)})
+
+
+STARTUP = ["startup", "--file", "startup.dat", "--reference", "startup_reference.dat", "--node", "out",
+           "--last", "2e-6", "--tolerance", "5e-3", "--start", "505e-6", "--charge", "1e-12", "--gain", "0.45", "0.55"]
+
+
+def test_cli_startup(tmp_path):
+    write_startup(tmp_path, 1.3)
+    values = figures(post(STARTUP, tmp_path))
+    assert values["settle"] == pytest.approx(SETTLE_TAU * math.log(200) / 1e-6, abs=0.2)
+    assert values["gain_after"] == pytest.approx(0.5, rel=1e-3)
+
+
+def test_cli_startup_latched_fails(tmp_path):
+    write_startup(tmp_path, 1.8)
+    result = post(STARTUP, tmp_path)
+    assert result.returncode != 0 and result.stdout == ""
+
+
+def test_cli_startup_low_gain_fails(tmp_path):
+    write_startup(tmp_path, 1.3, gain=0.25)
+    result = post(STARTUP, tmp_path)
+    assert result.returncode != 0 and "gain" in result.stderr
