@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MB0 W=10 L=2 nf=5 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MB0 W=20 L=4 nf=5 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -13,7 +13,7 @@ C {devices/lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=IB}
 C {devices/lab_pin.sym} 20 30 0 1 {name=l3 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l4 sig_type=std_logic lab=VSS}
 T {IB diode, 5 uA, five 2 um fingers: the unit of every NMOS mirror} 50 -60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 760 0 0 0 {name=MT1 W=4 L=2 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 760 0 0 0 {name=MT1 W=8 L=4 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -22,7 +22,7 @@ C {devices/lab_pin.sym} 740 0 0 0 {name=l6 sig_type=std_logic lab=IB}
 C {devices/lab_pin.sym} 780 30 0 1 {name=l7 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 780 0 0 1 {name=l8 sig_type=std_logic lab=VSS}
 T {half tail 2 uA, L = 2 for matching, Vds,sat 0.09 V leaves room at IN = 0.2 V} 810 -60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1520 0 0 0 {name=MT2 W=4 L=2 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 1520 0 0 0 {name=MT2 W=8 L=4 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -31,7 +31,7 @@ C {devices/lab_pin.sym} 1500 0 0 0 {name=l10 sig_type=std_logic lab=IB}
 C {devices/lab_pin.sym} 1540 30 0 1 {name=l11 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1540 0 0 1 {name=l12 sig_type=std_logic lab=VSS}
 T {half tail 2 uA, matches MT1} 1570 -60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_03v3_nvt.sym} 2280 0 0 0 {name=MN1A W=4 L=0.5 nf=1 mult=1 model=nfet_03v3_nvt spiceprefix=X
+C {sky130_fd_pr/nfet_03v3_nvt.sym} 2280 0 0 0 {name=MN1A W=16 L=0.5 nf=4 mult=1 model=nfet_03v3_nvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -40,7 +40,7 @@ C {devices/lab_pin.sym} 2260 0 0 0 {name=l14 sig_type=std_logic lab=OUT}
 C {devices/lab_pin.sym} 2300 30 0 1 {name=l15 sig_type=std_logic lab=N1}
 C {devices/lab_pin.sym} 2300 0 0 1 {name=l16 sig_type=std_logic lab=VSS}
 T {native pair, two in series per side: Vgs 60 mV higher keeps D1 above S1 at IN = 1.55 V} 2330 -60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_03v3_nvt.sym} 3040 0 0 0 {name=MN1B W=4 L=0.5 nf=1 mult=1 model=nfet_03v3_nvt spiceprefix=X
+C {sky130_fd_pr/nfet_03v3_nvt.sym} 3040 0 0 0 {name=MN1B W=16 L=0.5 nf=4 mult=1 model=nfet_03v3_nvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -49,7 +49,7 @@ C {devices/lab_pin.sym} 3020 0 0 0 {name=l18 sig_type=std_logic lab=OUT}
 C {devices/lab_pin.sym} 3060 30 0 1 {name=l19 sig_type=std_logic lab=S1}
 C {devices/lab_pin.sym} 3060 0 0 1 {name=l20 sig_type=std_logic lab=VSS}
 T {lower half of the inverting device} 3090 -60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_03v3_nvt.sym} 3800 0 0 0 {name=MN2A W=4 L=0.5 nf=1 mult=1 model=nfet_03v3_nvt spiceprefix=X
+C {sky130_fd_pr/nfet_03v3_nvt.sym} 3800 0 0 0 {name=MN2A W=16 L=0.5 nf=4 mult=1 model=nfet_03v3_nvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -58,7 +58,7 @@ C {devices/lab_pin.sym} 3780 0 0 0 {name=l22 sig_type=std_logic lab=IN}
 C {devices/lab_pin.sym} 3820 30 0 1 {name=l23 sig_type=std_logic lab=N2}
 C {devices/lab_pin.sym} 3820 0 0 1 {name=l24 sig_type=std_logic lab=VSS}
 T {native pair, matches MN1A} 3850 -60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_03v3_nvt.sym} 0 260 0 0 {name=MN2B W=4 L=0.5 nf=1 mult=1 model=nfet_03v3_nvt spiceprefix=X
+C {sky130_fd_pr/nfet_03v3_nvt.sym} 0 260 0 0 {name=MN2B W=16 L=0.5 nf=4 mult=1 model=nfet_03v3_nvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -72,7 +72,7 @@ C {devices/lab_pin.sym} 760 230 0 1 {name=l29 sig_type=std_logic lab=S1}
 C {devices/lab_pin.sym} 760 290 0 1 {name=l30 sig_type=std_logic lab=S2}
 C {devices/lab_pin.sym} 740 260 0 0 {name=l31 sig_type=std_logic lab=VSS}
 T {about 180 kOhm between the split tails: Gm1 near 9 uS, linear to about 0.4 V} 810 200 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1520 260 0 0 {name=MP1 W=16 L=2 nf=4 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 1520 260 0 0 {name=MP1 W=32 L=4 nf=8 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -81,7 +81,7 @@ C {devices/lab_pin.sym} 1500 260 0 0 {name=l33 sig_type=std_logic lab=VPB}
 C {devices/lab_pin.sym} 1540 230 0 1 {name=l34 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1540 260 0 1 {name=l35 sig_type=std_logic lab=VDD}
 T {fold source 4 uA, four fingers of MBP, Vds,sat near 0.12 V} 1570 200 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2280 260 0 0 {name=MP2 W=16 L=2 nf=4 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 2280 260 0 0 {name=MP2 W=32 L=4 nf=8 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -108,7 +108,7 @@ C {devices/lab_pin.sym} 3780 260 0 0 {name=l45 sig_type=std_logic lab=VCP}
 C {devices/lab_pin.sym} 3820 230 0 1 {name=l46 sig_type=std_logic lab=D2}
 C {devices/lab_pin.sym} 3820 260 0 1 {name=l47 sig_type=std_logic lab=VDD}
 T {cascode 2 uA, its source D2 takes the compensation} 3850 200 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 520 0 0 {name=MM1 W=4 L=2 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 0 520 0 0 {name=MM1 W=8 L=4 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -117,7 +117,7 @@ C {devices/lab_pin.sym} -20 520 0 0 {name=l49 sig_type=std_logic lab=E1}
 C {devices/lab_pin.sym} 20 550 0 1 {name=l50 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 20 520 0 1 {name=l51 sig_type=std_logic lab=VSS}
 T {fold mirror 2 uA, L = 2 for gain and matching} 50 460 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 760 520 0 0 {name=MM2 W=4 L=2 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 760 520 0 0 {name=MM2 W=8 L=4 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -162,11 +162,11 @@ C {devices/lab_pin.sym} 3780 520 0 0 {name=l69 sig_type=std_logic lab=GN}
 C {devices/lab_pin.sym} 3820 550 0 1 {name=l70 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 3820 520 0 1 {name=l71 sig_type=std_logic lab=VSS}
 T {eight fingers of MRN1: 8 to 12 uA idle, 330 uA or more sinking} 3850 460 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 780 0 0 {name=CC1 W=11 L=11 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 780 0 0 {name=CC1 W=12 L=12 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 750 0 1 {name=l72 sig_type=std_logic lab=D2}
 C {devices/lab_pin.sym} 0 810 0 1 {name=l73 sig_type=std_logic lab=OUT}
 T {0.25 pF from OUT into the cascode source D2: unity gain near 4.5 MHz with 58 deg or more} 50 720 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 760 780 0 0 {name=MBN1 W=2 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 760 780 0 0 {name=MBN1 W=4 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -175,7 +175,7 @@ C {devices/lab_pin.sym} 740 780 0 0 {name=l75 sig_type=std_logic lab=IB}
 C {devices/lab_pin.sym} 780 810 0 1 {name=l76 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 780 780 0 1 {name=l77 sig_type=std_logic lab=VSS}
 T {1 uA into the PMOS reference} 810 720 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1520 780 0 0 {name=MBP W=4 L=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 1520 780 0 0 {name=MBP W=8 L=4 nf=2 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -193,7 +193,7 @@ C {devices/lab_pin.sym} 2260 780 0 0 {name=l83 sig_type=std_logic lab=VCP}
 C {devices/lab_pin.sym} 2300 750 0 1 {name=l84 sig_type=std_logic lab=VX}
 C {devices/lab_pin.sym} 2300 780 0 1 {name=l85 sig_type=std_logic lab=VDD}
 T {copy of MC1, gives MBP the Vsd of MP1} 2330 720 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3040 780 0 0 {name=MBN2 W=2 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 3040 780 0 0 {name=MBN2 W=4 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -216,7 +216,7 @@ C {devices/lab_pin.sym} -20 1040 0 0 {name=l94 sig_type=std_logic lab=VCP}
 C {devices/lab_pin.sym} 20 1010 0 1 {name=l95 sig_type=std_logic lab=VCS}
 C {devices/lab_pin.sym} 20 1040 0 1 {name=l96 sig_type=std_logic lab=VDD}
 T {cascode bias diode at the density of MC1} 50 980 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 760 1040 0 0 {name=MBN3 W=2 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 760 1040 0 0 {name=MBN3 W=8 L=4 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -243,7 +243,7 @@ C {devices/lab_pin.sym} 2260 1040 0 0 {name=l106 sig_type=std_logic lab=VBP}
 C {devices/lab_pin.sym} 2300 1010 0 1 {name=l107 sig_type=std_logic lab=RP}
 C {devices/lab_pin.sym} 2300 1040 0 1 {name=l108 sig_type=std_logic lab=RP}
 T {replica of MFP, own n-well} 2330 980 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3040 1040 0 0 {name=MBP2 W=4 L=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 3040 1040 0 0 {name=MBP2 W=8 L=2 nf=2 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -298,6 +298,14 @@ C {devices/capa.sym} 760 1560 0 0 {name=CW6 m=1 value=30f footprint=1206 device=
 C {devices/lab_pin.sym} 760 1530 0 1 {name=l133 sig_type=std_logic lab=OUT}
 C {devices/lab_pin.sym} 760 1590 0 1 {name=l134 sig_type=std_logic lab=VSS}
 T {wiring} 810 1500 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1520 1560 0 0 {name=CBP W=32 L=32 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1520 1530 0 1 {name=l901 sig_type=std_logic lab=VPB}
+C {devices/lab_pin.sym} 1520 1590 0 1 {name=l902 sig_type=std_logic lab=VDD}
+T {2 pF: keeps the bias noise off the fold sources} 1580 1510 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2280 1560 0 0 {name=CBC W=32 L=32 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2280 1530 0 1 {name=l903 sig_type=std_logic lab=VCP}
+C {devices/lab_pin.sym} 2280 1590 0 1 {name=l904 sig_type=std_logic lab=VDD}
+T {2 pF: keeps the bias noise off the cascode gates} 2340 1510 0 0 0.2 0.2 {}
 C {devices/ipin.sym} -300 0 0 0 {name=p1 lab=IN}
 C {devices/opin.sym} -300 40 0 0 {name=p2 lab=OUT}
 C {devices/iopin.sym} -300 80 0 0 {name=p3 lab=VDD}
