@@ -36,7 +36,7 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 2300 -30 0 1 {name=l13 sig_type=std_logic lab=D1}
-C {devices/lab_pin.sym} 2260 0 0 0 {name=l14 sig_type=std_logic lab=OUT}
+C {devices/lab_pin.sym} 2260 0 0 0 {name=l14 sig_type=std_logic lab=OUTI}
 C {devices/lab_pin.sym} 2300 30 0 1 {name=l15 sig_type=std_logic lab=N1}
 C {devices/lab_pin.sym} 2300 0 0 1 {name=l16 sig_type=std_logic lab=VSS}
 T {native pair, two in series per side: Vgs 60 mV higher keeps D1 above S1 at IN = 1.55 V} 2330 -60 0 0 0.2 0.2 {}
@@ -45,7 +45,7 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 3060 -30 0 1 {name=l17 sig_type=std_logic lab=N1}
-C {devices/lab_pin.sym} 3020 0 0 0 {name=l18 sig_type=std_logic lab=OUT}
+C {devices/lab_pin.sym} 3020 0 0 0 {name=l18 sig_type=std_logic lab=OUTI}
 C {devices/lab_pin.sym} 3060 30 0 1 {name=l19 sig_type=std_logic lab=S1}
 C {devices/lab_pin.sym} 3060 0 0 1 {name=l20 sig_type=std_logic lab=VSS}
 T {lower half of the inverting device} 3090 -60 0 0 0.2 0.2 {}
@@ -148,7 +148,7 @@ C {sky130_fd_pr/pfet_01v8_lvt.sym} 3040 520 0 0 {name=MPO W=8 L=0.5 nf=8 mult=1 
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 3060 550 0 1 {name=l64 sig_type=std_logic lab=OUT}
+C {devices/lab_pin.sym} 3060 550 0 1 {name=l64 sig_type=std_logic lab=OUTI}
 C {devices/lab_pin.sym} 3020 520 0 0 {name=l65 sig_type=std_logic lab=GP}
 C {devices/lab_pin.sym} 3060 490 0 1 {name=l66 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 3060 520 0 1 {name=l67 sig_type=std_logic lab=VDD}
@@ -157,14 +157,14 @@ C {sky130_fd_pr/nfet_01v8.sym} 3800 520 0 0 {name=MNO W=8 L=0.5 nf=8 mult=1 mode
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 3820 490 0 1 {name=l68 sig_type=std_logic lab=OUT}
+C {devices/lab_pin.sym} 3820 490 0 1 {name=l68 sig_type=std_logic lab=OUTI}
 C {devices/lab_pin.sym} 3780 520 0 0 {name=l69 sig_type=std_logic lab=GN}
 C {devices/lab_pin.sym} 3820 550 0 1 {name=l70 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 3820 520 0 1 {name=l71 sig_type=std_logic lab=VSS}
 T {eight fingers of MRN1: 8 to 12 uA idle, 330 uA or more sinking} 3850 460 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 780 0 0 {name=CC1 W=12 L=12 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 750 0 1 {name=l72 sig_type=std_logic lab=D2}
-C {devices/lab_pin.sym} 0 810 0 1 {name=l73 sig_type=std_logic lab=OUT}
+C {devices/lab_pin.sym} 0 810 0 1 {name=l73 sig_type=std_logic lab=OUTI}
 T {0.25 pF from OUT into the cascode source D2: unity gain near 4.5 MHz with 58 deg or more} 50 720 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 760 780 0 0 {name=MBN1 W=4 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -291,11 +291,11 @@ C {devices/lab_pin.sym} 3800 1270 0 1 {name=l129 sig_type=std_logic lab=S2}
 C {devices/lab_pin.sym} 3800 1330 0 1 {name=l130 sig_type=std_logic lab=VSS}
 T {wiring} 3850 1240 0 0 0.2 0.2 {}
 C {devices/capa.sym} 0 1560 0 0 {name=CB1 m=1 value=2f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 0 1530 0 1 {name=l131 sig_type=std_logic lab=OUT}
+C {devices/lab_pin.sym} 0 1530 0 1 {name=l131 sig_type=std_logic lab=OUTI}
 C {devices/lab_pin.sym} 0 1590 0 1 {name=l132 sig_type=std_logic lab=VSS}
 T {bottom plate of CC1 on OUT} 50 1500 0 0 0.2 0.2 {}
 C {devices/capa.sym} 760 1560 0 0 {name=CW6 m=1 value=30f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 760 1530 0 1 {name=l133 sig_type=std_logic lab=OUT}
+C {devices/lab_pin.sym} 760 1530 0 1 {name=l133 sig_type=std_logic lab=OUTI}
 C {devices/lab_pin.sym} 760 1590 0 1 {name=l134 sig_type=std_logic lab=VSS}
 T {wiring} 810 1500 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1520 1560 0 0 {name=CBP W=32 L=32 MF=1 spiceprefix=X}
@@ -306,6 +306,15 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 2280 1560 0 0 {name=CBC W=32 L=32 MF=1 spicepr
 C {devices/lab_pin.sym} 2280 1530 0 1 {name=l903 sig_type=std_logic lab=VCP}
 C {devices/lab_pin.sym} 2280 1590 0 1 {name=l904 sig_type=std_logic lab=VDD}
 T {2 pF: keeps the bias noise off the cascode gates} 2340 1510 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 3040 1560 0 0 {name=RISO W=1.41 L=14 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 3040 1530 0 1 {name=l905 sig_type=std_logic lab=OUTI}
+C {devices/lab_pin.sym} 3040 1590 0 1 {name=l906 sig_type=std_logic lab=OUT}
+C {devices/lab_pin.sym} 3020 1560 0 0 {name=l907 sig_type=std_logic lab=VSS}
+T {3.2 kOhm isolation: with the 10 pF load a 32 ns pole outside the loop cuts the buffer noise above 5 MHz} 3100 1510 0 0 0.2 0.2 {}
+C {devices/capa.sym} 3800 1560 0 0 {name=CWO value=20f}
+C {devices/lab_pin.sym} 3800 1530 0 1 {name=l908 sig_type=std_logic lab=OUT}
+C {devices/lab_pin.sym} 3800 1590 0 1 {name=l909 sig_type=std_logic lab=VSS}
+T {wiring to the pad} 3860 1510 0 0 0.2 0.2 {}
 C {devices/ipin.sym} -300 0 0 0 {name=p1 lab=IN}
 C {devices/opin.sym} -300 40 0 0 {name=p2 lab=OUT}
 C {devices/iopin.sym} -300 80 0 0 {name=p3 lab=VDD}

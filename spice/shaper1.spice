@@ -6,9 +6,11 @@
 * input resistor, 4.0 kOhm: with C2 (21.5 pF) it sets the 85 ns differentiator
 XRD P SUM VSS sky130_fd_pr__res_high_po W=1.41 L=16.14 mult=1
 
-* feedback, 13.6 kOhm for a gain of 3.40, 6.25 pF for 85 ns; G1 raised from 3.00 to centre the gain between ss_cold and ff_hot
-XRF1 SUM S1 VSS sky130_fd_pr__res_high_po W=1.41 L=57.58 mult=1
-XCF1 SUM S1 sky130_fd_pr__cap_mim_m3_1 W=55.79 L=55.79
+* feedback, 14.0 kOhm for a gain of 3.51, 5.56 pF for 78 ns
+* G1 is raised from 3.00 and its pole shortened to make up for the output isolation pole (32 ns)
+* and to centre the gain between ss_cold and ff_hot.
+XRF1 SUM S1 VSS sky130_fd_pr__res_high_po W=1.41 L=59.4 mult=1
+XCF1 SUM S1 sky130_fd_pr__cap_mim_m3_1 W=52.6 L=52.6
 
 * bottom plate of CF1 on the OTA output, wire loads
 CBF1 S1 VSS 106f
