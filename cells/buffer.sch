@@ -13,7 +13,7 @@ C {devices/lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=IB}
 C {devices/lab_pin.sym} 20 30 0 1 {name=l3 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l4 sig_type=std_logic lab=VSS}
 T {IB diode, 5 uA, five 2 um fingers: the unit of every NMOS mirror} 50 -60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 760 0 0 0 {name=MT1 W=8 L=4 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 760 0 0 0 {name=MT1 W=32 L=4 nf=8 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -21,8 +21,8 @@ C {devices/lab_pin.sym} 780 -30 0 1 {name=l5 sig_type=std_logic lab=S1}
 C {devices/lab_pin.sym} 740 0 0 0 {name=l6 sig_type=std_logic lab=IB}
 C {devices/lab_pin.sym} 780 30 0 1 {name=l7 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 780 0 0 1 {name=l8 sig_type=std_logic lab=VSS}
-T {half tail 2 uA, L = 2 for matching, Vds,sat 0.09 V leaves room at IN = 0.2 V} 810 -60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1520 0 0 0 {name=MT2 W=8 L=4 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
+T {half tail 8 uA, long for matching, Vds,sat 0.09 V leaves room at IN = 0.2 V} 810 -60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1520 0 0 0 {name=MT2 W=32 L=4 nf=8 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -30,7 +30,7 @@ C {devices/lab_pin.sym} 1540 -30 0 1 {name=l9 sig_type=std_logic lab=S2}
 C {devices/lab_pin.sym} 1500 0 0 0 {name=l10 sig_type=std_logic lab=IB}
 C {devices/lab_pin.sym} 1540 30 0 1 {name=l11 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1540 0 0 1 {name=l12 sig_type=std_logic lab=VSS}
-T {half tail 2 uA, matches MT1} 1570 -60 0 0 0.2 0.2 {}
+T {half tail 8 uA, matches MT1} 1570 -60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_03v3_nvt.sym} 2280 0 0 0 {name=MN1A W=16 L=0.5 nf=4 mult=1 model=nfet_03v3_nvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -67,12 +67,12 @@ C {devices/lab_pin.sym} -20 260 0 0 {name=l26 sig_type=std_logic lab=IN}
 C {devices/lab_pin.sym} 20 290 0 1 {name=l27 sig_type=std_logic lab=S2}
 C {devices/lab_pin.sym} 20 260 0 1 {name=l28 sig_type=std_logic lab=VSS}
 T {lower half of the non-inverting device} 50 200 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 760 260 0 0 {name=RD W=0.35 L=200 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 760 260 0 0 {name=RD W=0.35 L=50 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 760 230 0 1 {name=l29 sig_type=std_logic lab=S1}
 C {devices/lab_pin.sym} 760 290 0 1 {name=l30 sig_type=std_logic lab=S2}
 C {devices/lab_pin.sym} 740 260 0 0 {name=l31 sig_type=std_logic lab=VSS}
-T {about 180 kOhm between the split tails: Gm1 near 9 uS, linear to about 0.4 V} 810 200 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1520 260 0 0 {name=MP1 W=32 L=4 nf=8 mult=1 model=pfet_01v8 spiceprefix=X
+T {about 45 kOhm between the split tails: Gm1 near 36 uS, linear to about 0.4 V} 810 200 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1520 260 0 0 {name=MP1 W=128 L=4 nf=32 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -80,8 +80,8 @@ C {devices/lab_pin.sym} 1540 290 0 1 {name=l32 sig_type=std_logic lab=D1}
 C {devices/lab_pin.sym} 1500 260 0 0 {name=l33 sig_type=std_logic lab=VPB}
 C {devices/lab_pin.sym} 1540 230 0 1 {name=l34 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1540 260 0 1 {name=l35 sig_type=std_logic lab=VDD}
-T {fold source 4 uA, four fingers of MBP, Vds,sat near 0.12 V} 1570 200 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2280 260 0 0 {name=MP2 W=32 L=4 nf=8 mult=1 model=pfet_01v8 spiceprefix=X
+T {fold source 15 uA, sixteen fingers of MBP, Vds,sat near 0.12 V} 1570 200 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2280 260 0 0 {name=MP2 W=128 L=4 nf=32 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -89,8 +89,8 @@ C {devices/lab_pin.sym} 2300 290 0 1 {name=l36 sig_type=std_logic lab=D2}
 C {devices/lab_pin.sym} 2260 260 0 0 {name=l37 sig_type=std_logic lab=VPB}
 C {devices/lab_pin.sym} 2300 230 0 1 {name=l38 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 2300 260 0 1 {name=l39 sig_type=std_logic lab=VDD}
-T {fold source 4 uA, matches MP1} 2330 200 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3040 260 0 0 {name=MC1 W=8 L=1 nf=2 mult=1 model=pfet_01v8 spiceprefix=X
+T {fold source 15 uA, matches MP1} 2330 200 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3040 260 0 0 {name=MC1 W=32 L=1 nf=8 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -98,8 +98,8 @@ C {devices/lab_pin.sym} 3060 290 0 1 {name=l40 sig_type=std_logic lab=E1}
 C {devices/lab_pin.sym} 3020 260 0 0 {name=l41 sig_type=std_logic lab=VCP}
 C {devices/lab_pin.sym} 3060 230 0 1 {name=l42 sig_type=std_logic lab=D1}
 C {devices/lab_pin.sym} 3060 260 0 1 {name=l43 sig_type=std_logic lab=VDD}
-T {cascode 2 uA, L = 1 keeps D1 and D2 equal} 3090 200 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3800 260 0 0 {name=MC2 W=8 L=1 nf=2 mult=1 model=pfet_01v8 spiceprefix=X
+T {cascode 7 uA, L = 1 keeps D1 and D2 equal} 3090 200 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3800 260 0 0 {name=MC2 W=32 L=1 nf=8 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -107,8 +107,8 @@ C {devices/lab_pin.sym} 3820 290 0 1 {name=l44 sig_type=std_logic lab=GP}
 C {devices/lab_pin.sym} 3780 260 0 0 {name=l45 sig_type=std_logic lab=VCP}
 C {devices/lab_pin.sym} 3820 230 0 1 {name=l46 sig_type=std_logic lab=D2}
 C {devices/lab_pin.sym} 3820 260 0 1 {name=l47 sig_type=std_logic lab=VDD}
-T {cascode 2 uA, its source D2 takes the compensation} 3850 200 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 520 0 0 {name=MM1 W=8 L=4 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
+T {cascode 7 uA, its source D2 takes the compensation} 3850 200 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 520 0 0 {name=MM1 W=32 L=4 nf=8 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -116,8 +116,8 @@ C {devices/lab_pin.sym} 20 490 0 1 {name=l48 sig_type=std_logic lab=E1}
 C {devices/lab_pin.sym} -20 520 0 0 {name=l49 sig_type=std_logic lab=E1}
 C {devices/lab_pin.sym} 20 550 0 1 {name=l50 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 20 520 0 1 {name=l51 sig_type=std_logic lab=VSS}
-T {fold mirror 2 uA, L = 2 for gain and matching} 50 460 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 760 520 0 0 {name=MM2 W=8 L=4 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
+T {fold mirror 7 uA, long for gain and matching} 50 460 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 760 520 0 0 {name=MM2 W=32 L=4 nf=8 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -162,10 +162,10 @@ C {devices/lab_pin.sym} 3780 520 0 0 {name=l69 sig_type=std_logic lab=GN}
 C {devices/lab_pin.sym} 3820 550 0 1 {name=l70 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 3820 520 0 1 {name=l71 sig_type=std_logic lab=VSS}
 T {eight fingers of MRN1: 8 to 12 uA idle, 330 uA or more sinking} 3850 460 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 780 0 0 {name=CC1 W=12 L=12 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 780 0 0 {name=CC1 W=24 L=24 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 750 0 1 {name=l72 sig_type=std_logic lab=D2}
 C {devices/lab_pin.sym} 0 810 0 1 {name=l73 sig_type=std_logic lab=OUTI}
-T {0.25 pF from OUT into the cascode source D2: unity gain near 4.5 MHz with 58 deg or more} 50 720 0 0 0.2 0.2 {}
+T {1.15 pF from OUTI into the cascode source D2: unity gain near 4.8 MHz with 62 deg or more} 50 720 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 760 780 0 0 {name=MBN1 W=4 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -224,7 +224,7 @@ C {devices/lab_pin.sym} 780 1010 0 1 {name=l97 sig_type=std_logic lab=VBP}
 C {devices/lab_pin.sym} 740 1040 0 0 {name=l98 sig_type=std_logic lab=IB}
 C {devices/lab_pin.sym} 780 1070 0 1 {name=l99 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 780 1040 0 1 {name=l100 sig_type=std_logic lab=VSS}
-T {1 uA for the PMOS class-AB stack} 810 980 0 0 0.2 0.2 {}
+T {2 uA for the PMOS class-AB stack; more idle for phase margin at ff_hot} 810 980 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1520 1040 0 0 {name=MRP1 W=1 L=0.5 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -251,7 +251,7 @@ C {devices/lab_pin.sym} 3060 1070 0 1 {name=l109 sig_type=std_logic lab=VBN}
 C {devices/lab_pin.sym} 3020 1040 0 0 {name=l110 sig_type=std_logic lab=VPB}
 C {devices/lab_pin.sym} 3060 1010 0 1 {name=l111 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 3060 1040 0 1 {name=l112 sig_type=std_logic lab=VDD}
-T {1 uA for the NMOS class-AB stack} 3090 980 0 0 0.2 0.2 {}
+T {2 uA for the NMOS class-AB stack} 3090 980 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 3800 1040 0 0 {name=MRN2 W=1 L=0.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
