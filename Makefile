@@ -9,7 +9,9 @@ CONFIG := signoff/lumcsa.toml
 CORNER ?= tt
 RUNS := build/signoff/lumcsa.sim
 
-.PHONY: all setup netlist pulse bench drive buffer_sweep test plots clean
+ROWLESS := drive buffer_sweep buffer_step shaper_block
+
+.PHONY: all setup netlist pulse bench $(ROWLESS) test plots clean
 
 all: netlist
 
@@ -39,7 +41,7 @@ bench: setup netlist
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # benches that no row reads, at every corner
-drive buffer_sweep: setup netlist
+$(ROWLESS): setup netlist
 	for corner in tt ss_cold ff_hot; do signoff sim $(CONFIG) $@ --corner $$corner || exit 1; done
 
 # measurement tests, then the whole sign-off

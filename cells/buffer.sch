@@ -306,11 +306,11 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 2280 1560 0 0 {name=CBC W=32 L=32 MF=1 spicepr
 C {devices/lab_pin.sym} 2280 1530 0 1 {name=l903 sig_type=std_logic lab=VCP}
 C {devices/lab_pin.sym} 2280 1590 0 1 {name=l904 sig_type=std_logic lab=VDD}
 T {2 pF: keeps the bias noise off the cascode gates} 2340 1510 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 3040 1560 0 0 {name=RISO W=1.41 L=14 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 3040 1560 0 0 {name=RISO W=1.41 L=7 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 3040 1530 0 1 {name=l905 sig_type=std_logic lab=OUTI}
 C {devices/lab_pin.sym} 3040 1590 0 1 {name=l906 sig_type=std_logic lab=OUT}
 C {devices/lab_pin.sym} 3020 1560 0 0 {name=l907 sig_type=std_logic lab=VSS}
-T {3.2 kOhm isolation: with the 10 pF load a 32 ns pole outside the loop cuts the buffer noise above 5 MHz} 3100 1510 0 0 0.2 0.2 {}
+T {1.6 kOhm isolation: with the 10 pF load a 16 ns pole outside the loop cuts the buffer noise above 10 MHz} 3100 1510 0 0 0.2 0.2 {}
 C {devices/capa.sym} 3800 1560 0 0 {name=CWO value=20f}
 C {devices/lab_pin.sym} 3800 1530 0 1 {name=l908 sig_type=std_logic lab=OUT}
 C {devices/lab_pin.sym} 3800 1590 0 1 {name=l909 sig_type=std_logic lab=VSS}

@@ -22,12 +22,13 @@ C2/M2 = C1/M1 and both have one end at X and the other at V_in, the pole of the 
 at every corner and at large signals too. Rd = 4.0 kOhm carries the pole-zero current from P into
 OTA1's summing node, which sets the differentiator time constant C2 Rd = 85 ns.
 
-Shaper1 (Rf1 = 13.6 kOhm, Cf1 = 6.25 pF, G1 = 3.40) and shaper2 (Rin2 = 3.0 kOhm, Rf2 = 7.95 kOhm,
-Cf2 = 10.7 pF, G2 = 2.65) are inverting low-pass stages of 85 ns. Shaper1 works about VREF, a replica
+Shaper1 (Rf1 = 13.7 kOhm, Cf1 = 5.70 pF, G1 = 3.42, 78 ns) and shaper2 (Rin2 = 3.0 kOhm,
+Rf2 = 7.95 kOhm, Cf2 = 10.7 pF, G2 = 2.65, 85 ns) are inverting low-pass stages. Shaper1 works about VREF, a replica
 of V_in made by a pfet at the input device's current density and filtered by 500 kOhm and 25 pF.
 Shaper2's + input is a 530/200 kOhm divider from VPRE to VREFB, filtered by 20 pF, which places its
-output baseline at VPRE. VREFB is a low-impedance copy of VREF. The class-AB buffer follows S2 into
-the 10 pF load.
+output baseline at VPRE. VREFB is a low-impedance copy of VREF. The class-AB buffer follows S2 and drives the
+10 pF load through 1.6 kOhm, whose 16 ns pole lies outside the buffer's loop and is the last pole
+of the shaping.
 
 Pins
 ----
@@ -74,56 +75,81 @@ The slow corner is ss at 1.71 V and 0 C with resistors and capacitors high, the 
      - Limit
    * - Gain
      - 1 pC
-     - 0.453
-     - 0.504
-     - 0.536
+     - 0.462
+     - 0.510
+     - 0.522
      - 0.45 to 0.55 V/pC
    * - FWHM
      - 1 pC
-     - 386
-     - 313
-     - 241
+     - 379
+     - 308
+     - 242
      - 200 to 400 ns
    * - Undershoot
      - 2 pC, 20 us after the peak
+     - 0.01
      - 0.02
-     - 0.02
-     - 0.04
+     - 0.06
      - 1 % of peak
    * - INL
      - 0.25 to 2 pC
-     - 0.33
      - 0.06
-     - 0.62
+     - 0.19
+     - 0.63
      - 1 % of full scale
    * - ENC
      - 10 pF, 100 Hz to 1 GHz
      -
-     - 13,900
+     - 5,100
      -
      - 1500 e- rms
    * - Baseline sigma
      - 30 mismatch samples
      -
-     - 13.1
+     - 9.5
      -
      - 15 mV
    * - Power
      - idle, VDD and VPRE
      -
-     - 0.828
+     - 0.896
      -
      - 0.95 mW
    * - Settling after power-up
      - 10 us supply ramp, within 5 mV
-     - 97
-     - 82
-     - 82
+     - 100
+     - 92
+     - 85
      - 500 us
+   * - Lowest X
+     - 2 pC
+     - 0.31
+     - 0.42
+     - 0.55
+     - above 0.14 V
+   * - Peak sink current at X
+     - 2 pC
+     - 252
+     - 227
+     - 225
+     - uA
+   * - VREF - V_in
+     - idle
+     - 9.6
+     - 8.0
+     - 6.4
+     - mV
+   * - tau1
+     - from the X decay after 1 pC
+     - 3.4
+     - 3.8
+     - 5.1
+     - us
 
 ENC is the output noise of ``.noise``, integrated from 100 Hz to 1 GHz, divided by the transient gain
-of the same run. It does not meet its limit. The output buffer dominates it, and the low-frequency
-part below 100 kHz, which a digitizer's pedestal subtraction would remove, is about 2,600 e- of it (integrated apart, noise bench at tt).
+of the same run. It does not meet its limit. The output buffer gives about 4,600 e-, the two shaper
+OTAs with their resistors 1,800 e-, the preamp 1,000 e- and the bias block 700 e-. The part below
+100 kHz, which a digitizer's pedestal subtraction would remove, is about 1,400 e- of the total.
 
 The output for 1 pC at each corner:
 
@@ -178,5 +204,5 @@ front-end circuits for the LEPS2 TPC" (Kyoto University), sections 3.2 and 3.3.
      - FWHM near 300 ns for the 40 MS/s digitizer
    * - Power
      - about 7 mW per channel
-     - 0.83 mW per channel
+     - 0.90 mW per channel
      - some 10,000 pads in one cooling budget

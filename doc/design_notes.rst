@@ -67,41 +67,52 @@ Gain at tt with the real buffer
 -------------------------------
 
 With transistor OTAs and buffer in place the gain at tt fell to 0.449 V/pC. The buffer's closed-loop
-bandwidth is 4 to 6 MHz and the OTAs add about 20 ns of peaking time. G1 is now 3.40 (Rf1 13.6 kOhm,
-Cf1 6.25 pF), which centres the gain between ss_cold (0.453) and ff_hot (0.536).
+bandwidth is 4 to 6 MHz and the OTAs add about 20 ns of peaking time. The output isolation pole
+(16 ns) later took another 2 %. G1 is now 3.42 (Rf1 13.7 kOhm) and shaper1's pole is 78 ns
+(Cf1 5.70 pF), which centres the gain between ss_cold (0.462) and ff_hot (0.522) and keeps the FWHM
+at ss_cold at 379 ns.
 
 Buffer offset and phase margin
 ------------------------------
 
 The first buffer had an offset sigma of 18 mV, which put the baseline sigma at 22 mV against 15. Its
-degenerated native pair has a transconductance of about 9 uS, so the small fold and mirror devices'
-mismatch appeared at the input magnified. Those devices and the native pair are now four times larger
-in area, which brings the buffer to 6.2 mV and the channel to 13.1 mV. The larger fold nodes cost
-phase margin at ff_hot (33 deg with the old 0.25 pF compensation), so the output stage idles at twice
-the current and the compensation is 0.29 pF, which gives 52 deg at ff_hot.
+degenerated native pair had a transconductance of about 9 uS, so the small fold and mirror devices'
+mismatch appeared at the input magnified. Those devices and the native pair are now larger in area
+and carry four times the current, which brings the buffer to 3.7 mV and the channel to 9.5 mV. The
+larger fold nodes cost phase margin at ff_hot (33 deg with the old 0.25 pF compensation), so the
+output stage idles at twice the current and the compensation is 1.15 pF, which gives 63 deg.
 
 Noise
 -----
 
-The ENC row (1500 e-) is not met. Four attempts have been made.
+The ENC row (1500 e-) is not met. Six attempts have been made, each measured with the noise bench
+at tt.
 
-1. First channel on transistors: 17,200 e- at tt, of which the buffer gave 11,600 e-, OTA1 3,000 e-
-   and OTA2 2,200 e-.
-2. Preamp and bias: a wider input device (1000/0.5 um), longer mirror and load devices, and filtered
+1. First channel on transistors: 17,200 e-, of which the buffer gave 11,600 e-, OTA1 3,000 e- and
+   OTA2 2,200 e-.
+2. Preamp and bias: a wider input device (1000/0.5 um), longer mirror and load devices and filtered
    bias gates brought the preamp to 1,080 e- and the bias block to 1,000 e-. The channel read
    15,300 e-, still led by the buffer.
 3. A class-AB transconductor buffer with the load as its dominant pole reached about 1,450 e- on its
    own block bench, but slewed at ff_hot and was not put into the channel.
-4. Bypass capacitors on the buffer's fold and cascode bias lines and larger fold devices brought the
-   channel to 13,900 e-. What remains in the buffer is the thermal noise of its fold and mirror
-   devices, referred to the input through the 9 uS transconductance of the degenerated pair. The
-   degeneration is there because the follower lags the pulse by about 0.35 V at a 4.5 MHz loop
-   bandwidth, so the pair must stay linear over that range.
+4. Bypass capacitors on the buffer's fold and cascode bias lines: 13,900 e-.
+5. An isolation resistor of 3.2 kOhm between the buffer and the 10 pF load adds a 32 ns pole outside
+   the buffer's loop, which cuts its noise above 5 MHz (8,480 e-). The buffer's input stage then got
+   four times the current with a quarter of the degeneration, which keeps its linear range and
+   quarters the referred noise of its fold devices (5,150 e-).
+6. OTA1 and OTA2 got larger, more weakly inverted input pairs (OTA2's is nfet_01v8_lvt for its low
+   1/f noise), degenerated loads and filtered tails: OTA1 fell from 2,480 to 1,250 e- and OTA2 from
+   1,670 to 900 e-. The channel read 4,570 e-. At 2 pC, though, the buffer output glitched by
+   0.25 V on the falling edge with 3.2 kOhm in series with the load, so the isolation resistor is now
+   1.6 kOhm (16 ns) and the channel reads 5,100 e-.
 
-By hand, the buffer alone needs an effective compensation capacitance near 10 pF (the load itself)
-and a class-AB input stage that can deliver about 120 uA to reach 300 to 500 e-. OTA1's noise reaches
-the input through C1 = 4.3 pF, so it must be 3 to 4 nV/rtHz, about 50 uA in its input pair. Both fit
-the power row only with less current in the preamp mirror branch.
+What remains is the buffer (4,600 e-, the thermal noise of its fold and mirror devices referred
+through a 36 uS input stage), the shapers with their resistors (1,800 e-), the preamp (1,000 e-) and
+the bias block (700 e-). Rf1 and Rd alone give about 720 e-, and their values follow from G1 and C2.
+By hand, the buffer needs an effective compensation capacitance near 10 pF (the load itself) and a
+class-AB input stage that can deliver about 120 uA to reach 300 to 500 e-, and OTA1 needs about
+45 uA in each input device to reach 4 nV/rtHz. The channel now draws 0.896 mW of its 0.95 mW, so
+either needs current taken from the preamp's mirror branch.
 
 Cap model multiplier
 --------------------

@@ -29,14 +29,14 @@ runs named in the last column.
      - Blocks ENC
      - Noise is budgeted at OUT for every stage, and the noise bench lists the largest contributors
        from ``.noise``.
-     - Noise bench at tt. Open: 15,300 e- against 1500, led by the output buffer, then OTA1 and OTA2.
+     - Noise bench at tt. Open: 5,100 e- against 1500, led by the output buffer, then the shapers.
    * - R3
      - A unity-gain buffer whose input follows OUT down to 0.2 V clips with a pfet_01v8 or nfet_01v8
        pair.
      - Blocks INL
      - The buffer input is a native nfet_03v3_nvt pair with no hand-over inside the swing.
      - ``make buffer_sweep`` (0.2 to 1.6 V, every corner) and the linearity bench at every corner
-       (INL 0.44 % or less). Closed for range.
+       (INL 0.63 % or less). Closed for range.
    * - R4
      - The shaper2 divider pulled its level-shift current through the filtered VREF.
      - Risks gain and INL
@@ -48,8 +48,9 @@ runs named in the last column.
      - Risks INL and gain
      - C1 = 4.3 pF and C2 = 21.5 pF. X is driven by an NMOS common-source sink, which works into
        triode near 0.14 V.
-     - Drive bench (``make drive``) prints the lowest X at 2 pC at every corner. The crossing run
-       with low cap at ss and 0 C has not been run yet.
+     - Drive bench (``make drive``) prints the lowest X at 2 pC: 0.31 V at ss_cold. The crossing
+       run at ss, 0 C, 1.71 V with res and cap low gives 0.19 V, and there the gain is 0.582 V/pC,
+       above its row. Listed as ``crossings`` in the pending list until the trim is built.
    * - R6
      - At 2 pC, X must sink about 250 uA, and OTA1, OTA2 and the buffer must move about 160 uA.
      - Risks INL and gain
@@ -61,18 +62,20 @@ runs named in the last column.
      - With VFB = VDD - 0.20 V, M1 sits at threshold at ff_hot and the square-law M2 compresses 2 pC.
      - Risks INL and model
      - VFB = VDD - 0.10 V, unit devices W/L = 0.42/16.
-     - Pulse bench prints ``tau1`` at every corner (3.4 to 5.1 us); linearity bench at ff_hot. Closed.
+     - Pulse bench prints ``tau1`` at every corner (3.4 to 5.1 us); linearity bench at ff_hot
+       (0.63 %). Closed.
    * - R8
      - cap_mim_m3_1 moves by +12.0 % and -11.4 %, wider than the gain window.
      - Blocks gain at the cap corners
      - Gain is centred at tt. The two-bit Rf2 trim is listed as not built.
-     - Pulse bench, untrimmed: 0.452 V/pC at ss_cold, 0.503 at tt, 0.528 at ff_hot. The trimmed run
-       waits for the trim.
+     - Pulse bench, untrimmed: 0.462 V/pC at ss_cold, 0.510 at tt, 0.522 at ff_hot. At the crossings
+       with the passives against the transistors the gain reaches 0.582 and 0.407. Open until the
+       trim is built.
    * - R9
      - The offset budget used the wrong gains; with an ordinary OTA2 the baseline sigma is 14.9 mV.
      - Risks baseline sigma
      - OTA2 has a large-area input pair. The baseline bench prints the offset of each stage.
-     - Baseline row, 30 samples. Open: 17.1 mV, led by the output buffer's own offset.
+     - Baseline row, 30 samples: 9.5 mV after the buffer's devices were enlarged. Closed.
    * - R10
      - OTA1's inputs sit at VREF, 0.66 V at ss_cold, below the range of a pfet_01v8 pair.
      - Blocks function at ss_cold
@@ -90,4 +93,5 @@ runs named in the last column.
      - The start-up bench first takes the working baseline from an operating-point run in the same
        deck, measures settling against it, then injects 1 pC after the ramp and fails the run if the
        gain lies outside 0.45 to 0.55 V/pC.
-     - Start-up bench at every corner (81 to 97 us). Closed.
+     - Start-up bench at every corner (85 to 100 us), and ``tests/test_measure.py`` with a record
+       that settles at a rail, which must fail. Closed.

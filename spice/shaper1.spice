@@ -6,11 +6,11 @@
 * input resistor, 4.0 kOhm: with C2 (21.5 pF) it sets the 85 ns differentiator
 XRD P SUM VSS sky130_fd_pr__res_high_po W=1.41 L=16.14 mult=1
 
-* feedback, 14.0 kOhm for a gain of 3.51, 5.56 pF for 78 ns
-* G1 is raised from 3.00 and its pole shortened to make up for the output isolation pole (32 ns)
+* feedback, 13.7 kOhm for a gain of 3.42, 5.70 pF for 78 ns
+* G1 is raised from 3.00 and its pole shortened to make up for the output isolation pole (16 ns)
 * and to centre the gain between ss_cold and ff_hot.
-XRF1 SUM S1 VSS sky130_fd_pr__res_high_po W=1.41 L=59.4 mult=1
-XCF1 SUM S1 sky130_fd_pr__cap_mim_m3_1 W=52.6 L=52.6
+XRF1 SUM S1 VSS sky130_fd_pr__res_high_po W=1.41 L=57.9 mult=1
+XCF1 SUM S1 sky130_fd_pr__cap_mim_m3_1 W=53.27 L=53.27
 
 * bottom plate of CF1 on the OTA output, wire loads
 CBF1 S1 VSS 106f

@@ -29,20 +29,21 @@ with res and cap high, and ff, 1.89 V, 70 C with res and cap low.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| Gain at 1 pC | 0.45 to 0.55 V/pC | 0.504 | 0.453 | 0.536 | met |
-| FWHM at 1 pC | 200 to 400 ns | 311 | 386 | 241 | met |
-| Undershoot at 2 pC | 1 % or less | 0.02 | 0.02 | 0.04 | met |
+| Gain at 1 pC | 0.45 to 0.55 V/pC | 0.510 | 0.462 | 0.522 | met |
+| FWHM at 1 pC | 200 to 400 ns | 308 | 379 | 242 | met |
+| Undershoot at 2 pC | 1 % or less | 0.02 | 0.01 | 0.06 | met |
 | Undershoot, 30 mismatch samples | 1 % or less | 0.11 | | | met |
-| INL, 0.25 to 2 pC | 1 % or less | 0.06 | 0.33 | 0.62 | met |
-| ENC with 10 pF | 1500 e- or less | 13,900 | | | not met |
-| Baseline sigma, 30 samples | 15 mV or less | 13.1 | | | met |
-| Power | 0.95 mW or less | 0.828 | | | met |
-| Phase margin, preamp | 45 deg or more | 71 | 72 | 76 | met |
-| Phase margin, shaper1 | 45 deg or more | 81 | 81 | 77 | met |
-| Phase margin, shaper2 | 45 deg or more | 90 | 97 | 87 | met |
-| Phase margin, buffer | 45 deg or more | 67 | 74 | 52 | met |
-| Settling after a 10 us ramp | 500 us or less | 82 | 97 | 82 | met |
+| INL, 0.25 to 2 pC | 1 % or less | 0.19 | 0.06 | 0.63 | met |
+| ENC with 10 pF | 1500 e- or less | 5,100 | | | not met |
+| Baseline sigma, 30 samples | 15 mV or less | 9.5 | | | met |
+| Power | 0.95 mW or less | 0.896 | | | met |
+| Phase margin, preamp | 45 deg or more | 71 | 74 | 75 | met |
+| Phase margin, shaper1 | 45 deg or more | 75 | 79 | 73 | met |
+| Phase margin, shaper2 | 45 deg or more | 70 | 80 | 65 | met |
+| Phase margin, buffer | 45 deg or more | 74 | 80 | 63 | met |
+| Settling after a 10 us ramp | 500 us or less | 92 | 100 | 85 | met |
 | Model peak against transistors | 3 % or less | | | | model not built |
+| MOS resistor ratio spread, 30 samples (stretch) | none | 1.9 % | | | recorded |
 
 What is not met or not built stands in [signoff/pending](signoff/pending), which the sign-off run
 prints. The equivalent noise charge is the open row. Its causes and the attempts so far are in
