@@ -90,7 +90,7 @@ Other targets:
 | `lumcsa/` | measurements (numpy, scipy), the bench post-processing and the plots |
 | `tests/` | pytest tests of the measurements; own inputs in `tests/cases/` |
 | `signoff/` | the configuration, the locked limits, the pending list and the planted fault |
-| `doc/` | datasheet, design review, design notes and the datasheet curves |
+| `doc/` | datasheet, design review, design notes, and the datasheet curves that `make plots` generates |
 
 The design has no logic, so there is no logic bench or flow. The planted fault
 `signoff/faults/c1_doubled.patch` draws C1 at twice its area, and the sign-off run checks that the
