@@ -9,7 +9,6 @@ T {Input and fold} 480 -140 0 0 0.35 0.35 {}
 T {Output to X} 1000 -140 0 0 0.35 0.35 {}
 T {Feedback} 1520 -140 0 0 0.35 0.35 {}
 T {Pole-zero} 2040 -140 0 0 0.35 0.35 {}
-T {} 2560 -140 0 0 0.35 0.35 {}
 T {Wire loads} 3080 -140 0 0 0.35 0.35 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=Mib W=2 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -91,7 +90,7 @@ C {devices/lab_pin.sym} 1060 -30 0 1 {name=l34 sig_type=std_logic lab=X}
 C {devices/lab_pin.sym} 1020 0 0 0 {name=l35 sig_type=std_logic lab=G}
 C {devices/lab_pin.sym} 1060 30 0 1 {name=l36 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1060 0 0 1 {name=l37 sig_type=std_logic lab=VSS}
-T {sink, 40 uA idle, 250 uA at X = 0.14 V} 1100 -50 0 0 0.2 0.2 {}
+T {sink, 25 uA idle, 250 uA at X = 0.14 V} 1100 -50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1040 160 0 0 {name=Mpx W=30 L=4 nf=3 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -104,7 +103,7 @@ T {pull-up, 25 uA; recovery needs a few uA} 1100 110 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1040 320 0 0 {name=Cc W=40 L=40 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 1040 290 0 1 {name=l42 sig_type=std_logic lab=G}
 C {devices/lab_pin.sym} 1040 350 0 1 {name=l43 sig_type=std_logic lab=CZ}
-T {Miller 3.2 pF, 70 deg at every corner} 1100 270 0 0 0.2 0.2 {}
+T {Miller 3.2 pF, 71 to 75 deg over the corners} 1100 270 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1040 480 0 0 {name=Rz W=1 L=10 mult=1 model=res_high_po spiceprefix=X}
 C {devices/lab_pin.sym} 1040 450 0 1 {name=l44 sig_type=std_logic lab=CZ}
 C {devices/lab_pin.sym} 1040 510 0 1 {name=l45 sig_type=std_logic lab=X}
@@ -122,7 +121,7 @@ C {devices/lab_pin.sym} 1580 130 0 1 {name=l49 sig_type=std_logic lab=X}
 C {devices/lab_pin.sym} 1540 160 0 0 {name=l50 sig_type=std_logic lab=VFB}
 C {devices/lab_pin.sym} 1580 190 0 1 {name=l51 sig_type=std_logic lab=IN}
 C {devices/lab_pin.sym} 1580 160 0 1 {name=l52 sig_type=std_logic lab=VSS}
-T {unit, tau1 3.5 to 7.3 us} 1620 110 0 0 0.2 0.2 {}
+T {unit, tau1 3.4 to 5.1 us at 1 pC} 1620 110 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2080 0 0 0 {name=C2a W=46.4 L=46.4 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 2080 -30 0 1 {name=l53 sig_type=std_logic lab=P}
 C {devices/lab_pin.sym} 2080 30 0 1 {name=l54 sig_type=std_logic lab=X}

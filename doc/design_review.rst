@@ -56,8 +56,9 @@ runs named in the last column.
      - Risks INL and gain
      - X is pulled down by an NMOS sink whose gate is the preamp's gain node, so the sink current is
        not limited by a bias. The OTAs and the buffer have class-AB outputs.
-     - Drive bench prints the lowest X, the peak sink current at X and the peak buffer currents at
-       every corner. Closed.
+     - Drive bench (``make drive``) at every corner: X sinks 252 uA at ss_cold and 225 uA at ff_hot,
+       OTA1 sources up to 244 uA, OTA2 sinks up to 194 uA and the buffer up to 100 uA, all at ff_hot.
+       Closed.
    * - R7
      - With VFB = VDD - 0.20 V, M1 sits at threshold at ff_hot and the square-law M2 compresses 2 pC.
      - Risks INL and model

@@ -52,8 +52,8 @@ prints. The equivalent noise charge is the open row. Its causes and the attempts
 
 ## Getting started
 
-The machine needs ngspice, xschem, Magic, the SKY130 kit (sky130A) under `PDK_ROOT` (default
-`/opt/pdk`), Python 3 and the `signoff` command. `signoff` is the project's sign-off tool. Its last
+The machine needs ngspice, xschem, the SKY130 kit (sky130A) under `PDK_ROOT` (default `/opt/pdk`),
+Python 3 and the `signoff` command. `signoff` is the project's sign-off tool. Its last
 line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that
 failed stands in the pending list. The Python packages (numpy, scipy, matplotlib, pytest) are
 installed from `requirements.txt` by both commands below.
@@ -67,8 +67,9 @@ Run the measurement tests and then the whole sign-off:
 
     make test
 
-`.ci/run` installs what the build uses and runs `make test`. The whole sign-off run took 2 min 50 s
-of wall time on 8 cores.
+`.ci/run` installs what the build uses, prints the pending list and runs `make test`. On a clean
+clone with an empty HOME it took 1 min 48 s of wall time on 8 cores, of which the sign-off run took
+about 85 s.
 
 Other targets:
 
@@ -76,7 +77,7 @@ Other targets:
 |---|---|
 | `make netlist` | netlists the xschem leaves into `build/xschem` |
 | `make bench BENCH=noise CORNER=ss_cold` | runs one bench at one corner |
-| `make drive` | 2 pC at every corner: lowest X, peak sink current at X, peak buffer currents |
+| `make drive` | 2 pC at every corner: lowest X and the peak output currents of the preamp, OTA1, OTA2 and the buffer |
 | `make buffer_sweep` | sweeps the buffer input from 0.2 to 1.6 V at every corner |
 | `make plots` | simulates and redraws the datasheet curves in `doc/` |
 
