@@ -23,30 +23,30 @@ so C1/M1 = C2/M2 holds over process, temperature and signal. The datasheet is
 
 ## Results
 
-Figures come from the schematic (no layout is extracted yet), from the run of `make test` recorded
-below (`signoff run signoff/lumcsa.toml`, 2026-12-22). The slow and fast corners are ss, 1.71 V, 0 C
-with res and cap high, and ff, 1.89 V, 70 C with res and cap low.
+Figures come from the schematic (no layout is extracted yet), from the sign-off run that `make test`
+makes (`signoff run signoff/lumcsa.toml` on 2026-12-22), each from the bench named in its row. The
+slow and fast corners are ss, 1.71 V, 0 C with res and cap high, and ff, 1.89 V, 70 C with res and
+cap low.
 
-| Row | Limit | tt | ss_cold | ff_hot | Status |
-|---|---|---|---|---|---|
-| Gain at 1 pC | 0.45 to 0.55 V/pC | 0.510 | 0.462 | 0.522 | met |
-| FWHM at 1 pC | 200 to 400 ns | 308 | 379 | 242 | met |
-| Undershoot at 2 pC | 1 % or less | 0.02 | 0.01 | 0.06 | met |
-| Undershoot, 30 mismatch samples | 1 % or less | 0.11 | | | met |
-| INL, 0.25 to 2 pC | 1 % or less | 0.19 | 0.06 | 0.63 | met |
-| ENC with 10 pF | 1500 e- or less | 5,100 | | | not met |
-| Baseline sigma, 30 samples | 15 mV or less | 9.5 | | | met |
-| Power | 0.95 mW or less | 0.896 | | | met |
-| Phase margin, preamp | 45 deg or more | 71 | 74 | 75 | met |
-| Phase margin, shaper1 | 45 deg or more | 75 | 79 | 73 | met |
-| Phase margin, shaper2 | 45 deg or more | 70 | 80 | 65 | met |
-| Phase margin, buffer | 45 deg or more | 74 | 80 | 63 | met |
-| Settling after a 10 us ramp | 500 us or less | 92 | 100 | 85 | met |
-| Model peak against transistors | 3 % or less | | | | model not built |
-| MOS resistor ratio spread, 30 samples (stretch) | none | 1.9 % | | | recorded |
+| Row | Bench | Limit | tt | ss_cold | ff_hot | Status |
+|---|---|---|---|---|---|---|
+| Gain at 1 pC | pulse | 0.45 to 0.55 V/pC | 0.510 | 0.462 | 0.522 | met |
+| FWHM at 1 pC | pulse | 200 to 400 ns | 308 | 379 | 242 | met |
+| Undershoot at 2 pC | undershoot | 1 % or less | 0.02 | 0.01 | 0.06 | met |
+| Undershoot, 30 mismatch samples | undershoot | 1 % or less | 0.11 | | | met |
+| INL, 0.25 to 2 pC | linearity | 1 % or less | 0.19 | 0.06 | 0.63 | met |
+| ENC with 10 pF | noise | 1500 e- or less | 5,100 | | | not met |
+| Baseline sigma, 30 samples | baseline | 15 mV or less | 9.5 | | | met |
+| Power | power | 0.95 mW or less | 0.896 | | | met |
+| Phase margin, preamp | loops | 45 deg or more | 71 | 74 | 75 | met |
+| Phase margin, shaper1 | loops | 45 deg or more | 75 | 79 | 73 | met |
+| Phase margin, shaper2 | loops | 45 deg or more | 70 | 80 | 65 | met |
+| Phase margin, buffer | loops | 45 deg or more | 74 | 80 | 63 | met |
+| Settling after a 10 us ramp | startup | 500 us or less | 92 | 100 | 85 | met |
+| Model peak against transistors | model | 3 % or less | | | | model not built |
+| MOS resistor ratio spread, 30 samples (stretch) | mosratio | none | 1.9 % | | | recorded |
 
-What is not met or not built stands in [signoff/pending](signoff/pending), which the sign-off run
-prints. The equivalent noise charge is the open row. Its causes and the attempts so far are in
+What is not met or not built stands in [signoff/pending](signoff/pending), which CI prints. The equivalent noise charge is the open row. Its causes and the attempts so far are in
 [doc/design_notes.rst](doc/design_notes.rst), and the design review with its status is in
 [doc/design_review.rst](doc/design_review.rst).
 
