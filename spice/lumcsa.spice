@@ -1,7 +1,6 @@
 * lumcsa channel
-* One channel: preamp with MOS feedback and pole-zero, two low-pass stages, output buffer, bias.
-* Positive input charge; OUT falls from VPRE by 0.50 V/pC.
 
+* blocks in signal order
 .subckt lumcsa IN OUT VFB VPRE IBIAS VDD VSS
 Xbias IBIAS VREF VREFB IBCSA IBOTA1 IBOTA2 IBBUF VDD VSS bias
 Xcsa IN P VFB VDD VSS IBCSA csa_core
