@@ -1,6 +1,6 @@
 * first low-pass stage
 
-* passive network, also probed by the loop-gain bench
+* passive network
 .subckt shaper1_network P SUM S1 VSS
 
 * input resistor, 4.0 kOhm: with C2 (21.5 pF) it sets the 85 ns differentiator

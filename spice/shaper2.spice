@@ -1,6 +1,6 @@
 * second low-pass stage with baseline shift
 
-* passive network, also probed by the loop-gain bench
+* passive network
 .subckt shaper2_network S1 SUM S2 REF VPRE VREFB VSS
 
 * input resistor, 3.00 kOhm
