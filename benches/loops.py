@@ -20,6 +20,7 @@ LOOPS = [
     ("shaper1", "ota_lvt", "xdut.xsh1.xota", "OUT", None),
     ("shaper2", "ota_n", "xdut.xsh2.xota", "OUT", None),
     ("buffer", "buffer", "xdut.xbuf", "OUTI", ["XMPO", "XMNO", "XCC1"]),
+    ("vrefb", "bias", "xdut.xbias", "VREFB", ["XMsk", "XMpu", "XRzb"]),
 ]
 
 ROOT = Path(__file__).resolve().parent.parent

@@ -160,7 +160,7 @@ C {devices/lab_pin.sym} 2100 -30 0 1 {name=l67 sig_type=std_logic lab=VREFB}
 C {devices/lab_pin.sym} 2060 0 0 0 {name=l68 sig_type=std_logic lab=O1}
 C {devices/lab_pin.sym} 2100 30 0 1 {name=l69 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 2100 0 0 1 {name=l70 sig_type=std_logic lab=VSS}
-T {sinks the level-shift current, 60 uA at ss_cold} 2140 -50 0 0 0.2 0.2 {}
+T {sink for the pull-up current and the divider current of 0.6 uA} 2140 -50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2080 160 0 0 {name=Mpu W=64 L=8 nf=8 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -170,10 +170,10 @@ C {devices/lab_pin.sym} 2060 160 0 0 {name=l72 sig_type=std_logic lab=PBF}
 C {devices/lab_pin.sym} 2100 190 0 1 {name=l73 sig_type=std_logic lab=VREFB}
 C {devices/lab_pin.sym} 2100 160 0 1 {name=l74 sig_type=std_logic lab=VDD}
 T {pull-up 10 uA} 2140 110 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2080 320 0 0 {name=Ccb W=15 L=15 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2080 320 0 0 {name=Ccb W=30 L=30 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 2080 290 0 1 {name=l75 sig_type=std_logic lab=O1}
 C {devices/lab_pin.sym} 2080 350 0 1 {name=l76 sig_type=std_logic lab=CZB}
-T {Miller 0.45 pF} 2140 270 0 0 0.2 0.2 {}
+T {Miller 1.8 pF, 66 to 71 deg} 2140 270 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 2080 480 0 0 {name=Rzb W=1 L=10 mult=1 model=res_high_po spiceprefix=X}
 C {devices/lab_pin.sym} 2080 450 0 1 {name=l77 sig_type=std_logic lab=CZB}
 C {devices/lab_pin.sym} 2080 510 0 1 {name=l78 sig_type=std_logic lab=VREFB}
@@ -191,7 +191,7 @@ C {devices/capa.sym} 2600 160 0 0 {name=Cwrefb value=50f}
 C {devices/lab_pin.sym} 2600 130 0 1 {name=l84 sig_type=std_logic lab=VREFB}
 C {devices/lab_pin.sym} 2600 190 0 1 {name=l85 sig_type=std_logic lab=VSS}
 T {wire, VREFB} 2660 110 0 0 0.2 0.2 {}
-C {devices/capa.sym} 2600 320 0 0 {name=Cbzb value=7f}
+C {devices/capa.sym} 2600 320 0 0 {name=Cbzb value=27f}
 C {devices/lab_pin.sym} 2600 290 0 1 {name=l86 sig_type=std_logic lab=CZB}
 C {devices/lab_pin.sym} 2600 350 0 1 {name=l87 sig_type=std_logic lab=VSS}
 T {bottom plate of Ccb} 2660 270 0 0 0.2 0.2 {}

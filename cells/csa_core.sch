@@ -90,7 +90,7 @@ C {devices/lab_pin.sym} 1060 -30 0 1 {name=l34 sig_type=std_logic lab=X}
 C {devices/lab_pin.sym} 1020 0 0 0 {name=l35 sig_type=std_logic lab=G}
 C {devices/lab_pin.sym} 1060 30 0 1 {name=l36 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1060 0 0 1 {name=l37 sig_type=std_logic lab=VSS}
-T {sink, 25 uA idle, 250 uA at X = 0.14 V} 1100 -50 0 0 0.2 0.2 {}
+T {sink, 25 uA idle, 250 uA with X at 0.19 V} 1100 -50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1040 160 0 0 {name=Mpx W=30 L=4 nf=3 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"

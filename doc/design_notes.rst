@@ -56,6 +56,13 @@ the low loop gain of the preamp at X, so their loop gains gain phase between 100
 shaper2's crosses unity twice. The bench now folds the phase into the range -180 to 180 deg at every
 crossing and reports the worst margin.
 
+VREFB amplifier margin
+----------------------
+
+Once the loop bench also broke the VREFB amplifier's loop, it read 34 to 38 deg of phase margin. The
+amplifier was compensated for the 43 uA that the first divider drew, and with 0.6 uA its output pole
+stays low. Its Miller capacitor is now 1.8 pF, which gives 66 to 71 deg at 2.7 to 2.9 MHz.
+
 Weak PMOS diodes in the bias
 ----------------------------
 
