@@ -59,9 +59,9 @@ crossing and reports the worst margin.
 VREFB amplifier margin
 ----------------------
 
-Once the loop bench also broke the VREFB amplifier's loop, it read 34 to 38 deg of phase margin. The
-amplifier was compensated for the 43 uA that the first divider drew, and with 0.6 uA its output pole
-stays low. Its Miller capacitor is now 1.8 pF, which gives 66 to 71 deg at 2.7 to 2.9 MHz.
+Once the loop bench also broke the VREFB amplifier's loop, it read 34 to 38 deg of phase margin at
+8.6 MHz. Its output sink idles at the 10 uA of its pull-up, so the output pole lies close to that
+crossing. The Miller capacitor is now 1.8 pF, which gives 66 to 71 deg at 2.7 to 2.9 MHz.
 
 Weak PMOS diodes in the bias
 ----------------------------
