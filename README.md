@@ -68,8 +68,8 @@ Run the measurement tests and then the whole sign-off:
     make test
 
 `.ci/run` installs what the build uses, prints the pending list and runs `make test`. On a clean
-clone with an empty HOME it took 1 min 48 s of wall time on 8 cores, of which the sign-off run took
-about 85 s.
+clone with an empty HOME it took 1 min 55 s of wall time on 8 cores, of which the sign-off run took
+about 95 s.
 
 Other targets:
 
