@@ -12,7 +12,7 @@ C {devices/lab_pin.sym} 20 -30 0 1 {name=l1 sig_type=std_logic lab=IB}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=IB}
 C {devices/lab_pin.sym} 20 30 0 1 {name=l3 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l4 sig_type=std_logic lab=VSS}
-T {IB diode, 5 uA, five 2 um fingers: the unit of every NMOS mirror} 50 -60 0 0 0.2 0.2 {}
+T {IB diode, 5 uA, five 4 um fingers: the unit of every NMOS mirror} 50 -60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 760 0 0 0 {name=MT1 W=32 L=4 nf=8 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -152,7 +152,7 @@ C {devices/lab_pin.sym} 3060 550 0 1 {name=l64 sig_type=std_logic lab=OUTI}
 C {devices/lab_pin.sym} 3020 520 0 0 {name=l65 sig_type=std_logic lab=GP}
 C {devices/lab_pin.sym} 3060 490 0 1 {name=l66 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 3060 520 0 1 {name=l67 sig_type=std_logic lab=VDD}
-T {eight fingers of MRP1: 8 to 12 uA idle, 250 uA or more sourcing, lvt so GP - GN > 0.35 V at 1.71 V} 3090 460 0 0 0.2 0.2 {}
+T {eight fingers of MRP1, 10 uA idle; lvt so GP - GN > 0.35 V at 1.71 V} 3090 460 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3800 520 0 0 {name=MNO W=8 L=0.5 nf=8 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -161,7 +161,7 @@ C {devices/lab_pin.sym} 3820 490 0 1 {name=l68 sig_type=std_logic lab=OUTI}
 C {devices/lab_pin.sym} 3780 520 0 0 {name=l69 sig_type=std_logic lab=GN}
 C {devices/lab_pin.sym} 3820 550 0 1 {name=l70 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 3820 520 0 1 {name=l71 sig_type=std_logic lab=VSS}
-T {eight fingers of MRN1: 8 to 12 uA idle, 330 uA or more sinking} 3850 460 0 0 0.2 0.2 {}
+T {eight fingers of MRN1, 10 uA idle} 3850 460 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 780 0 0 {name=CC1 W=24 L=24 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 750 0 1 {name=l72 sig_type=std_logic lab=D2}
 C {devices/lab_pin.sym} 0 810 0 1 {name=l73 sig_type=std_logic lab=OUTI}

@@ -189,7 +189,7 @@ front-end circuits for the LEPS2 TPC" (Kyoto University), sections 3.2 and 3.3.
    * - Preamp feedback
      - C1 = 3 pF, C2 = 10 pF, M1 : M2 = 3 : 10 units
      - C1 = 4.3 pF, C2 = 21.5 pF, M1 : M2 = 1 : 5 units
-     - X must stay above 0.14 V at 2 pC with cap high at ss and 0 C
+     - X must stay above 0.14 V at 2 pC with low cap at ss and 0 C
    * - MOS resistor gates
      - the Vpre pin, which also set the output offset
      - VFB = VDD - 0.10 V; VPRE sets the output baseline alone

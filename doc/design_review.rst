@@ -46,8 +46,8 @@ runs named in the last column.
    * - R5
      - At ss, 0 C, 1.71 V with low cap, 2 pC moves X below the floor of the X driver.
      - Risks INL and gain
-     - C1 = 4.3 pF and C2 = 21.5 pF. X is driven by an NMOS common-source sink, which works into
-       triode near 0.14 V.
+     - C1 = 4.3 pF and C2 = 21.5 pF. X is driven by an NMOS common-source sink, which still sinks
+       250 uA with X at 0.19 V.
      - Drive bench (``make drive``) prints the lowest X at 2 pC: 0.31 V at ss_cold. The crossing
        run at ss, 0 C, 1.71 V with res and cap low gives 0.19 V, and there the gain is 0.582 V/pC,
        above its row. Listed as ``crossings`` in the pending list until the trim is built.
