@@ -282,3 +282,29 @@ def noise_contributors(totals, prefix="onoise_total"):
     for name, value in result:
         _finite(value, name)
     return sorted(result, key=lambda item: -item[1])
+
+
+def block_noise(contributors, blocks, top="xdut"):
+    """Return the rms output noise of each block, summing its devices in quadrature.
+
+    blocks maps a block name to its instance under top (buffer: xbuf). A device outside every
+    named block goes to "other".
+    """
+    powers = {name: 0.0 for name in blocks}
+    powers["other"] = 0.0
+    found = {name: 0 for name in blocks}
+    instances = {instance.lower(): name for name, instance in blocks.items()}
+    for device, noise in contributors:
+        path = device.lower().split(".")
+        block = "other"
+        if top in path:
+            below = path.index(top) + 1
+            if below < len(path):
+                block = instances.get(path[below], "other")
+        powers[block] += _finite(noise, device) ** 2
+        if block in found:
+            found[block] += 1
+    empty = [name for name, count in found.items() if count == 0]
+    if empty:
+        raise MeasureError(f"no noise contributor in {', '.join(empty)}")
+    return {name: math.sqrt(power) for name, power in powers.items()}

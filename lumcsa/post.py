@@ -105,16 +105,23 @@ def run_noise(arguments, folder):
     _, peak, _ = find_pulse(time, value, arguments.start)
     gain = abs(peak) / arguments.charge
     charge = measure.enc(spectrum["frequency"], spectrum[arguments.column], gain)
+    figures = [("enc", charge), ("noise_gain", gain * PICO)]
 
     # list the largest contributors
     if arguments.contributions:
         path = folder / arguments.contributions
         log(f"reading {path}")
         totals = measure.read_raw_ascii(path)
-        for rank, (device, noise) in enumerate(measure.noise_contributors(totals)[: arguments.top], 1):
+        ranked = measure.noise_contributors(totals)
+        for rank, (device, noise) in enumerate(ranked[: arguments.top], 1):
             electrons = noise / gain / measure.ELECTRON_CHARGE
             log(f"contributor {rank}: {device} {electrons:.0f} e-")
-    return [("enc", charge), ("noise_gain", gain * PICO)]
+
+        # sum each block
+        if arguments.blocks:
+            for name, noise in measure.block_noise(ranked, dict(arguments.blocks)).items():
+                figures.append((f"enc_{name}", noise / gain / measure.ELECTRON_CHARGE))
+    return figures
 
 
 def run_startup(arguments, folder):
@@ -152,6 +159,13 @@ def positive(text):
     if value <= 0:
         raise argparse.ArgumentTypeError(f"{text} is not positive")
     return value
+
+
+def block_instance(text):
+    name, _, instance = text.partition("=")
+    if not name or not instance:
+        raise argparse.ArgumentTypeError(f"{text} is not NAME=INSTANCE")
+    return name, instance
 
 
 def build_parser():
@@ -192,7 +206,8 @@ def build_parser():
     bench.add_argument("--charge", type=positive, required=True, help="injected charge (C)")
     bench.add_argument("--start", type=number, required=True, help="pulse start (s)")
     bench.add_argument("--contributions", help="ASCII raw file of integrated noise per device")
-    bench.add_argument("--top", type=int, default=8, help="contributors to list")
+    bench.add_argument("--top", type=int, default=12, help="contributors to list")
+    bench.add_argument("--blocks", nargs="+", type=block_instance, help="NAME=INSTANCE under xdut, summed per block")
     bench.set_defaults(run=run_noise)
 
     # baseline

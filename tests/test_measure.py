@@ -615,3 +615,40 @@ def test_cli_startup_low_gain_fails(tmp_path):
     write_startup(tmp_path, 1.3, gain=0.25)
     result = post(STARTUP, tmp_path)
     assert result.returncode != 0 and "gain" in result.stderr
+
+
+# noise by block
+CONTRIBUTORS = [
+    ("m.xdut.xbuf.xmm2.msky130_fd_pr__nfet_01v8", 3e-5),
+    ("r.xdut.xsh1.xnet.xrd.rbody", 1e-5),
+    ("m.xdut.xbuf.xmt1.msky130_fd_pr__nfet_01v8", 4e-5),
+    ("r.rstep", 2e-6),
+]
+
+
+def test_block_noise_sums_in_quadrature():
+    blocks = measure.block_noise(CONTRIBUTORS, {"buffer": "xbuf", "shaper1": "xsh1"})
+    assert blocks["buffer"] == pytest.approx(5e-5)
+    assert blocks["shaper1"] == pytest.approx(1e-5)
+    assert blocks["other"] == pytest.approx(2e-6)
+    reverse = measure.block_noise(CONTRIBUTORS[::-1], {"shaper1": "xsh1", "buffer": "xbuf"})
+    assert reverse == pytest.approx(blocks)
+
+
+def test_block_noise_empty_block_raises():
+    with pytest.raises(MeasureError, match="preamp"):
+        measure.block_noise(CONTRIBUTORS, {"buffer": "xbuf", "preamp": "xcsa"})
+
+
+def test_cli_noise_blocks(tmp_path):
+    frequency = np.logspace(3, 9, 61)
+    write_wrdata(tmp_path / "noise.dat", {"frequency": frequency, "onoise_spectrum": np.full_like(frequency, 10e-9)})
+    write_pulse(tmp_path / "noise_pulse.dat", -0.5)
+    (tmp_path / "contrib.raw").write_text(RAW)
+    arguments = ["noise", "--spectrum", "noise.dat", "--pulse", "noise_pulse.dat", "--node", "v(out)", "--charge", "1e-12",
+                 "--start", "1e-6", "--contributions", "contrib.raw", "--blocks", "input=xin"]
+    values = figures(post(arguments, tmp_path))
+    assert values["enc_input"] == pytest.approx(3e-5 / 0.5e12 / ELECTRON_CHARGE, rel=1e-3)
+    assert values["enc_other"] == pytest.approx(4e-5 / 0.5e12 / ELECTRON_CHARGE, rel=1e-3)
+    result = post(arguments[:-1] + ["input"], tmp_path)
+    assert result.returncode != 0
