@@ -4,14 +4,26 @@ lumcsa MOS resistor ratio
 
 .control
 set num_threads=1
-op
+save v(xdut.xcsa.x) v(xdut.p) v(step)
+ac dec 10 10k 100k
 
-* R2 C2 over R1 C1 from the operating point
-let g1 = @m.xdut.xcsa.xm1.msky130_fd_pr__nfet_01v8[gds]
-let g2 = @m.xdut.xcsa.xm2a.msky130_fd_pr__nfet_01v8[gds] + @m.xdut.xcsa.xm2b.msky130_fd_pr__nfet_01v8[gds] + @m.xdut.xcsa.xm2c.msky130_fd_pr__nfet_01v8[gds] + @m.xdut.xcsa.xm2d.msky130_fd_pr__nfet_01v8[gds] + @m.xdut.xcsa.xm2e.msky130_fd_pr__nfet_01v8[gds]
-let c1 = @c.xdut.xcsa.xc1.c1[capacitance]
-let c2 = @c.xdut.xcsa.xc2a.c1[capacitance] + @c.xdut.xcsa.xc2b.c1[capacitance] + @c.xdut.xcsa.xc2c.c1[capacitance] + @c.xdut.xcsa.xc2d.c1[capacitance] + @c.xdut.xcsa.xc2e.c1[capacitance]
-let ratio = (c2/g2)/(c1/g1)
-print ratio
+* tau1 from the transimpedance pole: X over the charge current, which the
+* injection capacitor makes proportional to j w times the step source
+let w = 2*pi*frequency
+let z = v(xdut.xcsa.x)/(v(step)*j(w))
+let t1 = -imag(z)/(w*real(z))
+
+* tau2 from the zero of the P-to-X admittance; P sees a real load here, so the
+* admittance follows H/(1-H) of the X-to-P transfer
+let h = v(xdut.p)/v(xdut.xcsa.x)
+let y = h/(1-h)
+let t2 = imag(y)/(w*real(y))
+
+* mean over the decade around both corners
+let tau1 = mean(t1)*1e6
+let tau2 = mean(t2)*1e6
+let ratio = mean(t2)/mean(t1)
+let tau1_spread = 100*(vecmax(t1) - vecmin(t1))/mean(t1)
+print tau1 tau2 ratio tau1_spread
 .endc
 .end

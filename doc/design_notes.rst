@@ -121,6 +121,27 @@ class-AB input stage that can deliver about 120 uA to reach 300 to 500 e-, and O
 45 uA in each input device to reach 4 nV/rtHz. The channel now draws 0.896 mW of its 0.95 mW, so
 either needs current taken from the preamp's mirror branch.
 
+Folded-cascode preamp
+---------------------
+
+The first preamp folded the input current into a 1:1 NMOS mirror loaded by a 100 uA PMOS source.
+That cost about 90 uA, and the mirror and load devices each added as much noise as the input device.
+The preamp is now a folded cascode. The input device folds into one long NMOS sink (Mf, 120 uA at
+0.43 V of overdrive), and an NMOS cascode carries the 10 uA branch into an lvt PMOS diode at G. The
+fold inverts, so G falls when IN rises, and an inverting X stage driven from G would close a positive
+loop through C1. G is therefore mirrored 1:1 into D, a high-impedance node with a 10 uA sink, and D
+drives the NMOS sink at X. IN to D is non-inverting and D to X inverts, so the Miller capacitor (3.6 pF
+with 3.3 kOhm) sits between X and D. When a charge arrives, the input device turns off and the whole
+fold current reaches D through the mirror, which slews D with about 100 uA. A PMOS diode at G that
+is as long as the fold sink put the mirror pole at 13 MHz, under the loop's crossing, and the margin
+was 8 deg. The diode is now 4/2 um, with the same overdrive. The loop bench reads 74 to 79 deg at
+7 to 10 MHz over the three corners, and the start-up bench settles with the right gain. The preamp
+draws 167 uA instead of 242 uA, and the channel 0.743 mW instead of 0.896 mW (power bench, tt).
+
+The fold sink copies its 5 uA diode 24 times, so its gate is filtered by 500 kOhm and 7 pF of gate
+capacitance. Without that filter and the bypass on the cascode gate, the bias devices gave 250 to
+340 e- each.
+
 Cap model multiplier
 --------------------
 
