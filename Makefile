@@ -11,9 +11,9 @@ RUNS := build/signoff/lumcsa.sim
 
 ROWLESS := drive buffer_sweep buffer_step shaper_block
 
-.PHONY: all setup netlist pulse bench $(ROWLESS) test plots clean
+.PHONY: all setup netlist layout pulse bench $(ROWLESS) test plots clean
 
-all: netlist
+all: netlist layout
 
 # install the Python packages
 setup: build/.setup
@@ -31,26 +31,36 @@ build/xschem/%.spice: cells/%.sch cells/%.sym
 	  -o $(abspath $(@D)) -N $(@F) $< >/dev/null
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no .subckt"; rm -f $@; exit 1; }
 
+# draw the core; the channel runs on its extraction
+layout: build/layout/csa_core.gds
+
+build/layout/csa_core.gds: layout/csa_core.tcl
+	@mkdir -p $(@D)
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/csa_core.tcl > build/layout/magic.log 2>&1 \
+	  || { tail -20 build/layout/magic.log; exit 1; }
+	@test -s $@ || { echo "magic wrote no $@"; tail -20 build/layout/magic.log; exit 1; }
+
 # run the 1 pC pulse at tt and plot it
-pulse: setup netlist
+pulse: setup netlist layout
 	signoff sim $(CONFIG) pulse --corner tt
 	$(PYTHON) -m lumcsa.plot pulse $(RUNS).pulse/spec/pulse/tt/pulse.dat build/pulse_tt.png
 
 # run one bench at one corner: make bench BENCH=noise CORNER=ss_cold
-bench: setup netlist
+bench: setup netlist layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # benches that no row reads, at every corner
-$(ROWLESS): setup netlist
+$(ROWLESS): setup netlist layout
 	for corner in tt ss_cold ff_hot; do signoff sim $(CONFIG) $@ --corner $$corner || exit 1; done
 
 # measurement tests, then the whole sign-off
-test: setup netlist
+test: setup netlist layout
 	$(PYTHON) -m pytest -q tests
+	signoff run signoff/csa_core.toml
 	signoff run $(CONFIG)
 
 # datasheet plots, committed under doc/
-plots: setup netlist
+plots: setup netlist layout
 	$(PYTHON) -m lumcsa.plot datasheet doc
 
 clean:

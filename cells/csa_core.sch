@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {Bias} -40 -140 0 0 0.35 0.35 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=Mib W=4 L=16 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=Mib W=2 L=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -19,7 +19,7 @@ C {devices/lab_pin.sym} 0 130 0 1 {name=l5 sig_type=std_logic lab=NB}
 C {devices/lab_pin.sym} 0 190 0 1 {name=l6 sig_type=std_logic lab=IB}
 C {devices/lab_pin.sym} -20 160 0 0 {name=l7 sig_type=std_logic lab=VSS}
 T {500 kOhm gate filter of the fold sink} 60 110 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 320 0 0 {name=Mcnf W=40 L=20 nf=8 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 0 320 0 0 {name=Mcnf W=40 L=20 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -27,8 +27,8 @@ C {devices/lab_pin.sym} 20 290 0 1 {name=l8 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} -20 320 0 0 {name=l9 sig_type=std_logic lab=NB}
 C {devices/lab_pin.sym} 20 350 0 1 {name=l10 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 20 320 0 1 {name=l11 sig_type=std_logic lab=VSS}
-T {7 pF gate capacitor: the sink copies its diode 24 times} 60 270 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 480 0 0 {name=Mn1 W=4 L=16 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+T {7 pF of gate: the sink copies its diode 22 times} 60 270 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 480 0 0 {name=Mn1 W=2 L=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -46,7 +46,7 @@ C {devices/lab_pin.sym} -20 640 0 0 {name=l17 sig_type=std_logic lab=PB}
 C {devices/lab_pin.sym} 20 670 0 1 {name=l18 sig_type=std_logic lab=PB}
 C {devices/lab_pin.sym} 20 640 0 1 {name=l19 sig_type=std_logic lab=VDD}
 T {PMOS reference diode} 60 590 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 800 0 0 {name=Mcpb W=20 L=20 nf=4 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 0 800 0 0 {name=Mcpb W=20 L=20 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -73,12 +73,12 @@ C {devices/lab_pin.sym} -20 1120 0 0 {name=l29 sig_type=std_logic lab=VCN}
 C {devices/lab_pin.sym} 20 1150 0 1 {name=l30 sig_type=std_logic lab=CR}
 C {devices/lab_pin.sym} 20 1120 0 1 {name=l31 sig_type=std_logic lab=VSS}
 T {half the cascode at the fold node level, so the Vgs match} 60 1070 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 0 1280 0 0 {name=Rcb W=1 L=338 mult=1 model=res_high_po spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 0 1280 0 0 {name=Rcb W=0.35 L=116.5 mult=1 model=res_high_po spiceprefix=X}
 C {devices/lab_pin.sym} 0 1250 0 1 {name=l32 sig_type=std_logic lab=CR}
 C {devices/lab_pin.sym} 0 1310 0 1 {name=l33 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} -20 1280 0 0 {name=l34 sig_type=std_logic lab=VSS}
 T {110 kOhm puts the fold node near 0.55 V} 60 1230 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1440 0 0 {name=Mccn W=20 L=20 nf=4 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 0 1440 0 0 {name=Mccn W=20 L=20 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -97,7 +97,7 @@ C {devices/lab_pin.sym} 580 0 0 0 {name=l40 sig_type=std_logic lab=IN}
 C {devices/lab_pin.sym} 620 30 0 1 {name=l41 sig_type=std_logic lab=F}
 C {devices/lab_pin.sym} 620 0 0 1 {name=l42 sig_type=std_logic lab=VDD}
 T {input device, 110 uA in weak inversion; gate about 4 pF} 660 -50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 160 0 0 {name=Mf W=88 L=16 nf=8 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 600 160 0 0 {name=Mf W=44 L=8 nf=4 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -133,7 +133,7 @@ C {devices/lab_pin.sym} 580 640 0 0 {name=l56 sig_type=std_logic lab=G}
 C {devices/lab_pin.sym} 620 670 0 1 {name=l57 sig_type=std_logic lab=D}
 C {devices/lab_pin.sym} 620 640 0 1 {name=l58 sig_type=std_logic lab=VDD}
 T {1:1 copy into D, short for a fast mirror pole} 660 590 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 800 0 0 {name=Mnb W=8 L=16 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 600 800 0 0 {name=Mnb W=4 L=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -168,23 +168,23 @@ T {Miller 3.6 pF from X to D, 74 to 79 deg} 1260 270 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 480 0 0 {name=Ccb W=30 L=30 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 1200 450 0 1 {name=l73 sig_type=std_logic lab=D}
 C {devices/lab_pin.sym} 1200 510 0 1 {name=l74 sig_type=std_logic lab=CZ}
-C {sky130_fd_pr/res_high_po.sym} 1200 640 0 0 {name=Rz W=1 L=10 mult=1 model=res_high_po spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 1200 640 0 0 {name=Rz W=1.41 L=14.1 mult=1 model=res_high_po spiceprefix=X}
 C {devices/lab_pin.sym} 1200 610 0 1 {name=l75 sig_type=std_logic lab=CZ}
 C {devices/lab_pin.sym} 1200 670 0 1 {name=l76 sig_type=std_logic lab=X}
 C {devices/lab_pin.sym} 1180 640 0 0 {name=l77 sig_type=std_logic lab=VSS}
 T {nulling 3.3 kOhm} 1260 590 0 0 0.2 0.2 {}
 T {Feedback} 1760 -140 0 0 0.35 0.35 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 0 0 0 {name=C1a W=23.2 L=23.2 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 0 0 0 {name=C1a W=22.4 L=22.4 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 1800 -30 0 1 {name=l78 sig_type=std_logic lab=IN}
 C {devices/lab_pin.sym} 1800 30 0 1 {name=l79 sig_type=std_logic lab=X}
 T {C1, four units, 4.3 pF} 1860 -50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 160 0 0 {name=C1b W=23.2 L=23.2 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 160 0 0 {name=C1b W=22.4 L=22.4 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 1800 130 0 1 {name=l80 sig_type=std_logic lab=IN}
 C {devices/lab_pin.sym} 1800 190 0 1 {name=l81 sig_type=std_logic lab=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 320 0 0 {name=C1c W=23.2 L=23.2 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 320 0 0 {name=C1c W=22.4 L=22.4 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 1800 290 0 1 {name=l82 sig_type=std_logic lab=IN}
 C {devices/lab_pin.sym} 1800 350 0 1 {name=l83 sig_type=std_logic lab=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 480 0 0 {name=C1d W=23.2 L=23.2 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 480 0 0 {name=C1d W=22.4 L=22.4 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 1800 450 0 1 {name=l84 sig_type=std_logic lab=IN}
 C {devices/lab_pin.sym} 1800 510 0 1 {name=l85 sig_type=std_logic lab=X}
 C {sky130_fd_pr/nfet_01v8.sym} 1800 640 0 0 {name=M1a W=0.42 L=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
@@ -205,65 +205,65 @@ C {devices/lab_pin.sym} 1780 800 0 0 {name=l91 sig_type=std_logic lab=VFB}
 C {devices/lab_pin.sym} 1820 830 0 1 {name=l92 sig_type=std_logic lab=IN}
 C {devices/lab_pin.sym} 1820 800 0 1 {name=l93 sig_type=std_logic lab=VSS}
 T {Pole-zero} 2360 -140 0 0 0.35 0.35 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2400 0 0 0 {name=C2a W=23.2 L=23.2 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2400 0 0 0 {name=C2a W=22.4 L=22.4 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 2400 -30 0 1 {name=l94 sig_type=std_logic lab=P}
 C {devices/lab_pin.sym} 2400 30 0 1 {name=l95 sig_type=std_logic lab=X}
 T {C2, twenty units of C1's size} 2460 -50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2400 160 0 0 {name=C2b W=23.2 L=23.2 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2400 160 0 0 {name=C2b W=22.4 L=22.4 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 2400 130 0 1 {name=l96 sig_type=std_logic lab=P}
 C {devices/lab_pin.sym} 2400 190 0 1 {name=l97 sig_type=std_logic lab=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2400 320 0 0 {name=C2c W=23.2 L=23.2 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2400 320 0 0 {name=C2c W=22.4 L=22.4 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 2400 290 0 1 {name=l98 sig_type=std_logic lab=P}
 C {devices/lab_pin.sym} 2400 350 0 1 {name=l99 sig_type=std_logic lab=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2400 480 0 0 {name=C2d W=23.2 L=23.2 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2400 480 0 0 {name=C2d W=22.4 L=22.4 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 2400 450 0 1 {name=l100 sig_type=std_logic lab=P}
 C {devices/lab_pin.sym} 2400 510 0 1 {name=l101 sig_type=std_logic lab=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2400 640 0 0 {name=C2e W=23.2 L=23.2 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2400 640 0 0 {name=C2e W=22.4 L=22.4 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 2400 610 0 1 {name=l102 sig_type=std_logic lab=P}
 C {devices/lab_pin.sym} 2400 670 0 1 {name=l103 sig_type=std_logic lab=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2400 800 0 0 {name=C2f W=23.2 L=23.2 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2400 800 0 0 {name=C2f W=22.4 L=22.4 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 2400 770 0 1 {name=l104 sig_type=std_logic lab=P}
 C {devices/lab_pin.sym} 2400 830 0 1 {name=l105 sig_type=std_logic lab=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2400 960 0 0 {name=C2g W=23.2 L=23.2 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2400 960 0 0 {name=C2g W=22.4 L=22.4 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 2400 930 0 1 {name=l106 sig_type=std_logic lab=P}
 C {devices/lab_pin.sym} 2400 990 0 1 {name=l107 sig_type=std_logic lab=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2400 1120 0 0 {name=C2h W=23.2 L=23.2 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2400 1120 0 0 {name=C2h W=22.4 L=22.4 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 2400 1090 0 1 {name=l108 sig_type=std_logic lab=P}
 C {devices/lab_pin.sym} 2400 1150 0 1 {name=l109 sig_type=std_logic lab=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2400 1280 0 0 {name=C2i W=23.2 L=23.2 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2400 1280 0 0 {name=C2i W=22.4 L=22.4 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 2400 1250 0 1 {name=l110 sig_type=std_logic lab=P}
 C {devices/lab_pin.sym} 2400 1310 0 1 {name=l111 sig_type=std_logic lab=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2400 1440 0 0 {name=C2j W=23.2 L=23.2 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2400 1440 0 0 {name=C2j W=22.4 L=22.4 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 2400 1410 0 1 {name=l112 sig_type=std_logic lab=P}
 C {devices/lab_pin.sym} 2400 1470 0 1 {name=l113 sig_type=std_logic lab=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2400 1600 0 0 {name=C2k W=23.2 L=23.2 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2400 1600 0 0 {name=C2k W=22.4 L=22.4 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 2400 1570 0 1 {name=l114 sig_type=std_logic lab=P}
 C {devices/lab_pin.sym} 2400 1630 0 1 {name=l115 sig_type=std_logic lab=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2400 1760 0 0 {name=C2l W=23.2 L=23.2 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2400 1760 0 0 {name=C2l W=22.4 L=22.4 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 2400 1730 0 1 {name=l116 sig_type=std_logic lab=P}
 C {devices/lab_pin.sym} 2400 1790 0 1 {name=l117 sig_type=std_logic lab=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2400 1920 0 0 {name=C2m W=23.2 L=23.2 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2400 1920 0 0 {name=C2m W=22.4 L=22.4 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 2400 1890 0 1 {name=l118 sig_type=std_logic lab=P}
 C {devices/lab_pin.sym} 2400 1950 0 1 {name=l119 sig_type=std_logic lab=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2400 2080 0 0 {name=C2n W=23.2 L=23.2 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2400 2080 0 0 {name=C2n W=22.4 L=22.4 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 2400 2050 0 1 {name=l120 sig_type=std_logic lab=P}
 C {devices/lab_pin.sym} 2400 2110 0 1 {name=l121 sig_type=std_logic lab=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2400 2240 0 0 {name=C2o W=23.2 L=23.2 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2400 2240 0 0 {name=C2o W=22.4 L=22.4 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 2400 2210 0 1 {name=l122 sig_type=std_logic lab=P}
 C {devices/lab_pin.sym} 2400 2270 0 1 {name=l123 sig_type=std_logic lab=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2400 2400 0 0 {name=C2p W=23.2 L=23.2 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2400 2400 0 0 {name=C2p W=22.4 L=22.4 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 2400 2370 0 1 {name=l124 sig_type=std_logic lab=P}
 C {devices/lab_pin.sym} 2400 2430 0 1 {name=l125 sig_type=std_logic lab=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2400 2560 0 0 {name=C2q W=23.2 L=23.2 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2400 2560 0 0 {name=C2q W=22.4 L=22.4 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 2400 2530 0 1 {name=l126 sig_type=std_logic lab=P}
 C {devices/lab_pin.sym} 2400 2590 0 1 {name=l127 sig_type=std_logic lab=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2400 2720 0 0 {name=C2r W=23.2 L=23.2 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2400 2720 0 0 {name=C2r W=22.4 L=22.4 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 2400 2690 0 1 {name=l128 sig_type=std_logic lab=P}
 C {devices/lab_pin.sym} 2400 2750 0 1 {name=l129 sig_type=std_logic lab=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2400 2880 0 0 {name=C2s W=23.2 L=23.2 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2400 2880 0 0 {name=C2s W=22.4 L=22.4 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 2400 2850 0 1 {name=l130 sig_type=std_logic lab=P}
 C {devices/lab_pin.sym} 2400 2910 0 1 {name=l131 sig_type=std_logic lab=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2400 3040 0 0 {name=C2t W=23.2 L=23.2 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2400 3040 0 0 {name=C2t W=22.4 L=22.4 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 2400 3010 0 1 {name=l132 sig_type=std_logic lab=P}
 C {devices/lab_pin.sym} 2400 3070 0 1 {name=l133 sig_type=std_logic lab=X}
 T {Pole-zero resistor} 2960 -140 0 0 0.35 0.35 {}
@@ -348,39 +348,6 @@ C {devices/lab_pin.sym} 3020 1410 0 1 {name=l170 sig_type=std_logic lab=N2e}
 C {devices/lab_pin.sym} 2980 1440 0 0 {name=l171 sig_type=std_logic lab=VFB}
 C {devices/lab_pin.sym} 3020 1470 0 1 {name=l172 sig_type=std_logic lab=P}
 C {devices/lab_pin.sym} 3020 1440 0 1 {name=l173 sig_type=std_logic lab=VSS}
-T {Wire loads} 3560 -140 0 0 0.35 0.35 {}
-C {devices/capa.sym} 3600 0 0 0 {name=Cwin value=50f}
-C {devices/lab_pin.sym} 3600 -30 0 1 {name=l174 sig_type=std_logic lab=IN}
-C {devices/lab_pin.sym} 3600 30 0 1 {name=l175 sig_type=std_logic lab=VSS}
-T {wire, input} 3660 -50 0 0 0.2 0.2 {}
-C {devices/capa.sym} 3600 160 0 0 {name=Cwx value=100f}
-C {devices/lab_pin.sym} 3600 130 0 1 {name=l176 sig_type=std_logic lab=X}
-C {devices/lab_pin.sym} 3600 190 0 1 {name=l177 sig_type=std_logic lab=VSS}
-T {wire, X} 3660 110 0 0 0.2 0.2 {}
-C {devices/capa.sym} 3600 320 0 0 {name=Cwg value=10f}
-C {devices/lab_pin.sym} 3600 290 0 1 {name=l178 sig_type=std_logic lab=G}
-C {devices/lab_pin.sym} 3600 350 0 1 {name=l179 sig_type=std_logic lab=VSS}
-T {wire, G} 3660 270 0 0 0.2 0.2 {}
-C {devices/capa.sym} 3600 480 0 0 {name=Cwf value=30f}
-C {devices/lab_pin.sym} 3600 450 0 1 {name=l180 sig_type=std_logic lab=F}
-C {devices/lab_pin.sym} 3600 510 0 1 {name=l181 sig_type=std_logic lab=VSS}
-T {wire, fold node} 3660 430 0 0 0.2 0.2 {}
-C {devices/capa.sym} 3600 640 0 0 {name=Cwd value=10f}
-C {devices/lab_pin.sym} 3600 610 0 1 {name=l182 sig_type=std_logic lab=D}
-C {devices/lab_pin.sym} 3600 670 0 1 {name=l183 sig_type=std_logic lab=VSS}
-T {wire, D} 3660 590 0 0 0.2 0.2 {}
-C {devices/capa.sym} 3600 800 0 0 {name=Cwp value=50f}
-C {devices/lab_pin.sym} 3600 770 0 1 {name=l184 sig_type=std_logic lab=P}
-C {devices/lab_pin.sym} 3600 830 0 1 {name=l185 sig_type=std_logic lab=VSS}
-T {wire, P} 3660 750 0 0 0.2 0.2 {}
-C {devices/capa.sym} 3600 960 0 0 {name=Cbx value=390f}
-C {devices/lab_pin.sym} 3600 930 0 1 {name=l186 sig_type=std_logic lab=X}
-C {devices/lab_pin.sym} 3600 990 0 1 {name=l187 sig_type=std_logic lab=VSS}
-T {bottom plates of C1 and C2} 3660 910 0 0 0.2 0.2 {}
-C {devices/capa.sym} 3600 1120 0 0 {name=Cbz value=30f}
-C {devices/lab_pin.sym} 3600 1090 0 1 {name=l188 sig_type=std_logic lab=CZ}
-C {devices/lab_pin.sym} 3600 1150 0 1 {name=l189 sig_type=std_logic lab=VSS}
-T {bottom plates of Cc} 3660 1070 0 0 0.2 0.2 {}
 C {devices/ipin.sym} -300 0 0 0 {name=p1 lab=IN}
 C {devices/iopin.sym} -300 40 0 0 {name=p2 lab=P}
 C {devices/ipin.sym} -300 80 0 0 {name=p3 lab=VFB}
