@@ -308,3 +308,26 @@ def block_noise(contributors, blocks, top="xdut"):
     if empty:
         raise MeasureError(f"no noise contributor in {', '.join(empty)}")
     return {name: math.sqrt(power) for name, power in powers.items()}
+
+
+def nearest_code(gains, target):
+    """Return the index of the gain nearest the target; a tie keeps the lower code."""
+    gains = np.asarray(gains, dtype=float)
+    target = _finite(target, "target")
+    if gains.ndim != 1 or gains.size == 0:
+        raise MeasureError("no gains to choose from")
+    if not np.all(np.isfinite(gains)):
+        raise MeasureError("non-finite gain")
+    return int(np.argmin(np.abs(gains - target)))
+
+
+def decay_time(values, times):
+    """Return the time constant of an exponential decay toward values[0] from two later samples."""
+    base, first, second = (_finite(value, "sample") for value in values)
+    start, end = (_finite(value, "time") for value in times)
+    if end <= start:
+        raise MeasureError("samples are not in time order")
+    ratio = (base - first) / (base - second) if base != second else math.inf
+    if not math.isfinite(ratio) or ratio <= 1:
+        raise MeasureError(f"no decay between the samples (ratio {ratio:g})")
+    return (end - start) / math.log(ratio)

@@ -55,8 +55,50 @@ def pulse(source, target):
     save(fig, target)
 
 
+LAYERS = [
+    ("diffusion", (65, 20), "#3b8f3b"),
+    ("poly", (66, 20), "#c03030"),
+    ("metal1", (68, 20), "#3050c0"),
+    ("metal2", (69, 20), "#b040b0"),
+    ("metal3", (70, 20), "#30a0a0"),
+    ("MIM", (89, 44), "#d09020"),
+    ("metal5", (72, 20), "#606060"),
+]
+
+
+def layout(source, target):
+    import klayout.db as db
+    from matplotlib.patches import Polygon
+
+    # flatten each drawn layer and fill its merged shapes
+    gds = db.Layout()
+    gds.read(str(source))
+    top = gds.top_cell()
+    fig, axes = plt.subplots(figsize=(7.0, 2.6), dpi=110)
+    for name, (layer, datatype), colour in LAYERS:
+        index = gds.find_layer(layer, datatype)
+        if index is None:
+            continue
+        region = db.Region(top.begin_shapes_rec(index)).merged()
+        for polygon in region.each():
+            points = [(point.x * gds.dbu, point.y * gds.dbu) for point in polygon.to_simple_polygon().each_point()]
+            axes.add_patch(Polygon(points, closed=True, facecolor=colour, edgecolor="none", alpha=0.35))
+        axes.plot([], [], color=colour, lw=6, alpha=0.5, label=name)
+    box = top.dbbox()
+    axes.set_xlim(box.left, box.right)
+    axes.set_ylim(box.bottom, box.top)
+    axes.set_aspect("equal")
+    axes.set_xlabel("um")
+    axes.set_title("csa_core layout", fontsize=10)
+    axes.legend(fontsize=6, loc="upper left", ncol=4)
+    save(fig, target)
+
+
 def datasheet(folder):
     folder = Path(folder)
+
+    # drawn core
+    layout("build/layout/csa_core.gds", folder / "csa_core_layout.png")
 
     # pulse at each corner
     fig, axes = figure("Output for 1 pC", "time after injection (ns)", "OUT - baseline (mV)")
@@ -93,11 +135,16 @@ def main(argv=None):
     one = plots.add_parser("pulse", help="plot one pulse record")
     one.add_argument("source")
     one.add_argument("target")
+    drawn = plots.add_parser("layout", help="draw a GDS file")
+    drawn.add_argument("source")
+    drawn.add_argument("target")
     sheet = plots.add_parser("datasheet", help="simulate and plot the datasheet curves")
     sheet.add_argument("folder")
     arguments = parser.parse_args(argv)
     if arguments.plot == "pulse":
         pulse(arguments.source, arguments.target)
+    elif arguments.plot == "layout":
+        layout(arguments.source, arguments.target)
     else:
         datasheet(arguments.folder)
     return 0

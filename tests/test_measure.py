@@ -652,3 +652,31 @@ def test_cli_noise_blocks(tmp_path):
     assert values["enc_other"] == pytest.approx(4e-5 / 0.5e12 / ELECTRON_CHARGE, rel=1e-3)
     result = post(arguments[:-1] + ["input"], tmp_path)
     assert result.returncode != 0
+
+
+# trim code and tau1
+def test_nearest_code_picks_nearest_in_either_order():
+    assert measure.nearest_code([0.46, 0.51, 0.56, 0.61], 0.50) == 1
+    assert measure.nearest_code([0.61, 0.56, 0.51, 0.46], 0.50) == 2
+    assert measure.nearest_code([0.40, 0.45, 0.55, 0.60], 0.50) == 1
+
+
+def test_nearest_code_rejects_bad_input():
+    with pytest.raises(MeasureError):
+        measure.nearest_code([], 0.5)
+    with pytest.raises(MeasureError):
+        measure.nearest_code([0.5, float("nan")], 0.5)
+
+
+def test_decay_time_of_an_exponential():
+    tau = 4e-6
+    values = [0.87, 0.87 - 0.2 * math.exp(-1e-6 / tau), 0.87 - 0.2 * math.exp(-3e-6 / tau)]
+    assert measure.decay_time(values, (3e-6, 5e-6)) == pytest.approx(tau, rel=1e-9)
+    assert measure.decay_time(values, (3e-6, 7e-6)) == pytest.approx(2 * tau, rel=1e-9)
+
+
+def test_decay_time_without_decay_raises():
+    with pytest.raises(MeasureError):
+        measure.decay_time([0.87, 0.70, 0.70], (3e-6, 5e-6))
+    with pytest.raises(MeasureError):
+        measure.decay_time([0.87, 0.70, 0.60], (3e-6, 5e-6))

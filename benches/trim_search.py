@@ -1,0 +1,91 @@
+"""Gain trim search at 1 pC"""
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from lumcsa import measure, post  # noqa: E402
+
+CODES = [0, 1, 2, 3]
+TARGET = 0.50
+CHARGE = 1e-12
+START = 2e-6
+
+
+def log(message):
+    print(f"trim: {message}", file=sys.stderr, flush=True)
+
+
+def deck(header, netlist):
+    fixture = (ROOT / "benches" / "fixture.sp").read_text().replace("$ROOT", str(ROOT))
+    lines = ["lumcsa trim search, 1 pC", f".include {header}", netlist.read_text(), ".param qpc=1 t0=2u", fixture,
+             ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option numdgt=9",
+             "save v(out) v(in) v(xdut.vref) v(xdut.xcsa.x)"]
+    for code in CODES:
+        lines += [f"* code {code}", f"alterparam code = {code}", "reset", "tran 0.5n 6u",
+                  "let out = v(out)", "let vin = v(in)", "let vref = v(xdut.vref)", "let x = v(xdut.xcsa.x)",
+                  f"wrdata pulse_{code}.dat out vin vref x"]
+    return "\n".join(lines + [".endc", ".end"]) + "\n"
+
+
+def sample(time, value, at):
+    return float(np.interp(at, time, value))
+
+
+def measure_code(folder, code):
+    data = post.load(folder, f"pulse_{code}.dat", "time", ["out", "vin", "vref", "x"])
+    time = data["time"]
+    base, peak, _ = post.find_pulse(time, data["out"], START)
+    tau1 = measure.decay_time([sample(time, data["x"], t) for t in (1.9e-6, 3e-6, 5e-6)], (3e-6, 5e-6))
+    return {
+        "gain": abs(peak) / CHARGE * 1e-12,
+        "fwhm": measure.fwhm(time, data["out"], base) / 1e-9,
+        "baseline": base,
+        "vref_offset": 1000 * (sample(time, data["vref"], 1.9e-6) - sample(time, data["vin"], 1.9e-6)),
+        "tau1": tau1 / 1e-6,
+    }
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    header = Path(os.environ["SIGNOFF_HEADER"])
+    netlist = Path(os.environ["SIGNOFF_NETLIST"])
+
+    # every code in one run
+    log(f"running codes {', '.join(map(str, CODES))}")
+    (folder / "trim.sp").write_text(deck(header, netlist))
+    result = subprocess.run(["ngspice", "-b", "trim.sp"], cwd=folder, capture_output=True, text=True)
+    (folder / "trim.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0 or re.search(r"^\s*error", result.stdout + result.stderr, re.I | re.M):
+        raise SystemExit("trim: ngspice failed, see trim.log")
+
+    # keep the code nearest the target, as a production test would
+    figures = [measure_code(folder, code) for code in CODES]
+    chosen = measure.nearest_code([figure["gain"] for figure in figures], TARGET)
+    for code, figure in zip(CODES, figures):
+        log(f"code {code}: {figure['gain']:.4f} V/pC, {figure['fwhm']:.1f} ns, baseline {figure['baseline']:.4f} V")
+    (folder / "pulse.dat").write_text((folder / f"pulse_{CODES[chosen]}.dat").read_text())
+
+    # a corner that runs its other benches at a set code must agree with the search
+    preset = os.environ.get("SIGNOFF_CODE")
+    if preset is not None and int(float(preset)) != CODES[chosen]:
+        raise SystemExit(f"trim: the search chose code {CODES[chosen]}, but this corner runs at code {preset}")
+
+    print(f"code = {CODES[chosen]}")
+    for name in ("gain", "fwhm", "baseline", "vref_offset", "tau1"):
+        print(f"{name} = {figures[chosen][name]:.6g}")
+    for code, figure in zip(CODES, figures):
+        print(f"gain_code{code} = {figure['gain']:.6g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except measure.MeasureError as error:
+        raise SystemExit(f"trim: {error}")
