@@ -11,7 +11,7 @@ RUNS := build/signoff/lumcsa.sim
 
 ROWLESS := drive buffer_sweep buffer_step shaper_block
 
-.PHONY: all setup netlist layout pulse bench $(ROWLESS) test plots clean
+.PHONY: all setup netlist layout pulse bench $(ROWLESS) mosratio_check test plots clean
 
 all: netlist layout
 
@@ -52,6 +52,14 @@ bench: setup netlist layout
 # benches that no row reads, at every corner
 $(ROWLESS): setup netlist layout
 	for corner in tt ss_cold ff_hot; do signoff sim $(CONFIG) $@ --corner $$corner || exit 1; done
+
+# MOS resistor ratio on the extracted core, as drawn and with M2 at four units (reads 1.25)
+mosratio_check: setup netlist layout
+	signoff sim $(CONFIG) mosratio --corner tt --samples 0
+	rm -rf build/m2_four && mkdir -p build/m2_four
+	git ls-files | tar -cf - -T - | tar -xf - -C build/m2_four
+	cd build/m2_four && patch -s -p1 < benches/m2_four_units.patch && $(MAKE) --no-print-directory netlist layout \
+	  && signoff sim $(CONFIG) mosratio --corner tt --samples 0
 
 # measurement tests, then the whole sign-off
 test: setup netlist layout
