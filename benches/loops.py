@@ -19,7 +19,7 @@ LOOPS = [
     ("preamp", "csa_core", "xdut.xcsa", "X", ["XMs", "XMpx", "XRz"]),
     ("shaper1", "ota_lvt", "xdut.xsh1.xota", "OUT", None),
     ("shaper2", "ota_n", "xdut.xsh2.xota", "OUT", None),
-    ("buffer", "buffer", "xdut.xbuf", "OUTI", ["XMPO", "XMNO", "XCC1"]),
+    ("buffer", "buffer", "xdut.xbuf", "OUTI", ["XMPO", "XMNO"]),
     ("vrefb", "bias", "xdut.xbias", "VREFB", ["XMsk", "XMpu", "XRzb"]),
 ]
 
