@@ -61,6 +61,18 @@ meas tran tpout2 when v(pout)=poutlevel rise=1 from=11u
 let pulse_error_pct = 100*((pbase - poutmin)/(1.3 - pinmin) - 1)
 let pulse_delay_ns = 0.5e9*(tpout1 + tpout2 - tpin1 - tpin2)
 
+* width change at half height, and the largest lag on the falling edge
+let pinhalf = 1.3 - (1.3 - pinmin)/2
+let pouthalf = pbase - (pbase - poutmin)/2
+meas tran tinhalf1 when v(pin)=pinhalf fall=1 from=11u
+meas tran tinhalf2 when v(pin)=pinhalf rise=1 from=11u
+meas tran touthalf1 when v(pout)=pouthalf fall=1 from=11u
+meas tran touthalf2 when v(pout)=pouthalf rise=1 from=11u
+let pulse_widening_ns = 1e9*((touthalf2 - touthalf1) - (tinhalf2 - tinhalf1))
+let lag = v(pout) - v(pin)
+meas tran pulse_lag max lag from=11u to=11.2u
+let pulse_lag_mv = 1000*pulse_lag
+
 echo "iq_ua = $&iq_ua"
 echo "isource_ua = $&isource_ua"
 echo "isink_ua = $&isink_ua"
@@ -68,6 +80,8 @@ echo "settle_fall_ns = $&settle_fall_ns"
 echo "settle_rise_ns = $&settle_rise_ns"
 echo "pulse_error_pct = $&pulse_error_pct"
 echo "pulse_delay_ns = $&pulse_delay_ns"
+echo "pulse_widening_ns = $&pulse_widening_ns"
+echo "pulse_lag_mv = $&pulse_lag_mv"
 .endc
 
 .end

@@ -36,6 +36,19 @@ let icpt = my - slope*mx
 let dev = w*abs(y - icpt - slope*x)
 let maxdev = 1000*vecmax(dev)
 
+* local slope, where a hand-over between input devices would show as a dip
+let slope_local = deriv(y)/deriv(x)
+let inside = w*(x ge 0.25)*(x le 1.5)
+let slope_fill = inside*slope_local + (1 - inside)
+let slope_min = vecmin(slope_fill)
+let slope_max = vecmax(slope_fill)
+
+* tracking error at the two ends of the range
+meas tran vout_low find v(out) at=19.9u
+meas tran vout_high find v(out) when v(in)=1.55 rise=1
+let error_low = 1000*(vout_low - 0.2)
+let error_high = 1000*(vout_high - 1.55)
+
 * offset at the 1.30 V baseline
 meas tran vout13 find v(out) when v(in)=1.3 rise=1
 let offset = 1000*(vout13 - 1.3)
@@ -43,6 +56,10 @@ let offset = 1000*(vout13 - 1.3)
 echo "gain = $&slope"
 echo "maxdev = $&maxdev"
 echo "offset = $&offset"
+echo "slope_min = $&slope_min"
+echo "slope_max = $&slope_max"
+echo "error_low = $&error_low"
+echo "error_high = $&error_high"
 .endc
 
 .end
