@@ -44,7 +44,7 @@ C {sky130_fd_pr/res_high_po.sym} 3040 0 0 0 {name=RSB W=1 L=150 model=res_high_p
 C {devices/lab_pin.sym} 3040 -30 0 1 {name=l17 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 3040 30 0 1 {name=l18 sig_type=std_logic lab=AB}
 C {devices/lab_pin.sym} 3020 0 0 0 {name=l19 sig_type=std_logic lab=VSS}
-T {twelve times RS1, about 50 kOhm} 3090 -60 0 0 0.2 0.2 {}
+T {about 50 kOhm, 0.1 V at 2 uA as RS1 has at 31 uA} 3090 -60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 3800 0 0 0 {name=RFP W=0.35 L=500 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 3800 -30 0 1 {name=l20 sig_type=std_logic lab=VPB}
 C {devices/lab_pin.sym} 3800 30 0 1 {name=l21 sig_type=std_logic lab=VPBF}
@@ -81,7 +81,7 @@ C {sky130_fd_pr/res_high_po.sym} 3040 260 0 0 {name=RK W=0.35 L=250 model=res_hi
 C {devices/lab_pin.sym} 3040 230 0 1 {name=l36 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 3040 290 0 1 {name=l37 sig_type=std_logic lab=VCK}
 C {devices/lab_pin.sym} 3020 260 0 0 {name=l38 sig_type=std_logic lab=VSS}
-T {about 230 kOhm: VCK sits near D1 and D2, so the catches hold them within 0.2 V} 3090 200 0 0 0.2 0.2 {}
+T {about 230 kOhm: VCK sits near the idle D1 and D2, so the catches hold them within about 0.25 V} 3090 200 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 3800 260 0 0 {name=MBC W=23 L=0.5 nf=4 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -263,7 +263,7 @@ C {devices/lab_pin.sym} 2300 1330 0 1 {name=l120 sig_type=std_logic lab=OUTI}
 C {devices/lab_pin.sym} 2260 1300 0 0 {name=l121 sig_type=std_logic lab=H}
 C {devices/lab_pin.sym} 2300 1270 0 1 {name=l122 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 2300 1300 0 1 {name=l123 sig_type=std_logic lab=VDD}
-T {source, 1 uA idle, about 80 uA on a 1 V step} 2330 1240 0 0 0.2 0.2 {}
+T {source, 1 uA idle, 60 to 76 uA on a 1 V step} 2330 1240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 3040 1300 0 0 {name=RISO W=1.41 L=4.375 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 3040 1270 0 1 {name=l124 sig_type=std_logic lab=OUTI}
 C {devices/lab_pin.sym} 3040 1330 0 1 {name=l125 sig_type=std_logic lab=FB}
