@@ -14,9 +14,11 @@ from lumcsa import measure  # noqa: E402
 
 # Each loop is broken at one node of one leaf. The listed devices stay on the
 # driving side of the probe; None puts every element of the leaf there, which
-# breaks the loop at the leaf's own output pin.
+# breaks the loop at the leaf's own output pin. The drawn core is extracted, so
+# its drivers are found by their nodes instead: transistors gated by one of
+# "gates" and resistors to one of "ends".
 LOOPS = [
-    ("preamp", "csa_core", "xdut.xcsa", "X", ["XMs", "XMpx", "XRz"]),
+    ("preamp", "csa_core", "xdut.xcsa", "X", {"gates": {"D", "PB"}, "ends": {"CZ"}}),
     ("shaper1", "ota_lvt", "xdut.xsh1.xota", "OUT", None),
     ("shaper2", "ota_n", "xdut.xsh2.xota", "OUT", None),
     ("buffer", "buffer", "xdut.xbuf", "OUTI", ["XMPO", "XMNO"]),
@@ -67,18 +69,34 @@ def split_node(lines, cell, node, drivers):
             out.append(line)
             continue
         if inside and tokens and not tokens[0].startswith(("*", ".")):
-            if drivers is None or tokens[0] in drivers:
+            if drivers is None or drives(tokens, node, drivers):
                 start, end = node_span(tokens)
-                hits = [i for i in range(start, end) if tokens[i] == node]
+                hits = [i for i in range(start, end) if tokens[i].upper() == node.upper()]
                 for i in hits:
                     tokens[i] = probe
                 found += bool(hits)
                 line = " ".join(tokens)
         out.append(line)
-    expected = 1 if drivers is None else len(drivers)
-    if drivers is None and found == 0 or drivers is not None and found != expected:
-        raise SystemExit(f"loops: {cell}: {found} devices moved to {probe}, expected {expected}")
+    if drivers is None and found == 0:
+        raise SystemExit(f"loops: {cell}: no device moved to {probe}")
+    if isinstance(drivers, list) and found != len(drivers):
+        raise SystemExit(f"loops: {cell}: {found} devices moved to {probe}, expected {len(drivers)}")
+    if isinstance(drivers, dict) and found < len(drivers["gates"]) + len(drivers["ends"]):
+        raise SystemExit(f"loops: {cell}: only {found} devices moved to {probe}")
     return out
+
+
+def drives(tokens, node, drivers):
+    # a listed name, or a transistor or resistor picked by its nodes
+    if isinstance(drivers, list):
+        return tokens[0] in drivers
+    model = next((token for token in tokens if token.lower().startswith("sky130_fd_pr__")), "").lower()
+    nodes = [token.upper() for token in tokens[1:4]]
+    if "fet" in model:
+        return node.upper() in (nodes[0], nodes[2]) and nodes[1] in drivers["gates"]
+    if "res" in model:
+        return node.upper() in nodes[:2] and any(end in drivers["ends"] for end in nodes[:2])
+    return False
 
 
 def fixture():
