@@ -11,7 +11,7 @@ RUNS := build/signoff/lumcsa.sim
 
 ROWLESS := drive buffer_sweep buffer_step shaper_block
 
-.PHONY: all setup netlist pulse bench $(ROWLESS) test plots clean
+.PHONY: all setup netlist pulse bench trim $(ROWLESS) test plots clean
 
 all: netlist
 
@@ -39,6 +39,12 @@ pulse: setup netlist
 # run one bench at one corner: make bench BENCH=noise CORNER=ss_cold
 bench: setup netlist
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# gain, FWHM and baseline at every trim code, tt
+# Codes 2 and 3 are meant for the slow corners and take the gain above its row at tt, so the
+# exit status is ignored and the printed figures are what counts.
+trim: setup netlist
+	-signoff sim -j 2 $(CONFIG) pulse --corner tt --at code=0,1,2,3
 
 # benches that no row reads, at every corner
 $(ROWLESS): setup netlist

@@ -14,6 +14,13 @@ Ibias VDD IBIAS pwl(0 {10u*(1-ramp)} 10u 10u)
 Vpre PRE 0 pwl(0 {1.3*(1-ramp)} 10u 1.3)
 Rpre PRE VPRE 100
 
+* gain trim, code 0 to 3 on TRIM1 TRIM0, each pin at 0 or VDD through 10 kOhm
+.param code=0
+Vtrim0 TRIM0S 0 pwl(0 {vdd*(code-2*floor(code/2))*(1-ramp)} 10u {vdd*(code-2*floor(code/2))})
+Rtrim0 TRIM0S TRIM0 10k
+Vtrim1 TRIM1S 0 pwl(0 {vdd*floor(code/2)*(1-ramp)} 10u {vdd*floor(code/2)})
+Rtrim1 TRIM1S TRIM1 10k
+
 * detector and injection
 Cdet IN 0 10p
 Vstep STEP 0 pwl(0 0 {t0} 0 {t0+5n} {qpc}) ac 1
@@ -24,4 +31,4 @@ Cinj INJ IN 1p
 Vload OUT LOAD 0
 Cload LOAD 0 10p
 
-Xdut IN OUT VFB VPRE IBIAS VDD 0 lumcsa
+Xdut IN OUT VFB VPRE IBIAS TRIM0 TRIM1 VDD 0 lumcsa

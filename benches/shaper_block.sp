@@ -31,11 +31,11 @@ VREFBN VREFBN 0 {vref}
 VPREN VPREN 0 {vpre}
 VDDN VDDN 0 {vdd}
 IBN VDDN IBN 5u
-XS2N S1N S2N VPREN VREFBN VDDN 0 IBN shaper2
+XS2N S1N S2N VPREN VREFBN 0 0 VDDN 0 IBN shaper2
 CLN S2N 0 100f
 
 XS1 P S1 VREF VDD1 0 IB1 shaper1
-XS2 S1 S2 VPRE VREFB VDD2 0 IB2 shaper2
+XS2 S1 S2 VPRE VREFB 0 0 VDD2 0 IB2 shaper2
 CL S2 0 100f
 
 * KLU gives wrong .noise results
