@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=MT W=35 L=2 nf=7 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=MT W=32 L=2 nf=8 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -12,7 +12,7 @@ C {devices/lab_pin.sym} 20 170 0 1 {name=l1 sig_type=std_logic lab=TAIL}
 C {devices/lab_pin.sym} -20 200 0 0 {name=l2 sig_type=std_logic lab=VBN}
 C {devices/lab_pin.sym} 20 230 0 1 {name=l3 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 20 200 0 1 {name=l4 sig_type=std_logic lab=VSS}
-T {tail, 8.75 x MB0, about 46 uA; the pair sets the noise of the cell} 40 240 0 0 0.2 0.2 {}
+T {tail 8 x MB0, about 42 uA; the pair sets the noise of the cell} 40 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 420 200 0 0 {name=M1 W=160 L=1 nf=16 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -58,7 +58,7 @@ C {devices/lab_pin.sym} 2080 200 0 0 {name=l22 sig_type=std_logic lab=IB}
 C {devices/lab_pin.sym} 2120 230 0 1 {name=l23 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 2120 200 0 1 {name=l24 sig_type=std_logic lab=VSS}
 T {IB diode, 5 uA, long for mirror accuracy} 2140 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 460 0 0 {name=MB1 W=3.2 L=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 0 460 0 0 {name=MB1 W=6.4 L=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -66,8 +66,8 @@ C {devices/lab_pin.sym} 20 430 0 1 {name=l25 sig_type=std_logic lab=VBP}
 C {devices/lab_pin.sym} -20 460 0 0 {name=l26 sig_type=std_logic lab=IB}
 C {devices/lab_pin.sym} 20 490 0 1 {name=l27 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 20 460 0 1 {name=l28 sig_type=std_logic lab=VSS}
-T {1.25 uA, feeds the PMOS reference; long for low gm and 1/f noise} 40 500 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 420 460 0 0 {name=MB2 W=2 L=8 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+T {half of IB, 2.5 uA, feeds the PMOS reference; long for low 1/f noise} 40 500 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 420 460 0 0 {name=MB2 W=4 L=8 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -75,8 +75,8 @@ C {devices/lab_pin.sym} 440 490 0 1 {name=l29 sig_type=std_logic lab=VBP}
 C {devices/lab_pin.sym} 400 460 0 0 {name=l30 sig_type=std_logic lab=VBP}
 C {devices/lab_pin.sym} 440 430 0 1 {name=l31 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 440 460 0 1 {name=l32 sig_type=std_logic lab=VDD}
-T {PMOS reference diode at 1.25 uA, long for low gm} 460 500 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 840 460 0 0 {name=MA1 W=2 L=8 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+T {PMOS reference diode at 2.5 uA, long and narrow for low gm} 460 500 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 840 460 0 0 {name=MA1 W=4 L=8 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -84,8 +84,8 @@ C {devices/lab_pin.sym} 860 490 0 1 {name=l33 sig_type=std_logic lab=GP}
 C {devices/lab_pin.sym} 820 460 0 0 {name=l34 sig_type=std_logic lab=VBP}
 C {devices/lab_pin.sym} 860 430 0 1 {name=l35 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 860 460 0 1 {name=l36 sig_type=std_logic lab=VDD}
-T {1.25 uA into GP; its noise current adds to the pair, so it is long and weak} 880 500 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1260 460 0 0 {name=MA2 W=3.2 L=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+T {2.5 uA into GP, long and narrow for low noise; with less, GN recovers slowly after 2 pC and both outputs conduct 300 uA} 880 500 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1260 460 0 0 {name=MA2 W=6.4 L=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -93,7 +93,7 @@ C {devices/lab_pin.sym} 1280 430 0 1 {name=l37 sig_type=std_logic lab=GN}
 C {devices/lab_pin.sym} 1240 460 0 0 {name=l38 sig_type=std_logic lab=IB}
 C {devices/lab_pin.sym} 1280 490 0 1 {name=l39 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1280 460 0 1 {name=l40 sig_type=std_logic lab=VSS}
-T {1.25 uA out of GN, matches MA1, long for the same reason} 1300 500 0 0 0.2 0.2 {}
+T {2.5 uA out of GN, matches MA1, long for the same reason} 1300 500 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1680 460 0 0 {name=MA3 W=2 L=0.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -102,7 +102,7 @@ C {devices/lab_pin.sym} 1700 430 0 1 {name=l41 sig_type=std_logic lab=GP}
 C {devices/lab_pin.sym} 1660 460 0 0 {name=l42 sig_type=std_logic lab=VABN}
 C {devices/lab_pin.sym} 1700 490 0 1 {name=l43 sig_type=std_logic lab=GN}
 C {devices/lab_pin.sym} 1700 460 0 1 {name=l44 sig_type=std_logic lab=VSS}
-T {floating NMOS, half of the 1.25 uA class-AB current} 1720 500 0 0 0.2 0.2 {}
+T {floating NMOS, half of the 2.5 uA class-AB current} 1720 500 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2100 460 0 0 {name=MA4 W=4 L=0.5 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -112,7 +112,7 @@ C {devices/lab_pin.sym} 2080 460 0 0 {name=l46 sig_type=std_logic lab=VABP}
 C {devices/lab_pin.sym} 2120 430 0 1 {name=l47 sig_type=std_logic lab=GP}
 C {devices/lab_pin.sym} 2120 460 0 1 {name=l48 sig_type=std_logic lab=VDD}
 T {floating PMOS, other half} 2140 500 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 720 0 0 {name=MA5 W=1 L=8 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 0 720 0 0 {name=MA5 W=2 L=8 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -120,7 +120,7 @@ C {devices/lab_pin.sym} 20 750 0 1 {name=l49 sig_type=std_logic lab=VABN}
 C {devices/lab_pin.sym} -20 720 0 0 {name=l50 sig_type=std_logic lab=VBP}
 C {devices/lab_pin.sym} 20 690 0 1 {name=l51 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 20 720 0 1 {name=l52 sig_type=std_logic lab=VDD}
-T {0.63 uA for the NMOS translinear stack} 40 760 0 0 0.2 0.2 {}
+T {1.25 uA for the NMOS translinear stack} 40 760 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 420 720 0 0 {name=MA6 W=2 L=0.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -130,7 +130,7 @@ C {devices/lab_pin.sym} 400 720 0 0 {name=l54 sig_type=std_logic lab=VABN}
 C {devices/lab_pin.sym} 440 750 0 1 {name=l55 sig_type=std_logic lab=SN}
 C {devices/lab_pin.sym} 440 720 0 1 {name=l56 sig_type=std_logic lab=VSS}
 T {replica of MA3 at the same current density} 460 760 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 840 720 0 0 {name=MA7 W=0.8 L=0.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 840 720 0 0 {name=MA7 W=1.6 L=0.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -138,8 +138,8 @@ C {devices/lab_pin.sym} 860 690 0 1 {name=l57 sig_type=std_logic lab=SN}
 C {devices/lab_pin.sym} 820 720 0 0 {name=l58 sig_type=std_logic lab=SN}
 C {devices/lab_pin.sym} 860 750 0 1 {name=l59 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 860 720 0 1 {name=l60 sig_type=std_logic lab=VSS}
-T {MO2 / 10: output idles near 6 uA} 880 760 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1260 720 0 0 {name=MA8 W=2.4 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+T {MO2 / 5: output idles near 6 uA} 880 760 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1260 720 0 0 {name=MA8 W=4.8 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -147,7 +147,7 @@ C {devices/lab_pin.sym} 1280 750 0 1 {name=l61 sig_type=std_logic lab=SP}
 C {devices/lab_pin.sym} 1240 720 0 0 {name=l62 sig_type=std_logic lab=SP}
 C {devices/lab_pin.sym} 1280 690 0 1 {name=l63 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1280 720 0 1 {name=l64 sig_type=std_logic lab=VDD}
-T {MO1 / 10, same device as MO1: output idles near 6 uA} 1300 760 0 0 0.2 0.2 {}
+T {MO1 / 5, same device type as MO1: output idles near 6 uA} 1300 760 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1680 720 0 0 {name=MA9 W=4 L=0.5 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -157,7 +157,7 @@ C {devices/lab_pin.sym} 1660 720 0 0 {name=l66 sig_type=std_logic lab=VABP}
 C {devices/lab_pin.sym} 1700 690 0 1 {name=l67 sig_type=std_logic lab=SP}
 C {devices/lab_pin.sym} 1700 720 0 1 {name=l68 sig_type=std_logic lab=VDD}
 T {replica of MA4 at the same current density} 1720 760 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2100 720 0 0 {name=MA10 W=1.6 L=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 2100 720 0 0 {name=MA10 W=3.2 L=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -165,7 +165,7 @@ C {devices/lab_pin.sym} 2120 690 0 1 {name=l69 sig_type=std_logic lab=VABP}
 C {devices/lab_pin.sym} 2080 720 0 0 {name=l70 sig_type=std_logic lab=IB}
 C {devices/lab_pin.sym} 2120 750 0 1 {name=l71 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 2120 720 0 1 {name=l72 sig_type=std_logic lab=VSS}
-T {0.63 uA for the PMOS translinear stack} 2140 760 0 0 0.2 0.2 {}
+T {1.25 uA for the PMOS translinear stack} 2140 760 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 980 0 0 {name=MO1 W=24 L=0.5 nf=2 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -188,16 +188,16 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 840 980 0 0 {name=CC1 model=cap_mim_m3_1 W=15 
 C {devices/lab_pin.sym} 840 950 0 1 {name=l81 sig_type=std_logic lab=OUT}
 C {devices/lab_pin.sym} 840 1010 0 1 {name=l82 sig_type=std_logic lab=CP}
 T {Miller cap on the PMOS gate, sets the unity-gain frequency} 880 1020 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1260 980 0 0 {name=RZ1 W=1.41 L=16 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1260 980 0 0 {name=RZ1 W=1.41 L=32 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1260 950 0 1 {name=l83 sig_type=std_logic lab=CP}
 C {devices/lab_pin.sym} 1260 1010 0 1 {name=l84 sig_type=std_logic lab=GP}
 C {devices/lab_pin.sym} 1240 980 0 0 {name=l85 sig_type=std_logic lab=VSS}
-T {about 4 kOhm, above 1/gm of the idling output, moves the zero into the left half plane} 1300 1020 0 0 0.2 0.2 {}
+T {about 7.6 kOhm, three times 1/gm of the idling output: the left-half-plane zero near the crossing restores the phase that the wide input pair takes at ff_hot} 1300 1020 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1680 980 0 0 {name=CC2 model=cap_mim_m3_1 W=15 L=15 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1680 950 0 1 {name=l86 sig_type=std_logic lab=OUT}
 C {devices/lab_pin.sym} 1680 1010 0 1 {name=l87 sig_type=std_logic lab=CN}
 T {Miller cap on the NMOS gate} 1720 1020 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 2100 980 0 0 {name=RZ2 W=1.41 L=16 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 2100 980 0 0 {name=RZ2 W=1.41 L=32 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2100 950 0 1 {name=l88 sig_type=std_logic lab=CN}
 C {devices/lab_pin.sym} 2100 1010 0 1 {name=l89 sig_type=std_logic lab=GN}
 C {devices/lab_pin.sym} 2080 980 0 0 {name=l90 sig_type=std_logic lab=VSS}
@@ -242,7 +242,7 @@ C {sky130_fd_pr/res_high_po.sym} 0 1760 0 0 {name=RL3 W=1.41 L=60 model=res_high
 C {devices/lab_pin.sym} 0 1730 0 1 {name=lRL3a sig_type=std_logic lab=S3}
 C {devices/lab_pin.sym} 0 1790 0 1 {name=lRL3b sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} -20 1760 0 0 {name=lRL3c sig_type=std_logic lab=VSS}
-T {about 14 kOhm, 0.32 V at 23 uA; below 0.15 V it adds more noise than it removes} 40 1800 0 0 0.2 0.2 {}
+T {about 14 kOhm, 0.30 V at 21 uA; below 0.15 V it adds more noise than it removes} 40 1800 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 420 1760 0 0 {name=RL4 W=1.41 L=60 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 420 1730 0 1 {name=lRL4a sig_type=std_logic lab=S4}
 C {devices/lab_pin.sym} 420 1790 0 1 {name=lRL4b sig_type=std_logic lab=VDD}
@@ -256,7 +256,7 @@ T {400 kOhm, with CV1 a pole near 55 kHz on the tail gate} 880 1800 0 0 0.2 0.2 
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1260 1760 0 0 {name=CV1 model=cap_mim_m3_1 W=60 L=60 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1260 1730 0 1 {name=lCV1a sig_type=std_logic lab=VBN}
 C {devices/lab_pin.sym} 1260 1790 0 1 {name=lCV1b sig_type=std_logic lab=VSS}
-T {about 7.2 pF, filters the IB noise that the tail copies 9 times} 1300 1800 0 0 0.2 0.2 {}
+T {about 7.2 pF, filters the IB noise that the tail copies 8 times} 1300 1800 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1680 1760 0 0 {name=CV2 model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1680 1730 0 1 {name=lCV2a sig_type=std_logic lab=VABN}
 C {devices/lab_pin.sym} 1680 1790 0 1 {name=lCV2b sig_type=std_logic lab=VSS}
