@@ -87,6 +87,12 @@ def fixture():
     return text.replace("$ROOT", str(ROOT))
 
 
+def trim():
+    # a trim code set with --at follows the fixture's default
+    code = os.environ.get("SIGNOFF_CODE")
+    return [f".param code={code}"] if code else []
+
+
 def control(loops):
     lines = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option numdgt=9"]
     for index, (name, cell, path, node, _) in enumerate(loops):
@@ -128,7 +134,7 @@ def main():
         log(f"breaking the {name} loop at {cell}.{node}")
         broken = split_node(lines, cell, node, drivers)
         params = f"qpc=0 t0=1u vprb_{cell}=0 iprb_{cell}=0"
-        deck = [f"lumcsa {name} loop", f".include {header}", *broken, f".param {params}", fixture(), *control([loop])]
+        deck = [f"lumcsa {name} loop", f".include {header}", *broken, f".param {params}", fixture(), *trim(), *control([loop])]
         (folder / f"loop_{name}.sp").write_text("\n".join(deck) + "\n")
 
         # run and keep only the figures

@@ -8,18 +8,19 @@
 * is the untrimmed 3.00 kOhm. Rin2 sits in no time constant, so the trim moves G2 alone. The steps
 * are slightly over a tenth because the loss in OTA2 grows with the noise gain.
 XRIN2 S1 SUM VSS sky130_fd_pr__res_high_po W=1.41 L=13.34 mult=1
-XRIN2A S1 NA VSS sky130_fd_pr__res_high_po W=1.41 L=119.98 mult=1
-XRIN2B S1 NB VSS sky130_fd_pr__res_high_po W=1.41 L=119.98 mult=1
-XRIN2C S1 NC VSS sky130_fd_pr__res_high_po W=1.41 L=119.98 mult=1
+XRIN2A S1 NA VSS sky130_fd_pr__res_high_po W=1.41 L=120.1 mult=1
+XRIN2B S1 NB VSS sky130_fd_pr__res_high_po W=1.41 L=120.1 mult=1
+XRIN2C S1 NC VSS sky130_fd_pr__res_high_po W=1.41 L=120.1 mult=1
 
 * trim switches at the summing-node end
 * SUM idles at 0.71 V or more, where a regular nfet gated from VDD is barely on at ff, 70 C, 1.71 V,
-* so the switches are lvt. Each branch is shortened by the 350 Ohm of its switch.
-XSWA NA ENA SUM VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
+* so the switches are lvt. They measure 230 to 730 Ohm over the corners, and each branch is shortened
+* by the 310 Ohm of its switch at tt.
+XSWA NA ENA SUM VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=8 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1
-XSWB NB ENB SUM VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
+XSWB NB ENB SUM VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=8 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1
-XSWC NC ENC SUM VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=4 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
+XSWC NC ENC SUM VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=8 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1
 
 * feedback, 7.95 kOhm for a gain of 2.65, 10.69 pF for 85 ns
@@ -31,14 +32,14 @@ XCF2 SUM S2 sky130_fd_pr__cap_mim_m3_1 W=72.97 L=72.97
 * switches are scaled replicas of those in RIN2, for the 72 times higher branch resistance.
 XRA VPRE REF VSS sky130_fd_pr__res_high_po W=0.35 L=570 mult=1
 XRB VREFB REF VSS sky130_fd_pr__res_high_po W=0.35 L=240.6 mult=1
-XRBA VREFB RA VSS sky130_fd_pr__res_high_po W=0.35 L=2011 mult=1
-XRBB VREFB RB VSS sky130_fd_pr__res_high_po W=0.35 L=2011 mult=1
-XRBC VREFB RC VSS sky130_fd_pr__res_high_po W=0.35 L=2011 mult=1
-XSWRA RA ENA REF VSS sky130_fd_pr__nfet_01v8_lvt L=1.13 W=0.42 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
+XRBA VREFB RA VSS sky130_fd_pr__res_high_po W=0.35 L=2016 mult=1
+XRBB VREFB RB VSS sky130_fd_pr__res_high_po W=0.35 L=2016 mult=1
+XRBC VREFB RC VSS sky130_fd_pr__res_high_po W=0.35 L=2016 mult=1
+XSWRA RA ENA REF VSS sky130_fd_pr__nfet_01v8_lvt L=0.6 W=0.42 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1
-XSWRB RB ENB REF VSS sky130_fd_pr__nfet_01v8_lvt L=1.13 W=0.42 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
+XSWRB RB ENB REF VSS sky130_fd_pr__nfet_01v8_lvt L=0.6 W=0.42 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1
-XSWRC RC ENC REF VSS sky130_fd_pr__nfet_01v8_lvt L=1.13 W=0.42 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
+XSWRC RC ENC REF VSS sky130_fd_pr__nfet_01v8_lvt L=0.6 W=0.42 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1
 
 * divider filter, 200 pF with 145 kOhm, corner near 5.5 kHz
