@@ -84,7 +84,7 @@ C {devices/lab_pin.sym} 860 490 0 1 {name=l33 sig_type=std_logic lab=GP}
 C {devices/lab_pin.sym} 820 460 0 0 {name=l34 sig_type=std_logic lab=VBP}
 C {devices/lab_pin.sym} 860 430 0 1 {name=l35 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 860 460 0 1 {name=l36 sig_type=std_logic lab=VDD}
-T {2.5 uA into GP, long and narrow for low noise; with less, GN recovers slowly after 2 pC and both outputs conduct 300 uA} 880 500 0 0 0.2 0.2 {}
+T {2.5 uA into GP, long for low noise; with less, GN stalls after 2 pC and both outputs conduct} 880 500 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1260 460 0 0 {name=MA2 W=6.4 L=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -174,7 +174,7 @@ C {devices/lab_pin.sym} 20 1010 0 1 {name=l73 sig_type=std_logic lab=OUT}
 C {devices/lab_pin.sym} -20 980 0 0 {name=l74 sig_type=std_logic lab=GP}
 C {devices/lab_pin.sym} 20 950 0 1 {name=l75 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 20 980 0 1 {name=l76 sig_type=std_logic lab=VDD}
-T {sources the 37 to 54 uA level-shift current at idle; regular Vt so that GP stays low enough to keep M4 saturated at ff_hot} 40 1020 0 0 0.2 0.2 {}
+T {sources the 37 to 54 uA level shift; regular Vt holds GP low enough for M4 to stay saturated at ff_hot} 40 1020 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 420 980 0 0 {name=MO2 W=8 L=0.5 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -183,7 +183,7 @@ C {devices/lab_pin.sym} 440 950 0 1 {name=l77 sig_type=std_logic lab=OUT}
 C {devices/lab_pin.sym} 400 980 0 0 {name=l78 sig_type=std_logic lab=GN}
 C {devices/lab_pin.sym} 440 1010 0 1 {name=l79 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 440 980 0 1 {name=l80 sig_type=std_logic lab=VSS}
-T {lvt, sinks up to 194 uA at the 2 pC peak (ff_hot)} 460 1020 0 0 0.2 0.2 {}
+T {lvt, sinks up to about 200 uA at the 2 pC peak (ff_hot)} 460 1020 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 840 980 0 0 {name=CC1 model=cap_mim_m3_1 W=15 L=15 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 840 950 0 1 {name=l81 sig_type=std_logic lab=OUT}
 C {devices/lab_pin.sym} 840 1010 0 1 {name=l82 sig_type=std_logic lab=CP}
@@ -192,7 +192,7 @@ C {sky130_fd_pr/res_high_po.sym} 1260 980 0 0 {name=RZ1 W=1.41 L=32 model=res_hi
 C {devices/lab_pin.sym} 1260 950 0 1 {name=l83 sig_type=std_logic lab=CP}
 C {devices/lab_pin.sym} 1260 1010 0 1 {name=l84 sig_type=std_logic lab=GP}
 C {devices/lab_pin.sym} 1240 980 0 0 {name=l85 sig_type=std_logic lab=VSS}
-T {about 7.6 kOhm, three times 1/gm of the idling output: the left-half-plane zero near the crossing restores the phase that the wide input pair takes at ff_hot} 1300 1020 0 0 0.2 0.2 {}
+T {about 7.6 kOhm, three times 1/gm of the idling output; its zero near the crossing buys back phase at ff_hot} 1300 1020 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1680 980 0 0 {name=CC2 model=cap_mim_m3_1 W=15 L=15 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1680 950 0 1 {name=l86 sig_type=std_logic lab=OUT}
 C {devices/lab_pin.sym} 1680 1010 0 1 {name=l87 sig_type=std_logic lab=CN}
