@@ -11,7 +11,7 @@ RUNS := build/signoff/lumcsa.sim
 
 ROWLESS := drive buffer_sweep buffer_step shaper_block
 
-.PHONY: all setup netlist layout pulse bench $(ROWLESS) mosratio_check test plots clean
+.PHONY: all setup netlist layout pulse bench trim $(ROWLESS) mosratio_check test plots clean
 
 all: netlist layout
 
@@ -48,6 +48,10 @@ pulse: setup netlist layout
 # run one bench at one corner: make bench BENCH=noise CORNER=ss_cold
 bench: setup netlist layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# gain, FWHM and baseline at every trim code, tt (the pulse bench measures every code)
+trim: setup netlist layout
+	signoff sim $(CONFIG) pulse --corner tt
 
 # benches that no row reads, at every corner
 $(ROWLESS): setup netlist layout

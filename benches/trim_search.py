@@ -81,7 +81,8 @@ def main():
     for name in ("gain", "fwhm", "baseline", "vref_offset", "tau1"):
         print(f"{name} = {figures[chosen][name]:.6g}")
     for code, figure in zip(CODES, figures):
-        print(f"gain_code{code} = {figure['gain']:.6g}")
+        for name in ("gain", "fwhm", "baseline"):
+            print(f"{name}_code{code} = {figure[name]:.6g}")
 
 
 if __name__ == "__main__":
