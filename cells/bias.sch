@@ -100,15 +100,19 @@ C {devices/lab_pin.sym} 1020 160 0 0 {name=l39 sig_type=std_logic lab=IBIAS}
 C {devices/lab_pin.sym} 1060 190 0 1 {name=l40 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1060 160 0 1 {name=l41 sig_type=std_logic lab=VSS}
 T {2.8 uA replica current} 1100 110 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1040 320 0 0 {name=Rf W=0.35 L=2150 mult=1 model=res_high_po spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 1040 320 0 0 {name=Rf W=0.35 L=1075 mult=1 model=res_high_po spiceprefix=X}
 C {devices/lab_pin.sym} 1040 290 0 1 {name=l42 sig_type=std_logic lab=VRR}
 C {devices/lab_pin.sym} 1040 350 0 1 {name=l43 sig_type=std_logic lab=VREF}
 C {devices/lab_pin.sym} 1020 320 0 0 {name=l44 sig_type=std_logic lab=VSS}
-T {2 MOhm filter; a lower corner leaves less of its noise beside the shaper2 divider filter} 1100 270 0 0 0.2 0.2 {}
+T {1 MOhm filter} 1100 270 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1040 480 0 0 {name=Cf W=112 L=112 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 1040 450 0 1 {name=l45 sig_type=std_logic lab=VREF}
 C {devices/lab_pin.sym} 1040 510 0 1 {name=l46 sig_type=std_logic lab=VDD}
-T {25 pF to VDD; 50 us, VREF follows VDD} 1100 430 0 0 0.2 0.2 {}
+T {25 pF to VDD, with Cf2 50 us; VREF follows VDD} 1100 430 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1040 640 0 0 {name=Cf2 W=112 L=112 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {devices/lab_pin.sym} 1040 610 0 1 {name=lCf2a sig_type=std_logic lab=VREF}
+C {devices/lab_pin.sym} 1040 670 0 1 {name=lCf2b sig_type=std_logic lab=VDD}
+T {second 25 pF; the OTA1 input pair couples the step at its summing node into VREF} 1100 590 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1560 0 0 0 {name=Mt W=32 L=8 nf=4 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
