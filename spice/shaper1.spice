@@ -6,14 +6,14 @@
 * input resistor, 4.0 kOhm: with C2 (21.5 pF) it sets the 85 ns differentiator
 XRD P SUM VSS sky130_fd_pr__res_high_po W=1.41 L=16.14 mult=1
 
-* feedback, 13.7 kOhm for a gain of 3.42, 5.70 pF for 78 ns
-* G1 is raised from 3.00 and its pole shortened to make up for the output isolation pole (16 ns)
-* and to centre the gain between ss_cold and ff_hot.
-XRF1 SUM S1 VSS sky130_fd_pr__res_high_po W=1.41 L=57.9 mult=1
-XCF1 SUM S1 sky130_fd_pr__cap_mim_m3_1 W=53.27 L=53.27
+* feedback, 16.4 kOhm for a gain of 4.10, 4.75 pF for 78 ns
+* G1 carries most of the chain's gain, so the noise of shaper2 and the buffer divides by it. The
+* pole is shortened from 85 ns for the peaking time that the OTAs add.
+XRF1 SUM S1 VSS sky130_fd_pr__res_high_po W=1.41 L=69.48 mult=1
+XCF1 SUM S1 sky130_fd_pr__cap_mim_m3_1 W=48.63 L=48.63
 
 * bottom plate of CF1 on the OTA output, wire loads
-CBF1 S1 VSS 106f
+CBF1 S1 VSS 88f
 CWS SUM VSS 20f
 CWO S1 VSS 30f
 .ends shaper1_network
