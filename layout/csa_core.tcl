@@ -28,38 +28,78 @@ proc via {kind x y} {
     rect $kind [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
 }
 
-# routing channel: one metal3 track for each net, risers on metal2
-set channel 25.0
+# routing channels: each row has a metal3 track for each of its nets
+# above it, risers on metal2, and spines on metal2 at the left join the
+# tracks of a net across channels
 set pitch 0.9
-set nets {VSS VDD IB NB PB VCN CR F G D X CZ IN P VFB N1 N2a N2b N2c N2d N2e}
-set track [dict create]
-set index 0
-foreach net $nets {
-    dict set track $net [expr {$channel + 1.0 + $index * $pitch}]
-    incr index
-}
-set span [dict create]
+set base 0.0
+set row_top 0.0
+set risers {}
+set channels {}
 
 proc riser {net x y} {
-    global track span
-    set top [dict get $track $net]
-    rect metal2 [expr {$x - 0.16}] $y [expr {$x + 0.16}] [expr {$top + 0.25}]
-    via via2 $x $top
-    if {[dict exists $span $net]} {
-        lassign [dict get $span $net] low high
-        dict set span $net [list [expr {min($low, $x)}] [expr {max($high, $x)}]]
+    global risers
+    lappend risers [list $net $x $y]
+}
+
+proc channel {{extra {}}} {
+    global risers channels row_top pitch base
+    set nets {}
+    foreach item $risers {
+        set net [lindex $item 0]
+        if {$net ni $nets} {lappend nets $net}
+    }
+    foreach net $extra {
+        if {$net ni $nets} {lappend nets $net}
+    }
+    set tracks [dict create]
+    set spans [dict create]
+    set index 0
+    foreach net $nets {
+        dict set tracks $net [expr {$row_top + 1.2 + $index * $pitch}]
+        incr index
+    }
+    foreach item $risers {
+        lassign $item net x y
+        set top [dict get $tracks $net]
+        rect metal2 [expr {$x - 0.16}] $y [expr {$x + 0.16}] [expr {$top + 0.25}]
+        via via2 $x $top
+        widen spans $net $x
+    }
+    lappend channels [dict create tracks $tracks spans $spans]
+    set risers {}
+    set base [expr {$row_top + 1.2 + $index * $pitch + 1.5}]
+    set row_top $base
+}
+
+proc widen {name net x} {
+    upvar $name spans
+    if {[dict exists $spans $net]} {
+        lassign [dict get $spans $net] low high
+        dict set spans $net [list [expr {min($low, $x)}] [expr {max($high, $x)}]]
     } else {
-        dict set span $net [list $x $x]
+        dict set spans $net [list $x $x]
     }
 }
 
-# one kit MOS device with its guard ring, bottom-left at x, 0; nets are
-# even stripes, gate, odd stripes, ring
-set cursor 2.0
+# land a net on the top channel from above; returns the track height
+proc land {net x} {
+    global channels
+    set last [lindex $channels end]
+    set spans [dict get $last spans]
+    widen spans $net $x
+    dict set last spans $spans
+    lset channels end $last
+    return [dict get $last tracks $net]
+}
+
+# one kit MOS device with its guard ring, bottom-left at the cursor on the
+# row base; nets are even stripes, gate, odd stripes, ring
+set cursor 0.0
 proc mos {name model w l nf nets} {
-    global cursor
+    global cursor base
     lassign $nets even gate odd ring
-    box position [expr {$cursor + 0.265}]um 0.265um
+    box position [expr {$cursor + 0.265}]um [expr {$base + 0.265}]um
     magic::gencell sky130::sky130_fd_pr__$model $name w $w l $l nf $nf viagt 100
     select cell $name
     lassign [box values] x1 y1 x2 y2
@@ -108,14 +148,14 @@ proc mos {name model w l nf nets} {
     rect metal1 [expr {$x2 - 0.6}] [expr {$ry - 0.16}] [expr {$x2 + 0.7}] [expr {$ry + 0.16}]
     via via1 [expr {$x2 + 0.45}] $ry
     riser $ring [expr {$x2 + 0.45}] $ry
-    set cursor [expr {$x2 + 2.0}]
+    advance $x2 $y2
 }
 
-# kit poly resistor without a ring, bottom-left at x, 0; a snake of nx
-# segments has both ends at the bottom
+# kit poly resistor without a ring, bottom-left at the cursor on the row
+# base; a snake of nx segments has both ends at the bottom
 proc resistor {name model w l nx a b} {
-    global cursor
-    box position ${cursor}um 0um
+    global cursor base
+    box position ${cursor}um ${base}um
     if {$nx > 1} {
         magic::gencell sky130::sky130_fd_pr__$model $name w $w l $l nx $nx snake 1 guard 0
     } else {
@@ -145,15 +185,7 @@ proc resistor {name model w l nx a b} {
         rect metal2 [expr {$cx - 0.16}] [expr {$yb - 0.16}] [expr {$x2 + 0.8}] [expr {$yb + 0.16}]
         riser $b [expr {$x2 + 0.64}] [expr {$yb - 0.16}]
     }
-    set cursor [expr {$x2 + 2.0}]
-}
-
-# MIM unit, bottom-left at x, y; returns the plate boxes
-proc mim {name w x y {bconnect 0}} {
-    box position ${x}um ${y}um
-    magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name w $w l $w bconnect $bconnect
-    select cell $name
-    return [box values]
+    advance $x2 $y2
 }
 
 # MIM unit with its bottom-left at x, y; a unit's bottom plate also comes up to
@@ -166,12 +198,28 @@ proc mim {name w x y} {
     return [box values]
 }
 
+proc advance {x y} {
+    global cursor row_top
+    set cursor [expr {$x + 2.0}]
+    set row_top [expr {max($row_top, $y)}]
+}
+
 proc stack {x y} {
     via via3 $x $y
     via via4 $x $y
 }
 
-# bias, input, fold and X stage
+# rows start right of the spines
+set spines {VSS VDD NB VCN PB D X IN CZ}
+set origin [expr {2.0 + [llength $spines] * $pitch + 1.0}]
+set unit 22.4
+set px 26.3
+set py 24.8
+set array_x [expr {$origin + 14.0}]
+set array_right [expr {$array_x + 7 * $px + $unit}]
+
+# bias row
+set cursor $origin
 mos Mcnf nfet_01v8 20 20 2 {VSS NB VSS VSS}
 mos Mccn nfet_01v8 20 20 1 {VSS VCN VSS VSS}
 mos Mcpb pfet_01v8 20 20 1 {VDD PB VDD VDD}
@@ -183,6 +231,18 @@ mos Mnb nfet_01v8 4 8 1 {D NB VSS VSS}
 mos Mpr pfet_01v8 4 4 1 {PB PB VDD VDD}
 mos Mpr2 pfet_01v8 4 4 1 {VCN PB VDD VDD}
 mos Mcb nfet_01v8 5 1 1 {VCN VCN CR VSS}
+
+# Miller capacitor, two units stacked right of the lower rows
+set cc_x [expr {$array_right - 31.0}]
+lassign [mim Cca 30 $cc_x 0.0] ax1 ay1 ax2 ay2
+lassign [mim Ccb 30 $cc_x [expr {$ay2 + 1.2}]] bx1 by1 bx2 by2
+set ccx [expr {($ax1 + $ax2) / 2.0 - 1.0}]
+rect metal3 [expr {$ccx - 1.0}] [expr {$ay2 - 0.5}] [expr {$ccx + 1.0}] [expr {$by1 + 0.5}]
+rect metal4 [expr {$ccx - 1.0}] [expr {$ay2 - 1.0}] [expr {$ccx + 1.0}] [expr {$by1 + 1.0}]
+channel
+
+# input, fold and X stage
+set cursor $origin
 mos Mf nfet_01v8 11 8 4 {F NB VSS VSS}
 mos Mc nfet_01v8 5 1 2 {G VCN F VSS}
 mos Min pfet_01v8 10 0.5 100 {VDD IN F VDD}
@@ -191,6 +251,10 @@ mos Mp pfet_01v8_lvt 4 2 1 {D G VDD VDD}
 mos Ms nfet_01v8 5 0.5 4 {X D VSS VSS}
 mos Mpx pfet_01v8 10 4 2 {X PB VDD VDD}
 resistor Rz res_high_po_1p41 1.41 14.1 1 CZ X
+channel
+
+# resistor row under the array
+set cursor [expr {$array_x - 2.0}]
 
 # M1 and M2 in one common-centroid row: each unit is two series halves, M1's
 # halves at places 2 and 11 of twelve, a dummy at each end
@@ -203,22 +267,11 @@ foreach half $row {
     mos Mr$place nfet_01v8 0.42 8 1 [list {*}$half VSS]
     incr place
 }
-set row_end $cursor
-
-# Miller capacitor, two units stacked left of the row
-set cc_x -40.0
-lassign [mim Cca 30 $cc_x 20.0] ax1 ay1 ax2 ay2
-lassign [mim Ccb 30 $cc_x [expr {$ay2 + 1.2}]] bx1 by1 bx2 by2
-set ccx [expr {($ax1 + $ax2) / 2.0 - 1.0}]
-rect metal3 [expr {$ccx - 1.0}] [expr {$ay2 - 0.5}] [expr {$ccx + 1.0}] [expr {$by1 + 0.5}]
-rect metal4 [expr {$ccx - 1.0}] [expr {$ay2 - 1.0}] [expr {$ccx + 1.0}] [expr {$by1 + 1.0}]
-set cc_right $ax2
+set row_top [expr {max($row_top, $by2 + 2.0)}]
+channel {X P IN VSS D CZ}
 
 # pole-zero and feedback array: C1 in the middle of C2, dummy units around
-set unit 22.4
-set array_x [expr {$row_end + 16.0}]
-set px 26.3
-set py 24.8
+set array_y [expr {$base + 1.5}]
 set hx [expr {$unit / 2.0 + 0.93}]
 set hy [expr {$unit / 2.0 + 0.2}]
 set ht [expr {$unit / 2.0 - 0.6}]
@@ -226,7 +279,7 @@ set plates [dict create]
 for {set r 0} {$r < 6} {incr r} {
     for {set c 0} {$c < 8} {incr c} {
         set x [expr {$array_x + $c * $px}]
-        set y [expr {$r * $py}]
+        set y [expr {$array_y + $r * $py}]
         lassign [mim unit_${r}_$c $unit $x $y] x1 y1 x2 y2
         set kind C2
         if {$r == 0 || $r == 5 || $c == 0 || $c == 7} {
@@ -295,52 +348,69 @@ via via2 [expr {$xcx + $px / 2.0}] [expr {$xcy + 0.5}]
 rect metal2 [expr {$left - 0.2}] [expr {$xcy + 0.3}] [expr {$xcx + $px / 2.0 + 0.2}] [expr {$xcy + 0.7}]
 dict set landing X [list $left [expr {$xcy + 0.5}]]
 
-# landings of the array nets on their tracks
-set spine [expr {$row_end + 2.0}]
-foreach net {X P IN} key {X P1 IN2} layer {metal2 metal5 metal5} offset {0.0 5.0 1.0} {
+# array nets down to the top channel
+foreach net {X P IN} key {X P1 IN2} offset {0.0 2.5 6.5} {
     lassign [dict get $landing $key] lx ly
-    set sx [expr {$spine + $offset}]
-    set ty [dict get $track $net]
-    if {$layer eq "metal2"} {
-        rect metal2 [expr {$sx - 0.2}] [expr {min($ty, $ly) - 0.2}] [expr {$sx + 0.2}] [expr {max($ty, $ly) + 0.2}]
-        rect metal2 [expr {$sx - 0.2}] [expr {$ly - 0.2}] $lx [expr {$ly + 0.2}]
+    set sx [expr {$lx - $offset}]
+    set ty [land $net $sx]
+    if {$net eq "X"} {
+        rect metal2 [expr {$sx - 0.2}] [expr {$ty - 0.2}] [expr {$sx + 0.2}] [expr {$ly + 0.2}]
         via via2 $sx $ty
     } else {
-        rect metal5 [expr {$sx - 0.9}] [expr {min($ty, $ly) - 0.9}] [expr {$sx + 0.9}] [expr {max($ty, $ly) + 0.9}]
+        rect metal5 [expr {$sx - 0.9}] [expr {$ty - 0.9}] [expr {$sx + 0.9}] [expr {$ly + 0.9}]
         rect metal5 [expr {$sx - 0.9}] [expr {$ly - 0.9}] $lx [expr {$ly + 0.9}]
         stack $sx $ty
     }
-    lassign [dict get $span $net] low high
-    dict set span $net [list $low $sx]
 }
 
-# dummy ring to the VSS track
-lassign [dict get $span VSS] low high
-dict set span VSS [list $low [expr {$array_x + 3.0}]]
+# dummy ring down to the VSS track
+lassign [dict get $plates 0,6] kind dcx dcy
+set ty [land VSS $dcx]
+rect metal3 [expr {$dcx - 1.0}] [expr {$array_y - 1.0}] [expr {$dcx + 1.0}] [expr {$array_y + 1.0}]
+rect metal2 [expr {$dcx - 0.16}] [expr {$ty - 0.2}] [expr {$dcx + 0.16}] [expr {$array_y - 0.5}]
+via via2 $dcx [expr {$array_y - 0.6}]
+via via2 $dcx $ty
 
-# Miller capacitor nets: CZ runs into the bottom plates, D lands on the top plate from metal5
-set dy [dict get $track D]
-set dtop [expr {$ccx - 4.0}]
-set dx [expr {$cc_right + 4.0}]
-stack $dx $dy
-via via4 $dtop $dy
-rect metal5 [expr {$dtop - 0.9}] [expr {$dy - 0.9}] [expr {$dx + 0.9}] [expr {$dy + 0.9}]
-lassign [dict get $span D] low high
-dict set span D [list $dx $high]
-lassign [dict get $span CZ] low high
-dict set span CZ [list [expr {$cc_right - 2.0}] $high]
+# Miller capacitor nets: CZ rises from the bottom plates, D from the top plate on metal5
+set zx [expr {$ccx + 4.0}]
+set ty [land CZ $zx]
+rect metal3 [expr {$zx - 1.0}] [expr {$by2 - 1.0}] [expr {$zx + 1.0}] [expr {$by2 + 1.0}]
+rect metal2 [expr {$zx - 0.16}] [expr {$by2 + 0.4}] [expr {$zx + 0.16}] [expr {$ty + 0.2}]
+via via2 $zx [expr {$by2 + 0.5}]
+via via2 $zx $ty
+set dx [expr {$ccx - 4.0}]
+set ty [land D $dx]
+via via4 $dx [expr {$by2 - 4.0}]
+rect metal5 [expr {$dx - 0.9}] [expr {$by2 - 4.9}] [expr {$dx + 0.9}] [expr {$ty + 0.9}]
+stack $dx $ty
 
-# tracks, with the ports labelled at their left ends
+# spines, then the tracks, with the ports labelled at their left ends
 set ports {VSS VDD IB IN P VFB}
-dict for {net ends} $span {
-    lassign $ends low high
-    set y [dict get $track $net]
-    set start [expr {$net in $ports ? min($low, $cc_right + 8.0) : $low}]
-    rect metal3 [expr {$start - 0.2}] [expr {$y - 0.2}] [expr {$high + 0.2}] [expr {$y + 0.2}]
-    if {$net in $ports} {
-        box [expr {$start}]um [expr {$y - 0.2}]um [expr {$start + 0.4}]um [expr {$y + 0.2}]um
-        label $net c metal3
-        port make
+set labelled {}
+set index 0
+foreach net $spines {
+    set x [expr {2.0 + $index * $pitch}]
+    set ys {}
+    foreach channel $channels {
+        if {[dict exists $channel tracks $net]} {lappend ys [dict get $channel tracks $net]}
+    }
+    rect metal2 [expr {$x - 0.2}] [expr {[tcl::mathfunc::min {*}$ys] - 0.2}] [expr {$x + 0.2}] [expr {[tcl::mathfunc::max {*}$ys] + 0.2}]
+    foreach y $ys {via via2 $x $y}
+    set spine($net) $x
+    incr index
+}
+foreach channel $channels {
+    dict for {net ends} [dict get $channel spans] {
+        lassign $ends low high
+        if {[info exists spine($net)]} {set low $spine($net)}
+        set y [dict get $channel tracks $net]
+        rect metal3 [expr {$low - 0.2}] [expr {$y - 0.2}] [expr {$high + 0.2}] [expr {$y + 0.2}]
+        if {$net in $ports && $net ni $labelled} {
+            box [expr {$low - 0.2}]um [expr {$y - 0.2}]um [expr {$low + 0.2}]um [expr {$y + 0.2}]um
+            label $net c metal3
+            port make
+            lappend labelled $net
+        }
     }
 }
 
