@@ -28,9 +28,9 @@ proc via {kind x y} {
     rect $kind [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
 }
 
-# routing channels: each row has a metal3 track for each of its nets
-# above it, risers on metal2, and spines on metal2 at the left join the
-# tracks of a net across channels
+# routing channels
+# Each row has a metal3 track for each of its nets just above it, reached by
+# metal2 risers. Metal2 spines at the left edge join a net's tracks across rows.
 set pitch 0.9
 set base 0.0
 set row_top 0.0
@@ -209,7 +209,7 @@ proc stack {x y} {
     via via4 $x $y
 }
 
-# rows start right of the spines
+# floorplan
 set spines {VSS VDD NB VCN PB D X IN CZ}
 set origin [expr {2.0 + [llength $spines] * $pitch + 1.0}]
 set unit 22.4
@@ -267,6 +267,7 @@ foreach half $row {
     mos Mr$place nfet_01v8 0.42 8 1 [list {*}$half VSS]
     incr place
 }
+# Lift the top channel clear of the CZ tab on the upper Miller unit.
 set row_top [expr {max($row_top, $by2 + 2.0)}]
 channel {X P IN VSS D CZ}
 
@@ -364,6 +365,7 @@ foreach net {X P IN} key {X P1 IN2} offset {0.0 2.5 6.5} {
 }
 
 # dummy ring down to the VSS track
+# Drop from a dummy beyond the end of the resistor row, where no riser runs.
 lassign [dict get $plates 0,6] kind dcx dcy
 set ty [land VSS $dcx]
 rect metal3 [expr {$dcx - 1.0}] [expr {$array_y - 1.0}] [expr {$dcx + 1.0}] [expr {$array_y + 1.0}]
