@@ -9,11 +9,11 @@ set wr_vecnames
 option numdgt=9
 save v(out)
 
-* working baseline from the operating point
+* working baseline and gain from the operating point, 1 pC at 8 us
 alterparam ramp = 0
-alterparam t0 = 20u
+alterparam t0 = 8u
 reset
-tran 10n 10u
+tran 10n 12u
 let out = v(out)
 wrdata startup_reference.dat out
 destroy

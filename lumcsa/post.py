@@ -127,19 +127,25 @@ def run_noise(arguments, folder):
 def run_startup(arguments, folder):
     reference_time, reference = load_transient(folder, arguments.reference, arguments.node)
     time, value = load_transient(folder, arguments.file, arguments.node)
-    level = measure.final_mean(reference_time, reference, arguments.last)
-    log(f"working baseline {level:.6g} V")
+
+    # working baseline and gain from the operating-point start
+    before = reference_time < arguments.reference_start
+    level = measure.final_mean(reference_time[before], reference[before], arguments.last)
+    _, reference_peak, _ = find_pulse(reference_time, reference, arguments.reference_start)
+    reference_gain = abs(reference_peak) / arguments.charge * PICO
+    log(f"working baseline {level:.6g} V, gain {reference_gain:.4g} V/pC")
 
     # settling before the pulse
     settled = measure.settle_time(time, value, level, arguments.tolerance, arguments.start)
 
-    # one pulse after the ramp, against the level just before it
+    # one pulse after the ramp, against the level just before it; a channel that settled in
+    # another state shows another gain
     window = time >= arguments.start - arguments.last
     base, peak, _ = find_pulse(time[window], value[window], arguments.start)
     gain = abs(peak) / arguments.charge * PICO
-    if not arguments.gain[0] <= gain <= arguments.gain[1]:
-        raise MeasureError(f"gain {gain:.4g} V/pC after the ramp, outside {arguments.gain[0]:g} to {arguments.gain[1]:g}")
-    return [("settle", settled / 1e-6), ("gain_after", gain), ("baseline_after", base)]
+    if abs(gain / reference_gain - 1) > arguments.match:
+        raise MeasureError(f"gain {gain:.4g} V/pC after the ramp, {reference_gain:.4g} V/pC from the operating point")
+    return [("settle", settled / 1e-6), ("gain_after", gain), ("gain_reference", reference_gain), ("baseline_after", base)]
 
 
 def run_baseline(arguments, folder):
@@ -226,7 +232,8 @@ def build_parser():
     bench.add_argument("--tolerance", type=positive, required=True, help="settling band (V)")
     bench.add_argument("--start", type=number, required=True, help="pulse start after the ramp (s)")
     bench.add_argument("--charge", type=positive, required=True, help="injected charge (C)")
-    bench.add_argument("--gain", type=number, nargs=2, required=True, help="gain window after the ramp (V/pC)")
+    bench.add_argument("--reference-start", type=number, required=True, help="pulse start in the reference (s)")
+    bench.add_argument("--match", type=positive, required=True, help="largest relative gain difference after the ramp")
     bench.set_defaults(run=run_startup)
 
     return parser

@@ -586,16 +586,17 @@ def test_read_raw_garbled_raises(tmp_path):
 
 
 # start-up command
-def write_startup(folder, final, gain=0.5):
+def write_startup(folder, final, gain=0.5, reference_gain=0.5):
     time = np.concatenate((np.linspace(0, 500e-6, 5001), 500e-6 + uneven_time(9e-6, 2e-9)[1:]))
     value = approach(time, final, -1.0) + crrc2(time, 505e-6, -gain)
     write_wrdata(folder / "startup.dat", {"time": time, "out": value})
-    reference = np.linspace(0, 10e-6, 1001)
-    write_wrdata(folder / "startup_reference.dat", {"time": reference, "out": np.full_like(reference, 1.3)})
+    reference = uneven_time(12e-6, 2e-9)
+    write_wrdata(folder / "startup_reference.dat", {"time": reference, "out": 1.3 + crrc2(reference, 8e-6, -reference_gain)})
 
 
 STARTUP = ["startup", "--file", "startup.dat", "--reference", "startup_reference.dat", "--node", "out",
-           "--last", "2e-6", "--tolerance", "5e-3", "--start", "505e-6", "--charge", "1e-12", "--gain", "0.45", "0.55"]
+           "--last", "2e-6", "--tolerance", "5e-3", "--start", "505e-6", "--charge", "1e-12",
+           "--reference-start", "8e-6", "--match", "0.02"]
 
 
 def test_cli_startup(tmp_path):
@@ -603,6 +604,13 @@ def test_cli_startup(tmp_path):
     values = figures(post(STARTUP, tmp_path))
     assert values["settle"] == pytest.approx(SETTLE_TAU * math.log(200) / 1e-6, abs=0.2)
     assert values["gain_after"] == pytest.approx(0.5, rel=1e-3)
+    assert values["gain_reference"] == pytest.approx(0.5, rel=1e-3)
+
+
+def test_cli_startup_untrimmed_gain_passes(tmp_path):
+    write_startup(tmp_path, 1.3, gain=0.58, reference_gain=0.58)
+    values = figures(post(STARTUP, tmp_path))
+    assert values["gain_after"] == pytest.approx(0.58, rel=1e-3)
 
 
 def test_cli_startup_latched_fails(tmp_path):
@@ -615,6 +623,13 @@ def test_cli_startup_low_gain_fails(tmp_path):
     write_startup(tmp_path, 1.3, gain=0.25)
     result = post(STARTUP, tmp_path)
     assert result.returncode != 0 and "gain" in result.stderr
+
+
+def test_cli_startup_gain_off_by_three_percent_fails_either_way(tmp_path):
+    for gain, reference_gain in ((0.515, 0.5), (0.5, 0.515)):
+        write_startup(tmp_path, 1.3, gain=gain, reference_gain=reference_gain)
+        result = post(STARTUP, tmp_path)
+        assert result.returncode != 0 and "gain" in result.stderr
 
 
 # noise by block
