@@ -13,7 +13,7 @@ C {devices/lab_pin.sym} 20 -30 0 1 {name=l1 sig_type=std_logic lab=IB}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=IB}
 C {devices/lab_pin.sym} 20 30 0 1 {name=l3 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l4 sig_type=std_logic lab=VSS}
-T {bias diode, 5 uA in, the fold sink's unit} 60 -50 0 0 0.2 0.2 {}
+T {bias diode, 5 uA in, a 30th of the fold sink} 60 -50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 0 160 0 0 {name=Rnf W=0.35 L=540 mult=1 model=res_high_po spiceprefix=X}
 C {devices/lab_pin.sym} 0 130 0 1 {name=l5 sig_type=std_logic lab=NB}
 C {devices/lab_pin.sym} 0 190 0 1 {name=l6 sig_type=std_logic lab=IB}
@@ -27,7 +27,7 @@ C {devices/lab_pin.sym} 20 290 0 1 {name=l8 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} -20 320 0 0 {name=l9 sig_type=std_logic lab=NB}
 C {devices/lab_pin.sym} 20 350 0 1 {name=l10 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 20 320 0 1 {name=l11 sig_type=std_logic lab=VSS}
-T {7 pF of gate: the sink copies its diode 22 times} 60 270 0 0 0.2 0.2 {}
+T {7 pF of gate: the sink copies its diode 30 times} 60 270 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 480 0 0 {name=Mn1 W=2 L=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -96,8 +96,8 @@ C {devices/lab_pin.sym} 620 -30 0 1 {name=l39 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 580 0 0 0 {name=l40 sig_type=std_logic lab=IN}
 C {devices/lab_pin.sym} 620 30 0 1 {name=l41 sig_type=std_logic lab=F}
 C {devices/lab_pin.sym} 620 0 0 1 {name=l42 sig_type=std_logic lab=VDD}
-T {input device, 110 uA in weak inversion; gate about 4 pF} 660 -50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 160 0 0 {name=Mf W=44 L=8 nf=4 mult=1 model=nfet_01v8 spiceprefix=X
+T {input device, 155 uA in weak inversion; gate about 4 pF} 660 -50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 160 0 0 {name=Mf W=60 L=8 nf=4 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -105,7 +105,7 @@ C {devices/lab_pin.sym} 620 130 0 1 {name=l43 sig_type=std_logic lab=F}
 C {devices/lab_pin.sym} 580 160 0 0 {name=l44 sig_type=std_logic lab=NB}
 C {devices/lab_pin.sym} 620 190 0 1 {name=l45 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 620 160 0 1 {name=l46 sig_type=std_logic lab=VSS}
-T {fold sink, 120 uA at 0.43 V overdrive for low gm and 1/f} 660 110 0 0 0.2 0.2 {}
+T {fold sink, 165 uA at 0.43 V overdrive for low gm and 1/f} 660 110 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 320 0 0 {name=Mc W=10 L=1 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"

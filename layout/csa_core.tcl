@@ -243,7 +243,7 @@ channel
 
 # input, fold and X stage
 set cursor $origin
-mos Mf nfet_01v8 11 8 4 {F NB VSS VSS}
+mos Mf nfet_01v8 15 8 4 {F NB VSS VSS}
 mos Mc nfet_01v8 5 1 2 {G VCN F VSS}
 mos Min pfet_01v8 10 0.5 100 {VDD IN F VDD}
 mos Mpd pfet_01v8_lvt 4 2 1 {G G VDD VDD}

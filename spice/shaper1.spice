@@ -6,14 +6,14 @@
 * input resistor, 4.0 kOhm: with C2 (21.5 pF) it sets the 85 ns differentiator
 XRD P SUM VSS sky130_fd_pr__res_high_po W=1.41 L=16.14 mult=1
 
-* feedback, 16.4 kOhm for a gain of 4.10, 4.75 pF for 78 ns
+* feedback, 15.6 kOhm for a gain of 3.90, 5.0 pF for 78 ns
 * G1 carries most of the chain's gain, so the noise of shaper2 and the buffer divides by it. The
 * pole is shortened from 85 ns for the peaking time that the OTAs add.
-XRF1 SUM S1 VSS sky130_fd_pr__res_high_po W=1.41 L=69.48 mult=1
-XCF1 SUM S1 sky130_fd_pr__cap_mim_m3_1 W=48.63 L=48.63
+XRF1 SUM S1 VSS sky130_fd_pr__res_high_po W=1.41 L=66.08 mult=1
+XCF1 SUM S1 sky130_fd_pr__cap_mim_m3_1 W=49.87 L=49.87
 
 * bottom plate of CF1 on the OTA output, wire loads
-CBF1 S1 VSS 88f
+CBF1 S1 VSS 93f
 CWS SUM VSS 20f
 CWO S1 VSS 30f
 .ends shaper1_network

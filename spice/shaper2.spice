@@ -23,14 +23,14 @@ XSWB NB ENB SUM VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=8 nf=1 ad='int((nf+1)/2
 XSWC NC ENC SUM VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=8 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1
 
-* feedback, 6.31 kOhm for a gain of 2.10, 13.5 pF for 85 ns
-XRF2 SUM S2 VSS sky130_fd_pr__res_high_po W=1.41 L=26.41 mult=1
-XCF2 SUM S2 sky130_fd_pr__cap_mim_m3_1 W=81.89 L=81.89
+* feedback, 6.64 kOhm for a gain of 2.21, 12.8 pF for 85 ns
+XRF2 SUM S2 VSS sky130_fd_pr__res_high_po W=1.41 L=27.78 mult=1
+XCF2 SUM S2 sky130_fd_pr__cap_mim_m3_1 W=79.84 L=79.84
 
-* divider onto the + input in the ratio of RF2 to RIN2 (2.10), so that S2 idles at VPRE
+* divider onto the + input in the ratio of RF2 to RIN2 (2.21), so that S2 idles at VPRE
 * RIN2 carries the level-shift current, so RB is split and switched in the same proportions. Its
 * switches are scaled replicas of those in RIN2, for the 72 times higher branch resistance.
-XRA VPRE REF VSS sky130_fd_pr__res_high_po W=0.35 L=452.6 mult=1
+XRA VPRE REF VSS sky130_fd_pr__res_high_po W=0.35 L=476.1 mult=1
 XRB VREFB REF VSS sky130_fd_pr__res_high_po W=0.35 L=240.6 mult=1
 XRBA VREFB RA VSS sky130_fd_pr__res_high_po W=0.35 L=2016 mult=1
 XRBB VREFB RB VSS sky130_fd_pr__res_high_po W=0.35 L=2016 mult=1
@@ -57,7 +57,7 @@ XCFLT9 REF VSS sky130_fd_pr__cap_mim_m3_1 W=99.85 L=99.85
 XCFLT10 REF VSS sky130_fd_pr__cap_mim_m3_1 W=99.85 L=99.85
 
 * bottom plate of CF2 on the OTA output, wire loads
-CBF2 S2 VSS 202f
+CBF2 S2 VSS 192f
 CWS SUM VSS 40f
 CWR REF VSS 40f
 CWO S2 VSS 30f
