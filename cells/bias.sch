@@ -82,7 +82,7 @@ C {devices/lab_pin.sym} 500 480 0 0 {name=l31 sig_type=std_logic lab=PBF}
 C {devices/lab_pin.sym} 540 510 0 1 {name=l32 sig_type=std_logic lab=IBBUF}
 C {devices/lab_pin.sym} 540 480 0 1 {name=l33 sig_type=std_logic lab=VDD}
 T {5 uA to the buffer} 580 430 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1040 0 0 0 {name=Mrep W=30 L=0.5 nf=3 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 1040 0 0 0 {name=Mrep W=18 L=0.5 nf=2 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -90,7 +90,7 @@ C {devices/lab_pin.sym} 1060 -30 0 1 {name=l34 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1020 0 0 0 {name=l35 sig_type=std_logic lab=VRR}
 C {devices/lab_pin.sym} 1060 30 0 1 {name=l36 sig_type=std_logic lab=VRR}
 C {devices/lab_pin.sym} 1060 0 0 1 {name=l37 sig_type=std_logic lab=VDD}
-T {replica, input density 0.1 uA/um in 10 um fingers} 1100 -50 0 0 0.2 0.2 {}
+T {replica, the input device density of 0.155 uA/um in 9 um fingers} 1100 -50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1040 160 0 0 {name=Mn2 W=1.25 L=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
