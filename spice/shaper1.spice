@@ -3,13 +3,14 @@
 * passive network
 .subckt shaper1_network P SUM S1 VSS
 
-* input resistor, 4.0 kOhm: with C2 (21.5 pF) it sets the 85 ns differentiator
-XRD P SUM VSS sky130_fd_pr__res_high_po W=1.41 L=16.14 mult=1
+* input resistor, 3.7 kOhm: with C2 (21.3 pF as drawn) it sets the 79 ns differentiator
+XRD P SUM VSS sky130_fd_pr__res_high_po W=1.41 L=15.01 mult=1
 
-* feedback, 15.6 kOhm for a gain of 3.90, 5.0 pF for 78 ns
+* feedback, 14.4 kOhm for a gain of 3.90, 5.0 pF for 72 ns
 * G1 carries most of the chain's gain, so the noise of shaper2 and the buffer divides by it. The
-* pole is shortened from 85 ns for the peaking time that the OTAs add.
-XRF1 SUM S1 VSS sky130_fd_pr__res_high_po W=1.41 L=66.08 mult=1
+* poles sit near 75 ns, under the 85 ns of the plain CR-RC2, because the OTAs and the buffer add
+* about 20 ns of their own and the FWHM must stay under 400 ns with res and cap high.
+XRF1 SUM S1 VSS sky130_fd_pr__res_high_po W=1.41 L=61.45 mult=1
 XCF1 SUM S1 sky130_fd_pr__cap_mim_m3_1 W=49.87 L=49.87
 
 * bottom plate of CF1 on the OTA output, wire loads

@@ -23,9 +23,9 @@ XSWB NB ENB SUM VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=8 nf=1 ad='int((nf+1)/2
 XSWC NC ENC SUM VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=8 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1
 
-* feedback, 6.64 kOhm for a gain of 2.21, 12.8 pF for 85 ns
+* feedback, 6.64 kOhm for a gain of 2.21, 11.9 pF for 79 ns
 XRF2 SUM S2 VSS sky130_fd_pr__res_high_po W=1.41 L=27.78 mult=1
-XCF2 SUM S2 sky130_fd_pr__cap_mim_m3_1 W=79.84 L=79.84
+XCF2 SUM S2 sky130_fd_pr__cap_mim_m3_1 W=77.00 L=77.00
 
 * divider onto the + input in the ratio of RF2 to RIN2 (2.21), so that S2 idles at VPRE
 * RIN2 carries the level-shift current, so RB is split and switched in the same proportions. Its
@@ -57,7 +57,7 @@ XCFLT9 REF VSS sky130_fd_pr__cap_mim_m3_1 W=99.85 L=99.85
 XCFLT10 REF VSS sky130_fd_pr__cap_mim_m3_1 W=99.85 L=99.85
 
 * bottom plate of CF2 on the OTA output, wire loads
-CBF2 S2 VSS 192f
+CBF2 S2 VSS 179f
 CWS SUM VSS 40f
 CWR REF VSS 40f
 CWO S2 VSS 30f
