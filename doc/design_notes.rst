@@ -2,7 +2,8 @@ Design notes
 ============
 
 Each note records a failure met while the channel was designed, its cause and the fix. Figures are
-from ``signoff sim`` runs on the schematic at the corner named.
+from ``signoff sim`` runs at the corner named, on the schematic until the core was drawn and on the
+extracted core after that.
 
 Preamp output stage
 -------------------
@@ -92,8 +93,7 @@ output stage idles at twice the current and the compensation is 1.15 pF, which g
 Noise
 -----
 
-The ENC row (1500 e-) is not met. Six attempts have been made, each measured with the noise bench
-at tt.
+The ENC row (1500 e-) was missed by the first six attempts, each measured with the noise bench at tt.
 
 1. First channel on transistors: 17,200 e-, of which the buffer gave 11,600 e-, OTA1 3,000 e- and
    OTA2 2,200 e-.
@@ -113,59 +113,106 @@ at tt.
    0.25 V on the falling edge with 3.2 kOhm in series with the load, so the isolation resistor is now
    1.6 kOhm (16 ns) and the channel reads 5,100 e-.
 
-What remains is the buffer (4,600 e-, the thermal noise of its fold and mirror devices referred
-through a 36 uS input stage), the shapers with their resistors (1,800 e-), the preamp (1,000 e-) and
-the bias block (700 e-). Rf1 and Rd alone give about 720 e-, and their values follow from G1 and C2.
-By hand, the buffer needs an effective compensation capacitance near 10 pF (the load itself) and a
-class-AB input stage that can deliver about 120 uA to reach 300 to 500 e-, and OTA1 needs about
-45 uA in each input device to reach 4 nV/rtHz. The channel now draws 0.896 mW of its 0.95 mW, so
-either needs current taken from the preamp's mirror branch.
+Seven more attempts followed, block by block from the noise bench's list, each run with the noise
+bench at tt on the extracted core once it existed (``signoff sim signoff/lumcsa.toml noise --corner
+tt``, which prints the ENC of each block).
 
-Folded-cascode preamp
----------------------
+7. Folded-cascode preamp: the preamp fell from 1,018 to 907 e-, but the channel still read 5,109 e-
+   behind the buffer.
+8. Load-compensated class-AB buffer (below): the buffer fell from 4,612 to 340 e- and the channel
+   to 2,038 e-.
+9. OTA2 with a wider, more weakly inverted pair and long bias devices, and the shaper2 divider filter
+   at 200 pF: shaper2 fell from 1,073 to 769 e-, the channel to 1,857 e-.
+10. OTA1 with a 1000/1.2 um lvt pair at 45 uA each and a degenerated lvt tail, and a quieter bias block:
+    shaper1 fell from 1,315 to 894 e-, the bias block from 544 to 281 e-, the channel to 1,525 e-.
+11. G1 raised from 3.42 to 4.10 and G2 lowered from 2.65 to 2.10, so the noise of shaper2 and the
+    buffer divides by the larger G1: 1,454 e-. At ff_hot, S1 then rose to 1.79 V on a 2 pC pulse,
+    0.10 V from VDD, so G1 settled at 3.90 with G2 at 2.21.
+12. Fold sink at 165 uA, which leaves 155 uA in the input device: the preamp fell from 854 to 764 e-
+    and the channel to 1,406 e-, at 0.932 mW.
+13. Shaping poles shortened by 7 % so that the FWHM at tt is 291 ns (below): 1,424 e-.
 
-The first preamp folded the input current into a 1:1 NMOS mirror loaded by a 100 uA PMOS source.
-That cost about 90 uA, and the mirror and load devices each added as much noise as the input device.
-The preamp is now a folded cascode. The input device folds into one long NMOS sink (Mf, 120 uA at
-0.43 V of overdrive), and an NMOS cascode carries the 10 uA branch into an lvt PMOS diode at G. The
-fold inverts, so G falls when IN rises, and an inverting X stage driven from G would close a positive
-loop through C1. G is therefore mirrored 1:1 into D, a high-impedance node with a 10 uA sink, and D
-drives the NMOS sink at X. IN to D is non-inverting and D to X inverts, so the Miller capacitor (3.6 pF
-with 3.3 kOhm) sits between X and D. When a charge arrives, the input device turns off and the whole
-fold current reaches D through the mirror, which slews D with about 100 uA. A PMOS diode at G that
-is as long as the fold sink put the mirror pole at 13 MHz, under the loop's crossing, and the margin
-was 8 deg. The diode is now 4/2 um, with the same overdrive. The loop bench reads 74 to 79 deg at
-7 to 10 MHz over the three corners, and the start-up bench settles with the right gain. The preamp
-draws 167 uA instead of 242 uA, and the channel 0.743 mW instead of 0.896 mW (power bench, tt).
+The row is met at 1,424 e- (gain 0.517 V/pC). By block: preamp 764, shaper1 851 (OTA1 about 620,
+Rd and Rf1 about 580), shaper2 722, buffer 353, bias 255 e-. The power target of 0.86 mW was given up
+for the input device's current, and the channel draws 0.938 mW.
 
-The fold sink copies its 5 uA diode 24 times, so its gate is filtered by 500 kOhm and 7 pF of gate
-capacitance. Without that filter and the bypass on the cascode gate, the bias devices gave 250 to
-340 e- each.
+Shaper2 gain at ff_hot
+----------------------
 
-Output buffer as a load-compensated follower
---------------------------------------------
+At ff_hot, OTA2's lvt output PMOS sourced the 39 uA level-shift current with a source-gate voltage
+near 0.4 V. That left GP within 0.28 V of the degenerated mirror, and M4 fell into triode. The shaper2
+loop gain dropped to 20 at DC and 7.6 at 2 MHz, against 69 and 11 at tt, so OTA2 lost 14 % of the peak
+against an ideal amplifier, and the output stage's crossover near 1 pC made the channel gain
+non-monotonic. MO1 and its replica MA8 are now regular-Vt devices and M3 and M4 are wider. The loss
+is 3 to 5 % at every corner. With the loss gone, ff_hot reads 0.586 V/pC at code 0, because C1 moves
+by 12 % either way against a window of 10 %. The trim brings it into the window.
 
-The degenerated split-tail buffer gave 4,600 e-, nearly all of the channel's noise, from its fold
-mirror, tails and fold sources referred through a 36 uS input stage. It is now a native pair with one
-tail and no degeneration, folded into PMOS sources degenerated by 0.1 V, and its class-AB output
-drives the 10 pF load as the dominant pole through 1 kOhm inside the loop. The output noise of such a
-follower is about 2 gamma (1 + n) (G / gm1) kT/C, where G sets the unity-gain bandwidth and gm1 is the
-pair's. The bandwidth was therefore raised with tail current, not with mirror gain, from 1.5 to
-3.8 MHz at tt. The noise bench reads 340 e- for the buffer.
+Halving OTA2's class-AB bias to 1.25 uA saved about 55 e-, but after a 2 pC pulse GN then recovered so
+slowly that MO1 and MO2 conducted 300 uA together for 300 ns at ff_hot. The bias is back at 2.5 uA in
+long devices. Doubling the input pair cut the shaper2 margin to 42 deg at ff_hot, and nulling
+resistors of 7.6 kOhm, three times 1/gm of the idling output, restored 55 deg or more.
 
-The first fold sources were 10 kOhm resistors against a cascode input of about 12 kOhm, so half the
-signal current went into them and the bandwidth fell to 1.4 MHz. PMOS sources with 0.1 V of
-degeneration keep a resistor's noise with a high output impedance.
+OTA1 and the bias block
+-----------------------
 
-On a falling edge the output side took the whole 41 uA tail while the fold carried only 23 uA. Its
-drain collapsed onto the tail, the sink never expanded past 35 uA, and a 1 V pulse lost 49 %. Native
-catch devices now hold both drains near the fold level, so the output sinks over 400 uA. Gated from
-VDD, the catches let the cut-off drain fall to 1.1 V and recharge slowly after the peak, which
-stretched the FWHM at ss_cold to 401 ns. They are now gated from a bias near the idle fold level.
+With a 1000/0.6 um pair, OTA1's tail resistor rose to 400 e- at OUT. The pair's output conductance
+against the degenerated mirror cut the mirror gain to 0.62, so the tail noise no longer cancelled.
+The pair is now 1000/1.2 um, and the tail and its reference are lvt devices on matched source
+resistors with a 1 MOhm, 3 pF gate filter. Putting MA1 on the filtered tail line added 135 e-, because
+below the filter pole the resistor's noise times MA1's gm exceeds the reference's own, so MA1 and MA5
+have their own low-gm reference.
 
-The old buffer lost 5.7 % of the pulse and the shapers had been centred with that loss included. The
-new one passes 0.997, so ff_hot read 0.551 V/pC. Feedback is taken from a tap 600 Ohm before OUT,
-which adds a 6 ns pole outside the loop and brings ff_hot back to 0.545 V/pC.
+Both Miller capacitors at 20 um made OTA1 source 369 uA and sink 299 uA together after a 2 pC pulse
+at ff_hot, and the undershoot rose to 0.28 %. CC1 is back at 15 um, and only CC2 grew.
+
+The VREFB copy amplifier's loads are now degenerated by 100 kOhm against their 1/f noise, which put a
+mirror pole near 2 MHz and left 23 deg of margin. An 8 pF Miller capacitor with 33 kOhm gives 70 to
+104 deg. VREF's filter is 1 MOhm with 50 pF, because VREF's noise does not cancel above the shaper2
+divider's corner.
+
+The drawn core and its extraction
+---------------------------------
+
+The first extraction of the core simulated with a gain of zero. The dummy MIM units had their plates
+shorted but floated, which made the operating point singular, and ngspice fell back to a transient
+start. The dummy ring is now tied to VSS. The extraction then read a core gain of 0.191 V/pC at ss_cold
+against 0.20, because the units' fringe to the bottom plate adds about 4.7 % to C1 and 4.5 % to C2.
+The units are now 22.4 um instead of 23.2 um, which centres the core gain at 0.207, 0.233 and
+0.267 V/pC over ss_cold, tt and ff_hot. The ratio of C2 to C1 is unchanged, since both carry the same
+fringe per unit.
+
+Every MIM unit brings its bottom plate up to a metal4 strip on its right edge, so top plates are
+joined on metal4 only down a column and across columns on metal5.
+
+Extraction renumbers devices, so the benches that named devices of the core failed: the loop bench
+now finds the drivers of X by their nodes, the drive bench no longer prints the sink current at X, and
+the MOS resistor ratio is measured from the P and X node voltages.
+
+Gain trim and its search
+------------------------
+
+Rin2 sets G2 alone and sits in no time constant, so it is split into a base of 0.894 of its
+conductance and three branches of 0.106, each with an lvt switch at the summing-node end, decoded as a
+thermometer from TRIM1 and TRIM0. Rin2 carries the level-shift current, so the divider arm RB is split
+the same way with scaled replica switches. Across the four codes the baseline moves by under 1 mV and
+the FWHM by under 4 ns. The pulse bench measures every code at 1 pC and keeps the one nearest
+0.50 V/pC, as a production test would.
+
+The start-up bench checked the gain after the ramp against the gain row's window. At ff_hot the
+untrimmed channel reads 0.587 V/pC, so the check failed although the channel had settled correctly.
+The bench now takes the gain of a pulse after an operating-point start in the same deck, and the gain
+after the ramp must lie within 2 % of it.
+
+Raising the input device's current to 155 uA moved V_in, and VREF, whose replica ran at the old
+density, sat 28 mV above it. The replica is now 18 um wide for the new density, and VREF - V_in is
+-1 mV at tt.
+
+Pulse width
+-----------
+
+The OTAs and the buffer add about 20 ns to the width of the CR-RC² pulse, which read 311 ns at tt
+and 410 ns at ff, 70 C, 1.89 V with res and cap high. Rd and Rf1 are now 7 % lower, with Cf1 kept and
+Cf2 7 % smaller, so the poles sit near 75 ns. The FWHM is 291 ns at tt and 385 ns at that crossing.
 
 Cap model multiplier
 --------------------

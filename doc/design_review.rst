@@ -3,9 +3,11 @@ Design review
 
 The channel plan was reviewed before design work by reviewers who had only the specification, the
 plan and the kit, and who worked concrete cases by hand. A second reading of the plan added case S1.
+Its second revision, after the first chain on transistors, was reviewed the same way (V1 to V5).
 Each row gives the failing case, its severity, the fix or the reason for none, and the test or run
-that covers it. A row stays open while a run still shows the fault. Figures are from the schematic
-runs named in the last column.
+that covers it. A row stays open while a run still shows the fault. Figures are from the
+``signoff sim`` runs named in the last column, with the core drawn and extracted, at trim code 0
+unless a code is named.
 
 .. list-table::
    :header-rows: 1
@@ -29,54 +31,55 @@ runs named in the last column.
      - Blocks ENC
      - Noise is budgeted at OUT for every stage, and the noise bench lists the largest contributors
        from ``.noise``.
-     - Noise bench at tt. Open: 5,100 e- against 1500, led by the output buffer, then the shapers.
+     - Noise bench at tt: 1,424 e- (preamp 764, shaper1 851, shaper2 722, buffer 353, bias 255 e-).
+       Closed.
    * - R3
      - A unity-gain buffer whose input follows OUT down to 0.2 V clips with a pfet_01v8 or nfet_01v8
        pair.
      - Blocks INL
      - The buffer input is a native nfet_03v3_nvt pair with no hand-over inside the swing.
      - ``make buffer_sweep`` (0.2 to 1.6 V, every corner) and the linearity bench at every corner
-       (INL 0.63 % or less). Closed for range.
+       (INL 0.36 % or less). Closed for range.
    * - R4
      - The shaper2 divider pulled its level-shift current through the filtered VREF.
      - Risks gain and INL
      - The filtered VREF drives gates only. VREFB, a low-impedance copy, takes the divider current,
        which is now 0.6 uA because the divider is high-valued.
-     - Pulse bench prints ``vref_offset`` (VREF minus V_in) at every corner: 6 to 10 mV. Closed.
+     - Pulse bench prints ``vref_offset`` (VREF minus V_in) at every corner: -4.4 to 1.3 mV. Closed.
    * - R5
      - At ss, 0 C, 1.71 V with low cap, 2 pC moves X below the floor of the X driver.
      - Risks INL and gain
      - C1 = 4.3 pF and C2 = 21.5 pF. X is driven by an NMOS common-source sink, which still sinks
        250 uA with X at 0.19 V.
-     - Drive bench (``make drive``) prints the lowest X at 2 pC: 0.31 V at ss_cold. The crossing
-       run at ss, 0 C, 1.71 V with res and cap low gives 0.19 V, and there the gain is 0.582 V/pC,
-       above its row. Listed as ``crossings`` in the pending list until the trim is built.
+     - Drive bench (``make drive``) prints the lowest X at 2 pC: 0.28 V at ss_cold and 0.18 V at the
+       crossing ss, 0 C, 1.71 V with res and cap low, where INL is 0.34 % and the trimmed gain
+       0.512 V/pC (code 1). That crossing is the channel corner ss_lowrc. Closed.
    * - R6
      - At 2 pC, X must sink about 250 uA, and OTA1, OTA2 and the buffer must move about 160 uA.
      - Risks INL and gain
      - X is pulled down by an NMOS sink whose gate is the preamp's gain node, so the sink current is
        not limited by a bias. The OTAs and the buffer have class-AB outputs.
-     - Drive bench (``make drive``) at every corner: X sinks 252 uA at ss_cold and 225 uA at ff_hot,
-       OTA1 sources up to 244 uA, OTA2 sinks up to 194 uA and the buffer up to 100 uA, all at ff_hot.
-       Closed.
+     - Drive bench (``make drive``) at every corner: OTA1 sources up to 514 uA, OTA2 sinks up to
+       243 uA and the buffer up to 142 uA, all at ff_hot. The core is extracted, so its sink current is
+       no longer probed, and the linearity bench covers it (INL 0.36 % or less). Closed.
    * - R7
      - With VFB = VDD - 0.20 V, M1 sits at threshold at ff_hot and the square-law M2 compresses 2 pC.
      - Risks INL and model
      - VFB = VDD - 0.10 V, unit devices W/L = 0.42/16.
-     - Pulse bench prints ``tau1`` at every corner (3.4 to 5.1 us); linearity bench at ff_hot
-       (0.63 %). Closed.
+     - Pulse bench prints ``tau1`` at every corner (3.3 to 4.7 us); linearity bench at ff_hot
+       (0.32 %). Closed.
    * - R8
      - cap_mim_m3_1 moves by +12.0 % and -11.4 %, wider than the gain window.
      - Blocks gain at the cap corners
-     - Gain is centred at tt. The two-bit Rf2 trim is listed as not built.
-     - Pulse bench, untrimmed: 0.462 V/pC at ss_cold, 0.510 at tt, 0.522 at ff_hot. At the crossings
-       with the passives against the transistors the gain reaches 0.582 and 0.407. Open until the
-       trim is built.
+     - Gain is centred at tt. A two-bit trim of Rin2 (codes of 0, -10, +10 and +20 %) is set per part,
+       and the pulse bench keeps the code nearest 0.50 V/pC.
+     - Pulse bench: code 0 gives 0.459, 0.517 and 0.583 V/pC at ss_cold, tt and ff_hot, the search
+       0.505 (code 2), 0.517 (code 0) and 0.523 (code 1). Closed.
    * - R9
      - The offset budget used the wrong gains; with an ordinary OTA2 the baseline sigma is 14.9 mV.
      - Risks baseline sigma
      - OTA2 has a large-area input pair. The baseline bench prints the offset of each stage.
-     - Baseline row, 30 samples: 9.5 mV after the buffer's devices were enlarged. Closed.
+     - Baseline row, 30 samples: 3.9 mV. Closed.
    * - R10
      - OTA1's inputs sit at VREF, 0.66 V at ss_cold, below the range of a pfet_01v8 pair.
      - Blocks function at ss_cold
@@ -96,3 +99,46 @@ runs named in the last column.
        gain lies outside 0.45 to 0.55 V/pC.
      - Start-up bench at every corner (85 to 100 us), and ``tests/test_measure.py`` with a record
        that settles at a rail, which must fail. Closed.
+   * - V1
+     - With a pfet input and an NMOS fold, the gain node falls when IN rises, so the landed inverting X
+       stage would close a positive loop through C1, and a 10 uA branch slews the compensation too
+       slowly for 2 pC.
+     - Blocks every row
+     - G is a PMOS diode mirrored 1:1 into D, a high-impedance node that drives the NMOS sink at X, so
+       IN to X inverts once. The Miller capacitor sits between X and D, and the whole fold current
+       reaches D when the input device turns off.
+     - Loop bench: preamp margin 70 to 72 deg at tt, ss_cold and ff_hot. Start-up bench: settles, and
+       the gain after the ramp equals the operating-point start's. Linearity bench at every corner:
+       INL 0.36 % or less. Closed.
+   * - V2
+     - The passive network alone gave 1,436 e-, led by the shaper2 divider's kT/C on 20 pF.
+     - Blocks ENC
+     - The divider filter is 200 pF. G1 is raised to 3.90 with G2 at 2.21, so the later stages' noise
+       divides by G1.
+     - Noise bench at tt: 1,424 e- in all; the divider gives under 200 e-. Closed.
+   * - V3
+     - A class-A buffer tail small enough for the budget slews on the 2 pC edge at ff_hot.
+     - Risks INL and power
+     - The buffer is a class-AB follower with the load as its dominant pole; its output sinks over
+       400 uA.
+     - Linearity bench at ff_hot (0.32 %), buffer step bench, power bench (0.938 mW). Closed.
+   * - V4
+     - The crossings need -14 % and +23 % of gain, and every shaper2 node idles where a regular nfet
+       switch has under 0.1 V of overdrive.
+     - Risks gain at the crossings and start-up
+     - Codes near 0, -10, +10 and +20 %, with lvt switches at the summing-node end and scaled replica
+       switches in the divider arm. Benches other than the gain run at code 0, or at the code of the
+       corner, which the gain search must confirm.
+     - ``make trim`` at tt: 0.517, 0.464, 0.570 and 0.622 V/pC, FWHM 290 to 292 ns, baseline within
+       1 mV. The crossings ss_lowrc and ff_lowvdd are channel corners at code 1. At ff, 70 C,
+       1.89 V with res and cap high, code 3 gives 0.502 V/pC and 385 ns, but INL is 1.41 %, so that
+       crossing is listed. Open for that crossing.
+   * - V5
+     - A tau1 taken from a pulse's decay is large-signal, so a ratio built from it reads about 1.6
+       for matched devices.
+     - Risks the ratio and its spread
+     - The mosratio bench takes tau1 from the pole of the transimpedance from the injection to X and
+       tau2 from the zero of the P-to-X admittance, both small-signal at the operating point.
+     - ``make mosratio_check`` on the extracted core: 0.994 as drawn and 1.244 with M2 at four units,
+       1.252 times as much.
+       Mismatch run, 30 samples: sigma over mean 1.4 %. Closed.
