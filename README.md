@@ -2,97 +2,116 @@
 
 lumcsa is a sub-milliwatt charge-sensitive readout channel in SKY130 for the pad plane of a gas time
 projection chamber. A charge of 0 to 2 pC on a 10 pF pad becomes a CR-RC² pulse of 0.50 V/pC, about
-300 ns wide, which falls from the baseline set by the VPRE pin and drives a 40 MS/s digitizer through
-10 pF. It runs from one 1.71 to 1.89 V supply over 0 to 70 C. Every block is on transistors, simulated
-from its schematic with junction areas and estimated wire loads. The core is not drawn yet.
+290 ns wide, which falls from the baseline set by the VPRE pin and drives a 40 MS/s digitizer through
+10 pF. It runs from one 1.71 to 1.89 V supply over 0 to 70 C. Every block is on transistors. The
+preamp core is drawn in Magic and every channel figure is simulated on its extraction. The other
+blocks are simulated from their schematics with junction areas and estimated wire loads.
 
 ```
-        VFB                                                           VPRE
-         |                                                              |
+        VFB                                                           VPRE   TRIM0 TRIM1
+         |                                                              |       |
 IN --[ csa_core ]--X--C2 || M2--P--[ shaper1 ]--S1--[ shaper2 ]--S2--[ buffer ]-- OUT
- |    pfet input, C1 || M1          Rd, OTA1       Rin2, OTA2          class-AB     (10 pF)
-10 pF (pad)                         Rf1 || Cf1     Rf2 || Cf2
+ |    folded cascode, C1 || M1      Rd, OTA1       Rin2 (trim), OTA2   class-AB     (10 pF)
+10 pF (pad)   (drawn)               Rf1 || Cf1     Rf2 || Cf2
         [ bias ] <-- IBIAS (10 uA): block currents, VREF replica of V_in, VREFB copy
 ```
 
 The preamp discharges its feedback capacitor C1 through M1, an nfet_01v8 in triode, and the
 pole-zero network uses M2, five units of the same device, across C2 = 5 C1. Both share the gate
 voltage VFB = VDD - 0.10 V and one terminal at X, and their other terminals sit at the same DC level,
-so C1/M1 = C2/M2 holds over process, temperature and signal. The datasheet is
-[doc/datasheet.rst](doc/datasheet.rst).
+so C1/M1 = C2/M2 holds over process, temperature and signal. In the layout M1 and M2 share one
+common-centroid row and C1 sits in the middle of C2's MIM array. Two static pins, TRIM0 and TRIM1,
+set the gain in steps of about 10 %. The datasheet is [doc/datasheet.rst](doc/datasheet.rst).
 
 ## Results
 
-Figures come from the schematic (no layout is extracted yet), from the sign-off run that `make test`
-makes (`signoff run signoff/lumcsa.toml` on 2026-12-22), each from the bench named in its row. The
-slow and fast corners are ss, 1.71 V, 0 C with res and cap high, and ff, 1.89 V, 70 C with res and
-cap low.
+The channel figures come from the extracted core with the other blocks from their schematics. Each
+is from the bench named in its row, run with `signoff sim signoff/lumcsa.toml BENCH --corner CORNER`
+on 2026-12-23, the same benches that `make test` runs. The slow and fast corners are ss, 1.71 V, 0 C
+with res and cap high, and ff, 1.89 V, 70 C with res and cap low. The gain row reads the trim code
+that the pulse bench chooses. Every other bench runs at code 0.
 
 | Row | Bench | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|---|
-| Gain at 1 pC | pulse | 0.45 to 0.55 V/pC | 0.510 | 0.462 | 0.522 | met |
-| FWHM at 1 pC | pulse | 200 to 400 ns | 308 | 379 | 242 | met |
-| Undershoot at 2 pC | undershoot | 1 % or less | 0.02 | 0.01 | 0.06 | met |
-| Undershoot, 30 mismatch samples | undershoot | 1 % or less | 0.11 | | | met |
-| INL, 0.25 to 2 pC | linearity | 1 % or less | 0.19 | 0.06 | 0.63 | met |
-| ENC with 10 pF | noise | 1500 e- or less | 5,100 | | | not met |
-| Baseline sigma, 30 samples | baseline | 15 mV or less | 9.5 | | | met |
-| Power | power | 0.95 mW or less | 0.896 | | | met |
-| Phase margin, preamp | loops | 45 deg or more | 71 | 74 | 75 | met |
-| Phase margin, shaper1 | loops | 45 deg or more | 75 | 79 | 73 | met |
-| Phase margin, shaper2 | loops | 45 deg or more | 70 | 80 | 65 | met |
-| Phase margin, buffer | loops | 45 deg or more | 74 | 80 | 63 | met |
-| Settling after a 10 us ramp | startup | 500 us or less | 92 | 100 | 85 | met |
+| Gain at 1 pC (code) | pulse | 0.45 to 0.55 V/pC | 0.517 (0) | 0.505 (2) | 0.523 (1) | met |
+| FWHM at 1 pC | pulse | 200 to 400 ns | 291 | 363 | 229 | met |
+| Undershoot at 2 pC | undershoot | 1 % or less | 0.05 | 0.04 | 0.11 | met |
+| INL, 0.25 to 2 pC | linearity | 1 % or less | 0.36 | 0.29 | 0.32 | met |
+| ENC with 10 pF | noise | 1500 e- or less | 1,424 | | | met |
+| Baseline sigma, 30 samples | baseline | 15 mV or less | 3.9 | | | met |
+| Power | power | 0.95 mW or less | 0.938 | | | met |
+| Phase margin, preamp | loops | 45 deg or more | 72 | 72 | 70 | met |
+| Phase margin, shaper1 | loops | 45 deg or more | 70 | 78 | 60 | met |
+| Phase margin, shaper2 | loops | 45 deg or more | 71 | 82 | 58 | met |
+| Phase margin, buffer | loops | 45 deg or more | 83 | 94 | 73 | met |
+| Settling after a 10 us ramp | startup | 500 us or less | 344 | 420 | 273 | met |
 | Model peak against transistors | model | 3 % or less | | | | model not built |
-| MOS resistor ratio spread, 30 samples (stretch) | mosratio | none | 1.9 % | | | recorded |
+| MOS resistor ratio spread, 30 samples (stretch) | mosratio | none | 1.4 % | | | recorded |
 
-What is not met or not built stands in [signoff/pending](signoff/pending), which CI prints. The equivalent noise charge is the open row. Its causes and the attempts so far are in
-[doc/design_notes.rst](doc/design_notes.rst), and the design review with its status is in
-[doc/design_review.rst](doc/design_review.rst).
+The ENC at tt divides by block as follows (noise bench, extracted core): preamp 764 e-, shaper1
+851 e-, shaper2 722 e-, buffer 353 e-, bias 255 e-.
+
+Two crossings of the specification's ranges are corners of the channel's configuration, at the trim
+code that the pulse bench finds there, so CI runs every row at them too: ss_lowrc (ss, 1.71 V, 0 C,
+res and cap low) and ff_lowvdd (ff, 1.71 V, 70 C, res and cap low), both at code 1. The third
+crossing, ff at 1.89 V and 70 C with res and cap high, meets gain and FWHM at code 3 but reads an INL
+of 1.41 %, and it stands in the pending list.
+
+The drawn core has its own configuration, `signoff/csa_core.toml`, with DRC, LVS, the extraction and
+the charge gain at X for 1 pC (core bench, limit 0.20 to 0.27 V/pC): 0.207, 0.233 and 0.267 V/pC at
+ss_cold, tt and ff_hot. It ends `SIGNOFF PASS`.
+
+What is not met or not built stands in [signoff/pending](signoff/pending), which CI prints. The
+causes of each failure met on the way are in [doc/design_notes.rst](doc/design_notes.rst), and the
+design review with its status is in [doc/design_review.rst](doc/design_review.rst).
 
 ## Getting started
 
-The machine needs ngspice, xschem, the SKY130 kit (sky130A) under `PDK_ROOT` (default `/opt/pdk`),
-Python 3 and the `signoff` command. `signoff` is the project's sign-off tool. Its last
+The machine needs ngspice, xschem, Magic, the SKY130 kit (sky130A) under `PDK_ROOT` (default
+`/opt/pdk`), Python 3 and the `signoff` command. `signoff` is the project's sign-off tool. Its last
 line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that
-failed stands in the pending list. The Python packages (numpy, scipy, matplotlib, pytest) are
+failed stands in the pending list. The Python packages (numpy, scipy, matplotlib, pytest, klayout) are
 installed from `requirements.txt` by both commands below.
 
-Run a 1 pC pulse through the channel at tt, print its gain and FWHM, and write its waveform to
-`build/pulse_tt.png`:
+Run a 1 pC pulse through the channel at tt at every trim code, print the chosen code with its gain
+and FWHM, and write its waveform to `build/pulse_tt.png`:
 
     make pulse
 
-Run the measurement tests and then the whole sign-off:
+Run the measurement tests and then the whole sign-off of the core and of the channel:
 
     make test
 
 `.ci/run` installs what the build uses, prints the pending list and runs `make test`. On a clean
-clone with an empty HOME it took 1 min 55 s of wall time on 8 cores, of which the sign-off run took
-about 95 s.
+clone with an empty HOME it took CI_WALL_TIME of wall time on 8 cores.
 
 Other targets:
 
 | Target | What it does |
 |---|---|
 | `make netlist` | netlists the xschem leaves into `build/xschem` |
+| `make layout` | draws the core with `layout/csa_core.tcl` into `build/layout/csa_core.gds` |
 | `make bench BENCH=noise CORNER=ss_cold` | runs one bench at one corner |
-| `make drive` | 2 pC at every corner: lowest X and the peak output currents of the preamp, OTA1, OTA2 and the buffer |
+| `make trim` | gain, FWHM and baseline at every trim code at tt |
+| `make mosratio_check` | the MOS resistor ratio on the extracted core, as drawn and with M2 at four units |
+| `make drive` | 2 pC at every corner: lowest X and the peak output currents of OTA1, OTA2 and the buffer |
 | `make buffer_sweep` | sweeps the buffer input from 0.2 to 1.6 V at every corner |
-| `make plots` | simulates and redraws the datasheet curves in `doc/` |
+| `make plots` | simulates and redraws the datasheet curves and the layout picture in `doc/` |
 
 ## Project layout
 
 | Folder | Contents |
 |---|---|
 | `cells/` | xschem leaves with symbols: csa_core, ota_lvt, ota_n, buffer, bias |
-| `spice/` | SPICE levels above them: shaper1, shaper2 and the channel top lumcsa |
-| `benches/` | ngspice decks for each row, the channel fixture they share, and the loop bench |
+| `layout/` | the Magic script that draws csa_core from the kit's device generators |
+| `spice/` | SPICE levels above them: shaper1, shaper2 with the trim, and the channel top lumcsa |
+| `benches/` | ngspice decks for each row, the channel fixture they share, the loop bench and the trim search |
 | `lumcsa/` | measurements (numpy, scipy), the bench post-processing and the plots |
 | `tests/` | pytest tests of the measurements; own inputs in `tests/cases/` |
-| `signoff/` | the configuration, the locked limits, the pending list and the planted fault |
-| `doc/` | datasheet, design review, design notes, and the datasheet curves that `make plots` generates |
+| `signoff/` | the two configurations, the locked limits, the pending list and the planted faults |
+| `doc/` | datasheet, design review, design notes, and the curves that `make plots` generates |
 
-The design has no logic, so there is no logic bench or flow. The planted fault
-`signoff/faults/c1_doubled.patch` draws C1 at twice its area, and the sign-off run checks that the
-main function row catches it.
+The design has no logic, so there is no logic bench or flow. Two faults are planted. In the
+channel's configuration, `signoff/faults/c1_doubled.patch` draws C1 with eight units in the schematic
+and the layout, and the main function row catches it. In the core's configuration,
+`signoff/faults/m2_half_on_x.patch` wires one M2 half to X in the layout, and LVS catches it.
