@@ -214,6 +214,16 @@ The OTAs and the buffer add about 20 ns to the width of the CR-RC² pulse, which
 and 410 ns at ff, 70 C, 1.89 V with res and cap high. Rd and Rf1 are now 7 % lower, with Cf1 kept and
 Cf2 7 % smaller, so the poles sit near 75 ns. The FWHM is 291 ns at tt and 385 ns at that crossing.
 
+Baseline above VPRE
+-------------------
+
+OUT idled 27 mV above VPRE at tt. The baseline bench splits it: S1 sat 3.2 mV below VREFB, which
+shaper2 multiplied by G2 = 2.65 into 8.6 mV, the buffer added 1.8 mV, and the remaining 16 mV was
+OTA2's own systematic offset of about 4.5 mV times its noise gain of 3.65. That offset came from the
+output stage sourcing the 39 uA level-shift current with M4 near triode, the same fault that cost the
+gain at ff_hot. With OTA2's output stage and mirror reworked, OUT sits 4.4 mV below VPRE at tt, 1.3 mV
+below at ss_cold and 7.9 mV below at ff_hot (baseline bench, code 0).
+
 Cap model multiplier
 --------------------
 
