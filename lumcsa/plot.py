@@ -74,7 +74,7 @@ def layout(source, target):
     gds = db.Layout()
     gds.read(str(source))
     top = gds.top_cell()
-    fig, axes = plt.subplots(figsize=(7.0, 2.6), dpi=110)
+    fig, axes = plt.subplots(figsize=(6.0, 4.4), dpi=100)
     for name, (layer, datatype), colour in LAYERS:
         index = gds.find_layer(layer, datatype)
         if index is None:
@@ -90,7 +90,7 @@ def layout(source, target):
     axes.set_aspect("equal")
     axes.set_xlabel("um")
     axes.set_title("csa_core layout", fontsize=10)
-    axes.legend(fontsize=6, loc="upper left", ncol=4)
+    axes.legend(fontsize=7, loc="upper left", bbox_to_anchor=(1.02, 1.0), frameon=False)
     save(fig, target)
 
 
