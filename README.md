@@ -27,7 +27,8 @@ set the gain in steps of about 10 %. The datasheet is [doc/datasheet.rst](doc/da
 
 The channel figures come from the extracted core with the other blocks from their schematics. Each
 is from the bench named in its row, run with `signoff sim signoff/lumcsa.toml BENCH --corner CORNER`
-on 2026-12-23, the same benches that `make test` runs. The slow and fast corners are ss, 1.71 V, 0 C
+on 2026-12-23, the same benches that `make test` runs. The sign-off run of `.ci/run` on a clean clone
+that day gave the same figures. The slow and fast corners are ss, 1.71 V, 0 C
 with res and cap high, and ff, 1.89 V, 70 C with res and cap low. The gain row reads the trim code
 that the pulse bench chooses. Every other bench runs at code 0.
 
@@ -36,6 +37,7 @@ that the pulse bench chooses. Every other bench runs at code 0.
 | Gain at 1 pC (code) | pulse | 0.45 to 0.55 V/pC | 0.517 (0) | 0.505 (2) | 0.523 (1) | met |
 | FWHM at 1 pC | pulse | 200 to 400 ns | 291 | 363 | 229 | met |
 | Undershoot at 2 pC | undershoot | 1 % or less | 0.05 | 0.04 | 0.11 | met |
+| Undershoot, 30 mismatch samples | undershoot | 1 % or less | 0.12 | | | met |
 | INL, 0.25 to 2 pC | linearity | 1 % or less | 0.36 | 0.29 | 0.32 | met |
 | ENC with 10 pF | noise | 1500 e- or less | 1,424 | | | met |
 | Baseline sigma, 30 samples | baseline | 15 mV or less | 3.9 | | | met |
@@ -83,7 +85,8 @@ Run the measurement tests and then the whole sign-off of the core and of the cha
     make test
 
 `.ci/run` installs what the build uses, prints the pending list and runs `make test`. On a clean
-clone with an empty HOME it took CI_WALL_TIME of wall time on 8 cores.
+clone with an empty HOME it took 6 min 21 s of wall time on 8 cores, most of it the channel's sign-off
+run.
 
 Other targets:
 
