@@ -54,7 +54,7 @@ The ENC at tt divides by block as follows (noise bench, extracted core): preamp 
 851 e-, shaper2 722 e-, buffer 353 e-, bias 255 e-.
 
 Two crossings of the specification's ranges are corners of the channel's configuration, at the trim
-code that the pulse bench finds there, so CI runs every row at them too: ss_lowrc (ss, 1.71 V, 0 C,
+code that the pulse bench finds there, so CI runs every row that holds at every corner there too: ss_lowrc (ss, 1.71 V, 0 C,
 res and cap low) and ff_lowvdd (ff, 1.71 V, 70 C, res and cap low), both at code 1. The third
 crossing, ff at 1.89 V and 70 C with res and cap high, meets gain and FWHM at code 3 but reads an INL
 of 1.41 %, and it stands in the pending list.
