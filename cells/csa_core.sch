@@ -77,7 +77,7 @@ C {sky130_fd_pr/res_high_po.sym} 0 1280 0 0 {name=Rcb W=0.35 L=116.5 mult=1 mode
 C {devices/lab_pin.sym} 0 1250 0 1 {name=l32 sig_type=std_logic lab=CR}
 C {devices/lab_pin.sym} 0 1310 0 1 {name=l33 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} -20 1280 0 0 {name=l34 sig_type=std_logic lab=VSS}
-T {110 kOhm puts the fold node near 0.55 V} 60 1230 0 0 0.2 0.2 {}
+T {108 kOhm puts the fold node near 0.53 V} 60 1230 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 1440 0 0 {name=Mccn W=20 L=20 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -123,7 +123,7 @@ C {devices/lab_pin.sym} 620 450 0 1 {name=l51 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 580 480 0 0 {name=l52 sig_type=std_logic lab=G}
 C {devices/lab_pin.sym} 620 510 0 1 {name=l53 sig_type=std_logic lab=G}
 C {devices/lab_pin.sym} 620 480 0 1 {name=l54 sig_type=std_logic lab=VDD}
-T {load diode; lvt leaves the cascode 0.3 V at ss_cold} 660 430 0 0 0.2 0.2 {}
+T {load diode; lvt leaves the cascode 0.18 V at ss_cold} 660 430 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 640 0 0 {name=Mp W=4 L=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -151,7 +151,7 @@ C {devices/lab_pin.sym} 1220 -30 0 1 {name=l63 sig_type=std_logic lab=X}
 C {devices/lab_pin.sym} 1180 0 0 0 {name=l64 sig_type=std_logic lab=D}
 C {devices/lab_pin.sym} 1220 30 0 1 {name=l65 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1220 0 0 1 {name=l66 sig_type=std_logic lab=VSS}
-T {X sink, 22 uA idle, 250 uA with X at 0.19 V} 1260 -50 0 0 0.2 0.2 {}
+T {X sink, 22 uA idle; X reaches 0.18 V at 2 pC with low cap} 1260 -50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 160 0 0 {name=Mpx W=20 L=4 nf=2 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -164,7 +164,7 @@ T {X pull-up, 22 uA} 1260 110 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 320 0 0 {name=Cca W=30 L=30 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 1200 290 0 1 {name=l71 sig_type=std_logic lab=D}
 C {devices/lab_pin.sym} 1200 350 0 1 {name=l72 sig_type=std_logic lab=CZ}
-T {Miller 3.6 pF from X to D, 74 to 79 deg} 1260 270 0 0 0.2 0.2 {}
+T {Miller 3.6 pF from X to D, 67 to 72 deg} 1260 270 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 480 0 0 {name=Ccb W=30 L=30 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 1200 450 0 1 {name=l73 sig_type=std_logic lab=D}
 C {devices/lab_pin.sym} 1200 510 0 1 {name=l74 sig_type=std_logic lab=CZ}
@@ -177,7 +177,7 @@ T {Feedback} 1760 -140 0 0 0.35 0.35 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 0 0 0 {name=C1a W=22.4 L=22.4 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 1800 -30 0 1 {name=l78 sig_type=std_logic lab=IN}
 C {devices/lab_pin.sym} 1800 30 0 1 {name=l79 sig_type=std_logic lab=X}
-T {C1, four units, 4.3 pF} 1860 -50 0 0 0.2 0.2 {}
+T {C1, four units, 4.1 pF drawn} 1860 -50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 160 0 0 {name=C1b W=22.4 L=22.4 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 1800 130 0 1 {name=l80 sig_type=std_logic lab=IN}
 C {devices/lab_pin.sym} 1800 190 0 1 {name=l81 sig_type=std_logic lab=X}

@@ -42,8 +42,8 @@ XSWRB RB ENB REF VSS sky130_fd_pr__nfet_01v8_lvt L=0.6 W=0.42 nf=1 ad='int((nf+1
 XSWRC RC ENC REF VSS sky130_fd_pr__nfet_01v8_lvt L=0.6 W=0.42 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1
 
-* divider filter, 200 pF with 145 kOhm, corner near 5.5 kHz
-* Its kT/C noise reaches S2 with the noise gain of 3.65 whatever the resistors, so the capacitor is
+* divider filter, 200 pF with about 140 kOhm, corner near 6 kHz
+* Its kT/C noise reaches S2 with the noise gain of 3.21 whatever the resistors, so the capacitor is
 * ten times the 20 pF that the corner alone would need.
 XCFLT1 REF VSS sky130_fd_pr__cap_mim_m3_1 W=99.85 L=99.85
 XCFLT2 REF VSS sky130_fd_pr__cap_mim_m3_1 W=99.85 L=99.85
