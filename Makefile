@@ -11,9 +11,9 @@ RUNS := build/signoff/lumcsa.sim
 
 ROWLESS := drive buffer_sweep buffer_step shaper_block
 
-.PHONY: all setup netlist layout pulse bench trim $(ROWLESS) mosratio_check test plots clean
+.PHONY: all setup netlist layout model pulse bench trim $(ROWLESS) mosratio_check test plots clean
 
-all: netlist layout
+all: netlist layout model
 
 # install the Python packages
 setup: build/.setup
@@ -40,25 +40,32 @@ build/layout/csa_core.gds: layout/csa_core.tcl
 	  || { tail -20 build/layout/magic.log; exit 1; }
 	@test -s $@ || { echo "magic wrote no $@"; tail -20 build/layout/magic.log; exit 1; }
 
+# compile the behavioural model
+model: build/lumcsa.osdi
+
+build/lumcsa.osdi: model/lumcsa.va
+	@mkdir -p $(@D)
+	openvaf $< -o $@
+
 # run the 1 pC pulse at tt and plot it
-pulse: setup netlist layout
+pulse: setup netlist layout model
 	signoff sim $(CONFIG) pulse --corner tt
 	$(PYTHON) -m lumcsa.plot pulse $(RUNS).pulse/spec/pulse/tt/pulse.dat build/pulse_tt.png
 
 # run one bench at one corner: make bench BENCH=noise CORNER=ss_cold
-bench: setup netlist layout
+bench: setup netlist layout model
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # gain, FWHM and baseline at every trim code, tt (the pulse bench measures every code)
-trim: setup netlist layout
+trim: setup netlist layout model
 	signoff sim $(CONFIG) pulse --corner tt
 
 # benches that no row reads, at every corner
-$(ROWLESS): setup netlist layout
+$(ROWLESS): setup netlist layout model
 	for corner in tt ss_cold ff_hot; do signoff sim $(CONFIG) $@ --corner $$corner || exit 1; done
 
 # MOS resistor ratio on the extracted core, as drawn and with M2 at four units (reads 1.25)
-mosratio_check: setup netlist layout
+mosratio_check: setup netlist layout model
 	signoff sim $(CONFIG) mosratio --corner tt --samples 0
 	rm -rf build/m2_four && mkdir -p build/m2_four
 	git ls-files | tar -cf - -T - | tar -xf - -C build/m2_four
@@ -66,13 +73,13 @@ mosratio_check: setup netlist layout
 	  && signoff sim $(CONFIG) mosratio --corner tt --samples 0
 
 # measurement tests, then the whole sign-off
-test: setup netlist layout
+test: setup netlist layout model
 	$(PYTHON) -m pytest -q tests
 	signoff run signoff/csa_core.toml
 	signoff run $(CONFIG)
 
 # datasheet plots, committed under doc/
-plots: setup netlist layout
+plots: setup netlist layout model
 	$(PYTHON) -m lumcsa.plot datasheet doc
 
 clean:

@@ -1,0 +1,162 @@
+"""Model parameter fits."""
+
+import math
+
+import numpy as np
+from scipy.optimize import least_squares, nnls
+
+from .measure import MeasureError
+
+# fixture of the model bench
+CINJ = 1e-12
+CDET = 10e-12
+CLOAD = 10e-12
+ROUT = 600.0
+
+# block parameters, as the model names them, with the ones each fit moves
+PREAMP = ("cf", "tau1", "rin", "lin")
+SHAPER1 = ("g1", "tauz", "taud", "tau_s1", "tau_o1")
+SHAPER2 = ("g2", "tau_s2", "tau_o2")
+BUFFER = ("gbuf", "tau_buf", "q_buf")
+NOISE = ("en", "kf", "in_white", "en2")
+
+
+def _laplace(frequency):
+    frequency = np.asarray(frequency, dtype=float)
+    if frequency.ndim != 1 or frequency.size < 2:
+        raise MeasureError("frequency must be a 1-D array of two points or more")
+    if not np.all(np.isfinite(frequency)) or np.any(frequency <= 0) or np.any(np.diff(frequency) <= 0):
+        raise MeasureError("frequency must be positive, finite and increasing")
+    return 2j * math.pi * frequency
+
+
+def preamp(frequency, cf, tau1, rin, lin, cdet=CDET, cinj=CINJ):
+    """X over the step voltage behind the injection capacitor."""
+    s = _laplace(frequency)
+    ctotal = cdet + cinj
+    current = s * cinj / (1 + s * rin * ctotal + s * s * lin * ctotal)
+    return -current * (tau1 / cf) / (1 + s * tau1)
+
+
+def shaper1(frequency, g1, tauz, taud, tau_s1, tau_o1):
+    """S1 over X: pole-zero network and the first low-pass stage with its OTA pole."""
+    s = _laplace(frequency)
+    return -g1 * (taud / tauz) * (1 + s * tauz) / ((1 + s * taud) * (1 + s * tau_s1) * (1 + s * tau_o1))
+
+
+def shaper2(frequency, g2, tau_s2, tau_o2):
+    """S2 over S1, with the OTA pole."""
+    s = _laplace(frequency)
+    return -g2 / ((1 + s * tau_s2) * (1 + s * tau_o2))
+
+
+def buffer(frequency, gbuf, tau_buf, q_buf, rout=ROUT, cload=CLOAD):
+    """OUT over S2, into the digitizer load: the closed loop is second order."""
+    s = _laplace(frequency)
+    return gbuf / ((1 + s * tau_buf / q_buf + (s * tau_buf) ** 2) * (1 + s * rout * cload))
+
+
+def fit_transfer(function, frequency, measured, start, band):
+    """Fit the named parameters of a transfer function to a measured complex response.
+
+    start maps each parameter to a positive first guess. The fit runs on the logarithm of the
+    ratio, so magnitude and phase weigh alike at every frequency in band (low, high).
+    """
+    frequency = np.asarray(frequency, dtype=float)
+    measured = np.asarray(measured, dtype=complex)
+    _laplace(frequency)
+    if measured.shape != frequency.shape:
+        raise MeasureError("frequency and response must have one length")
+    if not np.all(np.isfinite(measured)) or np.any(measured == 0):
+        raise MeasureError("response has a zero or non-finite point")
+    selected = (frequency >= band[0]) & (frequency <= band[1])
+    names = list(start)
+    if np.count_nonzero(selected) < 2 * len(names):
+        raise MeasureError(f"{np.count_nonzero(selected)} points in the band, too few for {len(names)} parameters")
+    guess = np.array([start[name] for name in names], dtype=float)
+    if np.any(guess <= 0) or not np.all(np.isfinite(guess)):
+        raise MeasureError("first guesses must be positive")
+
+    # fit the log of each parameter, so every one stays positive
+    def residual(logs):
+        values = dict(zip(names, np.exp(logs)))
+        ratio = np.log(function(frequency[selected], **values) / measured[selected])
+        return np.concatenate([ratio.real, np.angle(np.exp(1j * ratio.imag))])
+
+    result = least_squares(residual, np.log(guess), x_scale=1.0, max_nfev=2000)
+    if not result.success:
+        raise MeasureError(f"fit of {function.__name__} did not converge: {result.message}")
+    values = dict(zip(names, np.exp(result.x)))
+    error = float(np.sqrt(np.mean(result.fun**2)))
+    return values, error
+
+
+def noise_basis(frequency, params, code_gain):
+    """Output power density of each model noise source at unit size, one column each.
+
+    The columns are the series white (1 V^2/Hz), series 1/f (1 V^2 at 1 Hz), parallel white
+    (1 A^2/Hz) and back-end white (1 V^2/Hz at the shaper2 input) sources.
+    """
+    s = _laplace(frequency)
+    frequency = np.asarray(frequency, dtype=float)
+    ctotal = CDET + CINJ
+    collection = 1 + s * params["rin"] * ctotal + s * s * params["lin"] * ctotal
+
+    # each source to X
+    to_x = -(params["tau1"] / params["cf"]) / (1 + s * params["tau1"])
+    series = -s * ctotal / collection * to_x
+    parallel = 1 / collection * to_x
+
+    # X to OUT and S2 to OUT
+    back = buffer(frequency, *(params[name] for name in BUFFER))
+    front = shaper1(frequency, *(params[name] for name in SHAPER1))
+    front = front * shaper2(frequency, code_gain, params["tau_s2"], params["tau_o2"]) * back
+    late = code_gain / ((1 + s * params["tau_s2"]) * (1 + s * params["tau_o2"])) * back
+    return np.column_stack([
+        np.abs(series * front) ** 2,
+        np.abs(series * front) ** 2 / frequency,
+        np.abs(parallel * front) ** 2,
+        np.abs(late) ** 2,
+    ])
+
+
+def fit_noise(frequency, density, params, code_gain, band):
+    """Size the four model noise sources to an output noise density (V/sqrt(Hz))."""
+    frequency = np.asarray(frequency, dtype=float)
+    density = np.asarray(density, dtype=float)
+    if density.shape != frequency.shape:
+        raise MeasureError("frequency and density must have one length")
+    if not np.all(np.isfinite(density)) or np.any(density <= 0):
+        raise MeasureError("noise density must be positive and finite")
+    selected = (frequency >= band[0]) & (frequency <= band[1])
+    if np.count_nonzero(selected) < 8:
+        raise MeasureError("too few noise points in the band")
+    basis = noise_basis(frequency[selected], params, code_gain)
+    power = density[selected] ** 2
+
+    # weigh each point by its own size, so the fit is relative across the band
+    weighted = basis / power[:, None]
+    scale = weighted.max(axis=0)
+    scale[scale == 0] = 1
+    sizes, _ = nnls(weighted / scale, np.ones_like(power))
+    sizes = sizes / scale
+    model = basis @ sizes
+    error = float(np.sqrt(np.mean((model / power - 1) ** 2)))
+    return {
+        "en": math.sqrt(sizes[0]),
+        "kf": sizes[1],
+        "in_white": math.sqrt(sizes[2]),
+        "en2": math.sqrt(sizes[3]),
+    }, error
+
+
+def model_card(name, params):
+    """A .model line for the Verilog-A module."""
+    if not params:
+        raise MeasureError("no model parameters")
+    fields = []
+    for key, value in params.items():
+        if not math.isfinite(value):
+            raise MeasureError(f"parameter {key} is not finite")
+        fields.append(f"{key}={value:.9g}")
+    return f".model {name} lumcsa " + " ".join(fields)
