@@ -10,8 +10,9 @@ CORNER ?= tt
 RUNS := build/signoff/lumcsa.sim
 
 ROWLESS := drive buffer_sweep buffer_step shaper_block
+STUDIES := overload enc_cdet power_blocks
 
-.PHONY: all setup netlist layout pulse bench trim $(ROWLESS) mosratio_check test plots clean
+.PHONY: all setup netlist layout pulse bench trim $(ROWLESS) $(STUDIES) mosratio_check test plots clean
 
 all: netlist layout
 
@@ -56,6 +57,10 @@ trim: setup netlist layout
 # benches that no row reads, at every corner
 $(ROWLESS): setup netlist layout
 	for corner in tt ss_cold ff_hot; do signoff sim $(CONFIG) $@ --corner $$corner || exit 1; done
+
+# overload recovery, ENC against Cdet and power by block, each into build/TARGET
+$(STUDIES): setup netlist layout
+	$(PYTHON) -m lumcsa.overload $@
 
 # MOS resistor ratio on the extracted core, as drawn and with M2 at four units (reads 1.25)
 mosratio_check: setup netlist layout
