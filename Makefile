@@ -74,7 +74,7 @@ mosratio_check: setup netlist layout model
 	signoff sim $(CONFIG) mosratio --corner tt --samples 0
 	rm -rf build/m2_four && mkdir -p build/m2_four
 	git ls-files | tar -cf - -T - | tar -xf - -C build/m2_four
-	cd build/m2_four && patch -s -p1 < benches/m2_four_units.patch && $(MAKE) --no-print-directory netlist layout \
+	cd build/m2_four && patch -s -p1 < signoff/faults/m2_four_units.patch && $(MAKE) --no-print-directory netlist layout \
 	  && signoff sim $(CONFIG) mosratio --corner tt --samples 0
 
 # measurement tests, then the whole sign-off

@@ -21,7 +21,16 @@ CHARGE = 1e-12
 START = 2e-6
 BAND = (1e3, 8e6)
 DECAY = (0.5e-6, 4e-6)
+CHARGES = [(0.25, "small"), (1, "medium"), (2, "large")]
+SPAN = (1.9e-6, 4.5e-6)
+GRID = 0.5e-9
 NOISE_BAND = (1e3, 100e6)
+
+# model parameters as the bench prints them
+PRINTED = [("cf", "pf", 1e12), ("tau1", "us", 1e6), ("tauz", "us", 1e6), ("kmos", "", 1), ("rin", "ohm", 1),
+           ("lin", "uh", 1e6), ("taud", "ns", 1e9), ("g1", "", 1), ("tau_s1", "ns", 1e9), ("tau_o1", "ns", 1e9),
+           ("g2", "", 1), ("tau_s2", "ns", 1e9), ("tau_o2", "ns", 1e9), ("gbuf", "", 1), ("tau_buf", "ns", 1e9),
+           ("q_buf", "", 1), ("vbase", "mv", 1e3), ("a2", "", 1), ("en", "nv", 1e9), ("en2", "nv", 1e9)]
 
 # pile-up record and fine linearity sweep
 PILEUP_CHARGE = 2.0
@@ -63,73 +72,109 @@ def corner_params():
     return lines
 
 
-def block_deck(header, netlist):
+def pins():
+    return ["* supply and shared pins",
+            "Vdd VDD 0 {vdd}",
+            "Vfb VFBS VDD {-vfb_drop}",
+            "Rfb VFBS VFB 1k",
+            "Cfb VFB VDD 10p",
+            "Vpre PRE 0 {vpre}",
+            "Rpre PRE VPRE 100"]
+
+
+def trim_pins(code):
+    return ("VDD" if code % 2 else "0"), ("VDD" if code // 2 else "0")
+
+
+def block_deck(header, netlist, code):
+    trim0, trim1 = trim_pins(code)
     lines = ["lumcsa model block runs", f".include {header}", netlist.read_text(),
              f".include {ROOT}/spice/shaper1.spice", f".include {ROOT}/spice/shaper2.spice",
-             ".param qpc=1 vpre=1.3 vfb_drop=0.1 ibias=10u", *corner_params(),
-             "",
-             "* supply and shared pins",
-             "Vdd VDD 0 {vdd}",
-             "Vfb VFBS VDD {-vfb_drop}",
-             "Rfb VFBS VFB 1k",
-             "Cfb VFB VDD 10p",
-             "Vpre PRE 0 {vpre}",
-             "Rpre PRE VPRE 100",
-             "",
-             "* preamp with its pole-zero network, loaded by shaper1",
+             ".param qpc=1 vpre=1.3 vfb_drop=0.1 ibias=10u", *corner_params(), "", *pins(), "",
+             "* preamp with its pole-zero network and shaper1, loaded by shaper2",
              "Ibias0 VDD IB0 {ibias}",
              "Xbias0 IB0 VREF0 VREFB0 IBCSA0 IBOTA10 IBOTA20 IBBUF0 VDD 0 bias",
-             "Rvrefb0 VREFB0 0 1meg",
              "Cdet IN 0 10p",
              "Vstep STEP 0 pwl(0 0 2u 0 2.005u {qpc}) ac 1",
              "Rstep STEP INJ 50",
              "Cinj INJ IN 1p",
              "Xcsa IN P VFB VDD 0 IBCSA0 csa_core",
-             "Xsh1 P S1 VREF0 VDD 0 IBOTA10 shaper1"]
+             "Xsh1 P S1 VREF0 VDD 0 IBOTA10 shaper1",
+             f"Xload2 S1 LOAD2 VPRE VREFB0 {trim0} {trim1} VDD 0 IBOTA20 shaper2",
+             "Xloadbuf LOAD2 LOADOUT VDD 0 IBBUF0 buffer",
+             "Cloadout LOADOUT 0 10p"]
 
-    # shaper2 at every code, each loaded by a buffer and the digitizer load
-    for code in CODES:
-        trim0 = "VDD" if code % 2 else "0"
-        trim1 = "VDD" if code // 2 else "0"
-        lines += ["", f"* shaper2 at code {code}",
-                  f"Ibias{code + 1} VDD IB{code + 1} {{ibias}}",
-                  f"Xbias{code + 1} IB{code + 1} VREF{code + 1} VREFB{code + 1} IBCSA{code + 1} IBOTA1{code + 1} "
-                  f"IBOTA2{code + 1} IBBUF{code + 1} VDD 0 bias",
-                  f"Vdrive{code} DRIVE{code} 0 dc 0.9 ac 1",
-                  f"Rdrive{code} DRIVE{code} IN2_{code} 50",
-                  f"Xsh2_{code} IN2_{code} S2_{code} VPRE VREFB{code + 1} {trim0} {trim1} VDD 0 IBOTA2{code + 1} shaper2",
-                  f"Xbuf{code} S2_{code} OUT{code} VDD 0 IBBUF{code + 1} buffer",
-                  f"Cload{code} OUT{code} 0 10p"]
+    # shaper2 at every code for the trim steps, each loaded by a buffer and the digitizer load
+    for index in CODES:
+        trim0, trim1 = trim_pins(index)
+        lines += ["", f"* shaper2 at code {index}",
+                  f"Ibias{index + 1} VDD IB{index + 1} {{ibias}}",
+                  f"Xbias{index + 1} IB{index + 1} VREF{index + 1} VREFB{index + 1} IBCSA{index + 1} IBOTA1{index + 1} "
+                  f"IBOTA2{index + 1} IBBUF{index + 1} VDD 0 bias",
+                  f"Vdrive{index} DRIVE{index} 0 dc 0.9 ac 1",
+                  f"Rdrive{index} DRIVE{index} IN2_{index} 50",
+                  f"Xsh2_{index} IN2_{index} S2_{index} VPRE VREFB{index + 1} {trim0} {trim1} VDD 0 IBOTA2{index + 1} shaper2",
+                  f"Xbuf{index} S2_{index} OUT{index} VDD 0 IBBUF{index + 1} buffer",
+                  f"Cload{index} OUT{index} 0 10p"]
 
-    # charge response, then the shaper2 drive at the level of S1
+    # charge responses, then the shaper2 drive at the level of S1
     run_lines = ["save v(xcsa.x) v(s1) v(in)"]
-    for charge, name in ((0.25, "small"), (2, "large")):
+    for charge, name in CHARGES:
         run_lines += [f"alterparam qpc = {charge}", "reset", "tran 0.5n 8u",
                       "let x = v(xcsa.x)", "let s1 = v(s1)", f"wrdata preamp_{name}.dat x s1"]
     run_lines += ["meas tran s1dc find v(s1) at=1.9u", "set s1value = \"$&s1dc\""]
-    run_lines += [f"alter vdrive{code} dc = $s1value" for code in CODES]
+    run_lines += [f"alter vdrive{index} dc = $s1value" for index in CODES]
 
     # small-signal transfers
-    nodes = ["v(xcsa.x)", "v(s1)", "v(step)"] + [f"v(in2_{code})" for code in CODES] \
-        + [f"v(s2_{code})" for code in CODES] + [f"v(out{code})" for code in CODES]
+    nodes = ["v(xcsa.x)", "v(s1)", "v(step)"] + [f"v(in2_{index})" for index in CODES] \
+        + [f"v(s2_{index})" for index in CODES] + [f"v(out{index})" for index in CODES]
     run_lines += ["save " + " ".join(nodes), "ac dec 40 1k 300meg",
                   "let hx = v(xcsa.x)/v(step)", "let h1 = v(s1)/v(xcsa.x)"]
     names = ["hx", "h1"]
-    for code in CODES:
-        run_lines += [f"let h2_{code} = v(s2_{code})/v(in2_{code})", f"let hb_{code} = v(out{code})/v(s2_{code})"]
-        names += [f"h2_{code}", f"hb_{code}"]
+    for index in CODES:
+        run_lines += [f"let h2_{index} = v(s2_{index})/v(in2_{index})"]
+        names += [f"h2_{index}"]
     for name in names:
         run_lines += [f"let {name}_re = real({name})", f"let {name}_im = imag({name})"]
     run_lines += ["wrdata blocks_ac.dat " + " ".join(f"{name}_re {name}_im" for name in names)]
 
-    # back-end static curve at code 0, and the output levels at rest
-    run_lines += ["save all", "op"]
-    run_lines += [f"let level{code} = v(out{code}) - v(vpre)" for code in CODES]
-    run_lines += ["let s1level = $s1value", "let vsg = v(vdd) - v(in)",
-                  "print s1level vsg " + " ".join(f"level{code}" for code in CODES)]
+    # back-end static curve at the code, and the output level at rest
+    run_lines += ["save all", "op", f"let level = v(out{code}) - v(vpre)", "let s1level = $s1value",
+                  "let vsg = v(vdd) - v(in)", "print s1level vsg level"]
     run_lines += ["let low = $s1value - 0.05", "let high = $s1value + 0.55",
-                  "dc vdrive0 $&low $&high 0.005", "let out = v(out0)", "wrdata backend_dc.dat out"]
+                  f"dc vdrive{code} $&low $&high 0.005", f"let out = v(out{code})", "wrdata backend_dc.dat out"]
     return "\n".join(lines + [""] + control(run_lines)) + "\n"
+
+
+def back_end_deck(header, netlist, code, time, s1):
+    # drive shaper2 with the S1 that the preamp block made at 1 pC; the recorded node voltage
+    # already carries OTA1's own output impedance, so the source has none of its own
+    trim0, trim1 = trim_pins(code)
+    points = [f"+ {at:.6e} {level:.6e}" for at, level in zip(time, s1)]
+    lines = ["lumcsa model back-end run", f".include {header}", netlist.read_text(),
+             f".include {ROOT}/spice/shaper2.spice",
+             ".param vpre=1.3 vfb_drop=0.1 ibias=10u", *corner_params(), "", *pins(), "",
+             "* shaper2 at the code, loaded by the buffer and the digitizer load",
+             "Ibias VDD IB {ibias}",
+             "Xbias IB VREF VREFB IBCSA IBOTA1 IBOTA2 IBBUF VDD 0 bias",
+             "Vdrive S1 0 pwl(", *points, "+ )",
+             f"Xsh2 S1 S2 VPRE VREFB {trim0} {trim1} VDD 0 IBOTA2 shaper2",
+             "Xbuf S2 OUT VDD 0 IBBUF buffer",
+             "Cload OUT 0 10p"]
+    run_lines = ["save v(s1) v(s2) v(out)", f"tran 0.5n {time[-1]:.6e}",
+                 "let s1 = v(s1)", "let s2 = v(s2)", "let out = v(out)", "wrdata back_end.dat s1 s2 out"]
+    return "\n".join(lines + [""] + control(run_lines)) + "\n"
+
+
+def even(folder, name, columns, span):
+    """Read a transient and put it on an even grid over span, each column less its level before START."""
+    table = post.load(folder, name, "time", columns)
+    time = np.arange(span[0], span[1], GRID)
+    result = {}
+    for column in columns:
+        value = np.interp(time, table["time"], table[column])
+        result[column] = value - float(np.interp(span[0], table["time"], table[column]))
+    return time, result
 
 
 def read_complex(data, name):
@@ -143,60 +188,80 @@ def printed(output, name):
     return float(match.group(1))
 
 
-def fit_blocks(folder, header, netlist):
+def fit_blocks(folder, header, netlist, code):
     """Run the blocks on transistors and fit every model parameter but the noise."""
-    log("block runs: preamp loaded by shaper1, shaper2 at every code loaded by the buffer")
-    output = run(folder, "blocks.sp", block_deck(header, netlist))
+    log(f"block runs at code {code}: preamp and shaper1 loaded by shaper2, shaper2 at every code")
+    output = run(folder, "blocks.sp", block_deck(header, netlist, code))
     data = measure.read_wrdata(folder / "blocks_ac.dat")
     frequency = data["frequency"]
-    params = {}
+    params = {"vin_level": printed(output, "s1level"), "vsg": printed(output, "vsg"), "vbase": printed(output, "level")}
+    errors = {}
 
-    # preamp
+    # small signal: the decay of X and the zero, where the signal is slow and small
     hx = read_complex(data, "hx")
     mid = np.argmin(np.abs(frequency - 200e3))
     start = {"cf": fit.CINJ / abs(hx[mid]), "tau1": 4e-6, "rin": 1e3, "lin": 1e-6}
-    values, error = fit.fit_transfer(fit.preamp, frequency, hx, start, BAND)
-    params.update(values)
-    log(f"preamp: cf {values['cf'] * 1e12:.3f} pF, tau1 {values['tau1'] * 1e6:.3f} us, "
-        f"rin {values['rin']:.0f} Ohm, lin {values['lin'] * 1e6:.2f} uH, rms log error {error:.4f}")
-    errors = {"preamp": error}
+    small, errors["preamp_ac"] = fit.fit_transfer(fit.preamp, frequency, hx, start, BAND)
+    start = {"g1": 3.9, "tauz": small["tau1"], "taud": 80e-9, "tau_s1": 75e-9, "tau_o1": 10e-9}
+    small1, errors["shaper1_ac"] = fit.fit_transfer(fit.shaper1, frequency, read_complex(data, "h1"), start, BAND)
+    params["tau1"], params["tauz"] = small["tau1"], small1["tauz"]
+    log(f"small signal: tau1 {params['tau1'] * 1e6:.3f} us, tauz {params['tauz'] * 1e6:.3f} us, "
+        f"cf {small['cf'] * 1e12:.3f} pF, g1 {small1['g1']:.4f}")
 
-    # pole-zero network and shaper1
-    h1 = read_complex(data, "h1")
-    start = {"g1": 3.9, "tauz": params["tau1"], "taud": 80e-9, "tau_s1": 75e-9, "tau_o1": 10e-9}
-    values, error = fit.fit_transfer(fit.shaper1, frequency, h1, start, BAND)
-    params.update(values)
-    log(f"shaper1: g1 {values['g1']:.4f}, tauz {values['tauz'] * 1e6:.3f} us, taud {values['taud'] * 1e9:.2f} ns, "
-        f"tau_s1 {values['tau_s1'] * 1e9:.2f} ns, tau_o1 {values['tau_o1'] * 1e9:.2f} ns, rms log error {error:.4f}")
-    errors["shaper1"] = error
-
-    # shaper2 at code 0, and the relative gain of each other code
+    # trim steps from the small-signal gain of shaper2 at each code
     gains = {}
-    for code in CODES:
-        values, error = fit.fit_transfer(fit.shaper2, frequency, read_complex(data, f"h2_{code}"),
-                                         {"g2": 2.2, "tau_s2": 80e-9, "tau_o2": 5e-9}, BAND)
-        gains[code] = values
-        errors[f"shaper2_code{code}"] = error
-        log(f"shaper2 code {code}: g2 {values['g2']:.4f}, tau_s2 {values['tau_s2'] * 1e9:.2f} ns, "
-            f"tau_o2 {values['tau_o2'] * 1e9:.2f} ns, rms log error {error:.4f}")
-    params["g2"] = gains[0]["g2"]
-    params["tau_s2"] = gains[0]["tau_s2"]
-    params["tau_o2"] = gains[0]["tau_o2"]
-    for code in CODES[1:]:
-        params[f"step{code}"] = gains[code]["g2"] / gains[0]["g2"] - 1
+    for index in CODES:
+        values, errors[f"shaper2_code{index}"] = fit.fit_transfer(
+            fit.shaper2, frequency, read_complex(data, f"h2_{index}"), {"g2": 2.2, "tau_s2": 80e-9, "tau_o2": 5e-9}, BAND)
+        gains[index] = values["g2"]
+    for index in CODES[1:]:
+        params[f"step{index}"] = gains[index] / gains[0] - 1
+    log("trim steps: " + ", ".join(f"code {index} {100 * params[f'step{index}']:+.2f} %" for index in CODES[1:]))
 
-    # buffer
-    values, error = fit.fit_transfer(fit.buffer, frequency, read_complex(data, "hb_0"),
-                                     {"gbuf": 1.0, "tau_buf": 20e-9, "q_buf": 0.5}, BAND)
+    # preamp at 1 pC: charge gain and collection from the first 300 ns of X
+    time, wave = even(folder, "preamp_medium.dat", ["x", "s1"], SPAN)
+    drive = np.clip((time - START) / 5e-9, 0.0, 1.0) * CHARGE / 1e-12
+    start = {name: small[name] for name in ("cf", "rin", "lin")}
+    values, errors["preamp"] = fit.fit_waveform(fit.preamp_system, time, drive, wave["x"], start,
+                                                {"tau1": params["tau1"]}, (START, START + 300e-9))
     params.update(values)
-    errors["buffer"] = error
-    log(f"buffer: gbuf {values['gbuf']:.4f}, tau_buf {values['tau_buf'] * 1e9:.2f} ns, q_buf {values['q_buf']:.3f}, "
-        f"rms log error {error:.4f}")
+    log(f"preamp at 1 pC: cf {values['cf'] * 1e12:.3f} pF, rin {values['rin']:.0f} Ohm, "
+        f"lin {values['lin'] * 1e6:.2f} uH, rms error {errors['preamp']:.4f} of the peak")
 
-    # levels at rest
-    levels = {code: printed(output, f"level{code}") for code in CODES}
-    params["vin_level"] = printed(output, "s1level")
-    params["vsg"] = printed(output, "vsg")
+    # pole-zero network and shaper1 at 1 pC, driven by the X that the preamp made
+    start = {name: small1[name] for name in ("g1", "taud", "tau_s1", "tau_o1")}
+    values, errors["shaper1"] = fit.fit_waveform(fit.shaper1_system, time, wave["x"], wave["s1"], start,
+                                                 {"tauz": params["tauz"]}, (START, START + 1.5e-6))
+    values, factor = fit.match_peak(fit.shaper1_system, values, "g1", {"tauz": params["tauz"]}, time, wave["x"], wave["s1"])
+    params.update(values)
+    log(f"shaper1 at 1 pC: g1 {values['g1']:.4f} ({100 * (factor - 1):+.2f} % to its own peak), "
+        f"taud {values['taud'] * 1e9:.2f} ns, tau_s1 {values['tau_s1'] * 1e9:.2f} ns, tau_o1 {values['tau_o1'] * 1e9:.2f} ns, "
+        f"rms error {errors['shaper1']:.4f} of the peak")
+
+    # shaper2 and the buffer, driven by that S1
+    table = post.load(folder, "preamp_medium.dat", "time", ["s1"])
+    grid = np.concatenate([[0.0], np.arange(SPAN[0], SPAN[1], GRID), [SPAN[1] + 1e-6]])
+    log("back-end run: shaper2 and the buffer driven by the S1 of the 1 pC run")
+    run(folder, "back_end.sp", back_end_deck(header, netlist, code, grid, np.interp(grid, table["time"], table["s1"])))
+    time, wave = even(folder, "back_end.dat", ["s1", "s2", "out"], SPAN)
+    gain = gains[code]
+    values, errors["shaper2"] = fit.fit_waveform(fit.shaper2_system, time, wave["s1"], wave["s2"],
+                                                 {"g2": gain, "tau_s2": 80e-9, "tau_o2": 5e-9}, {},
+                                                 (START, START + 1.5e-6))
+    values, factor2 = fit.match_peak(fit.shaper2_system, values, "g2", {}, time, wave["s1"], wave["s2"])
+    params["g2"] = values["g2"] / (1 + params.get(f"step{code}", 0.0))
+    params["tau_s2"], params["tau_o2"] = values["tau_s2"], values["tau_o2"]
+    log(f"shaper2 at 1 pC: g2 {values['g2']:.4f} at code {code} ({100 * (factor2 - 1):+.2f} % to its own peak, "
+        f"{params['g2']:.4f} at code 0, {gain:.4f} small signal), "
+        f"tau_s2 {values['tau_s2'] * 1e9:.2f} ns, tau_o2 {values['tau_o2'] * 1e9:.2f} ns, "
+        f"rms error {errors['shaper2']:.4f} of the peak")
+    values, errors["buffer"] = fit.fit_waveform(fit.buffer_system, time, wave["s2"], wave["out"],
+                                                {"gbuf": 1.0, "tau_buf": 15e-9, "q_buf": 0.5}, {},
+                                                (START, START + 1.5e-6), {"q_buf": (0.2, 2.0), "tau_buf": (1e-9, 200e-9)})
+    values, factor = fit.match_peak(fit.buffer_system, values, "gbuf", {}, time, wave["s2"], wave["out"])
+    params.update(values)
+    log(f"buffer at 1 pC: gbuf {values['gbuf']:.4f} ({100 * (factor - 1):+.2f} % to its own peak), tau_buf {values['tau_buf'] * 1e9:.2f} ns, "
+        f"q_buf {values['q_buf']:.3f}, rms error {errors['buffer']:.4f} of the peak")
 
     # MOS resistor law from the decay of X after 2 pC, checked at 0.25 pC
     for name in ("large", "small"):
@@ -220,7 +285,7 @@ def fit_blocks(folder, header, netlist):
     second, first, _ = np.polyfit(drive[selected], excursion[selected], 2)
     params["a2"] = float(second / first**2)
     log(f"back end: DC gain {-first:.4f} at rest, a2 {params['a2']:.4f} /V")
-    return params, levels, errors
+    return params, errors
 
 
 def chain_pulse(folder, header, netlist):
@@ -296,17 +361,14 @@ def setup():
     return folder, header, netlist
 
 
-def fitted(folder, header, netlist, code):
-    params, levels, _ = fit_blocks(folder, header, netlist)
-    params["vbase"] = levels[code]
-    return params
+def preset_code():
+    return int(float(os.environ.get("SIGNOFF_CODE", "0")))
 
 
 def agreement():
     folder, header, netlist = setup()
-    params, levels, errors = fit_blocks(folder, header, netlist)
     chosen, chain = chain_pulse(folder, header, netlist)
-    params["vbase"] = levels[chosen]
+    params, errors = fit_blocks(folder, header, netlist, chosen)
     code_gain = params["g2"] * (1 + params.get(f"step{chosen}", 0.0))
 
     # noise sources from the chain's own spectrum
@@ -328,34 +390,19 @@ def agreement():
     error = 100 * abs(model_gain - chain["gain"]) / chain["gain"]
     log(f"model {model_gain:.4f} V/pC against {chain['gain']:.4f} V/pC on transistors: {error:.2f} %")
 
-    print(f"code = {chosen}")
-    print(f"peak_error = {error:.4f}")
-    print(f"gain_model = {model_gain:.6g}")
-    print(f"gain_chain = {chain['gain']:.6g}")
-    print(f"fwhm_model = {pulse['fwhm']:.6g}")
-    print(f"fwhm_chain = {chain['fwhm']:.6g}")
-    print(f"enc_model = {model_enc:.6g}")
-    print(f"enc_chain = {chain_enc:.6g}")
-    print(f"cf_pf = {params['cf'] * 1e12:.6g}")
-    print(f"tau1_us = {params['tau1'] * 1e6:.6g}")
-    print(f"tauz_us = {params['tauz'] * 1e6:.6g}")
-    print(f"taud_ns = {params['taud'] * 1e9:.6g}")
-    print(f"g1 = {params['g1']:.6g}")
-    print(f"tau_s1_ns = {params['tau_s1'] * 1e9:.6g}")
-    print(f"g2 = {params['g2']:.6g}")
-    print(f"tau_s2_ns = {params['tau_s2'] * 1e9:.6g}")
-    print(f"gbuf = {params['gbuf']:.6g}")
-    print(f"tau_buf_ns = {params['tau_buf'] * 1e9:.6g}")
-    print(f"rin_ohm = {params['rin']:.6g}")
-    print(f"en_nv = {params['en'] * 1e9:.6g}")
-    print(f"en2_nv = {params['en2'] * 1e9:.6g}")
-    worst = max(errors.values())
-    print(f"fit_error = {worst:.6g}")
+    figures = [("code", chosen), ("peak_error", error), ("gain_model", model_gain), ("gain_chain", chain["gain"]),
+               ("fwhm_model", pulse["fwhm"]), ("fwhm_chain", chain["fwhm"]), ("enc_model", model_enc),
+               ("enc_chain", chain_enc), ("pz_match", params["tauz"] / params["tau1"]),
+               ("fit_error", max(errors[name] for name in ("preamp", "shaper1", "shaper2", "buffer")))]
+    figures += [(f"{name}_{unit}" if unit else name, params[name] * scale) for name, unit, scale in PRINTED]
+    for name, value in figures:
+        print(f"{name} = {value:.6g}")
 
 
 def pileup():
     folder, header, netlist = setup()
-    params = fitted(folder, header, netlist, 0)
+    code = preset_code()
+    params, _ = fit_blocks(folder, header, netlist, code)
     card = card_of(params)
 
     # staircase on the step source, one 2 pC step every period
@@ -363,7 +410,7 @@ def pileup():
     points = ["0 0"]
     for index, time in enumerate(times):
         points += [f"{time:.9g} {index * PILEUP_CHARGE:g}", f"{time + 5e-9:.9g} {(index + 1) * PILEUP_CHARGE:g}"]
-    fixture = model_fixture(0, card)
+    fixture = model_fixture(code, card)
     fixture = [line.replace("Vstep STEP 0 pwl(0 0 {t0} 0 {t0+5n} {qpc}) ac 1", "Vstep STEP 0 pwl(" + " ".join(points) + ")")
                for line in fixture]
     if not any(line.startswith("Vstep STEP 0 pwl(0 0 ") and "{qpc}" not in line for line in fixture):
@@ -388,8 +435,8 @@ def pileup():
 
 def linearity():
     folder, header, netlist = setup()
-    chosen = int(float(os.environ.get("SIGNOFF_CODE", "0")))
-    params = fitted(folder, header, netlist, chosen)
+    chosen = preset_code()
+    params, _ = fit_blocks(folder, header, netlist, chosen)
     card = card_of(params)
     log(f"model: {len(FINE_CHARGES)} charges from {FINE_CHARGES[0]} to {FINE_CHARGES[-1]} pC, code {chosen}")
     results = model_pulses(folder, card, chosen, FINE_CHARGES, "fine")

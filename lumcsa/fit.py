@@ -4,6 +4,7 @@ import math
 
 import numpy as np
 from scipy.optimize import least_squares, nnls
+from scipy.signal import lsim
 
 from .measure import MeasureError
 
@@ -89,6 +90,105 @@ def fit_transfer(function, frequency, measured, start, band):
     values = dict(zip(names, np.exp(result.x)))
     error = float(np.sqrt(np.mean(result.fun**2)))
     return values, error
+
+
+def _product(*factors):
+    result = np.array([1.0])
+    for factor in factors:
+        result = np.polymul(result, factor)
+    return result
+
+
+def preamp_system(cf, tau1, rin, lin, cdet=CDET, cinj=CINJ):
+    """X over the step voltage, as numerator and denominator in s, with time in ns."""
+    ctotal = cdet + cinj
+    numerator = np.array([-(cinj / cf) * tau1 * 1e9, 0.0])
+    denominator = _product([lin * ctotal * 1e18, rin * ctotal * 1e9, 1.0], [tau1 * 1e9, 1.0])
+    return numerator, denominator
+
+
+def shaper1_system(g1, tauz, taud, tau_s1, tau_o1):
+    numerator = -g1 * (taud / tauz) * np.array([tauz * 1e9, 1.0])
+    denominator = _product([taud * 1e9, 1.0], [tau_s1 * 1e9, 1.0], [tau_o1 * 1e9, 1.0])
+    return numerator, denominator
+
+
+def shaper2_system(g2, tau_s2, tau_o2):
+    return np.array([-g2]), _product([tau_s2 * 1e9, 1.0], [tau_o2 * 1e9, 1.0])
+
+
+def buffer_system(gbuf, tau_buf, q_buf, rout=ROUT, cload=CLOAD):
+    tau = tau_buf * 1e9
+    return np.array([gbuf]), _product([tau * tau, tau / q_buf, 1.0], [rout * cload * 1e9, 1.0])
+
+
+def simulate(system, time, drive):
+    """Response of a system to a drive on an even time grid (s), from rest."""
+    time = np.asarray(time, dtype=float)
+    drive = np.asarray(drive, dtype=float)
+    if time.ndim != 1 or time.size < 3 or drive.shape != time.shape:
+        raise MeasureError("time and drive must be 1-D arrays of one length, three points or more")
+    steps = np.diff(time)
+    if np.any(steps <= 0) or np.ptp(steps) > 1e-6 * steps.mean():
+        raise MeasureError("time must increase in even steps")
+    if not np.all(np.isfinite(drive)):
+        raise MeasureError("drive is not finite")
+    _, response, _ = lsim(system, drive, (time - time[0]) * 1e9)
+    return response
+
+
+def fit_waveform(system, time, drive, measured, start, fixed, window, bounds=None):
+    """Fit the named parameters of a system so that its response to drive matches measured.
+
+    start maps each free parameter to a positive first guess, fixed holds the others, window
+    (from, to) selects the times that count, and bounds may hold (low, high) for a parameter.
+    """
+    measured = np.asarray(measured, dtype=float)
+    time = np.asarray(time, dtype=float)
+    if measured.shape != time.shape or not np.all(np.isfinite(measured)):
+        raise MeasureError("measured waveform must be finite and as long as the time")
+    selected = (time >= window[0]) & (time <= window[1])
+    names = list(start)
+    if np.count_nonzero(selected) < 4 * len(names):
+        raise MeasureError(f"{np.count_nonzero(selected)} points in the window, too few for {len(names)} parameters")
+    guess = np.array([start[name] for name in names], dtype=float)
+    if np.any(guess <= 0) or not np.all(np.isfinite(guess)):
+        raise MeasureError("first guesses must be positive")
+    scale = float(np.max(np.abs(measured[selected])))
+    if scale == 0:
+        raise MeasureError("measured waveform is flat in the window")
+
+    def residual(logs):
+        values = dict(fixed, **dict(zip(names, np.exp(logs))))
+        return (simulate(system(**values), time, drive)[selected] - measured[selected]) / scale
+
+    limits = [(bounds or {}).get(name, (0.0, np.inf)) for name in names]
+    low = np.array([math.log(limit[0]) if limit[0] > 0 else -np.inf for limit in limits])
+    high = np.array([math.log(limit[1]) if np.isfinite(limit[1]) else np.inf for limit in limits])
+    if np.any(np.log(guess) <= low) or np.any(np.log(guess) >= high):
+        raise MeasureError("a first guess lies outside its bounds")
+    result = least_squares(residual, np.log(guess), bounds=(low, high), max_nfev=400)
+    if not result.success:
+        raise MeasureError(f"fit of {system.__name__} did not converge: {result.message}")
+    values = dict(zip(names, np.exp(result.x)))
+    return values, float(np.sqrt(np.mean(result.fun**2)))
+
+
+def match_peak(system, values, gain, fixed, time, drive, measured):
+    """Scale the named gain so that the response to drive peaks where measured does.
+
+    Returns the new values and the factor applied.
+    """
+    measured = np.asarray(measured, dtype=float)
+    response = simulate(system(**fixed, **values), time, drive)
+    index = int(np.argmax(np.abs(measured)))
+    if measured[index] == 0:
+        raise MeasureError("measured waveform is flat")
+    simulated = response[np.argmax(np.abs(response))]
+    if simulated == 0 or np.sign(simulated) != np.sign(measured[index]):
+        raise MeasureError("simulated peak is zero or of the other sign")
+    factor = float(measured[index] / simulated)
+    return dict(values, **{gain: values[gain] * factor}), factor
 
 
 def noise_basis(frequency, params, code_gain):
