@@ -1,6 +1,11 @@
-lumcsa start-up, 10 us supply ramp
+lumcsa start-up after a supply ramp
 .param qpc=1 t0=505u
 .include $ROOT/benches/fixture.sp
+
+* pulse 495 us after the end of the ramp, the record 4 us longer
+.param pulse_delay=495u
+.csparam pulse_at={tramp+pulse_delay}
+.csparam stop_at={tramp+pulse_delay+4u}
 
 .control
 set num_threads=1
@@ -18,11 +23,12 @@ let out = v(out)
 wrdata startup_reference.dat out
 destroy
 
-* ramp, settle, then 1 pC after 505 us
+* ramp, settle, then 1 pC
+echo $&pulse_at > startup_pulse.txt
 alterparam ramp = 1
-alterparam t0 = 505u
+alterparam t0 = $&pulse_at
 reset
-tran 20n 509u
+tran 20n $&stop_at
 let out = v(out)
 wrdata startup.dat out
 .endc

@@ -22,10 +22,23 @@ def log(message):
     print(f"trim: {message}", file=sys.stderr, flush=True)
 
 
+def overrides(fixture):
+    # fixture parameters set with --at, except the code that the search sweeps
+    names = [word.split("=")[0].lower() for line in fixture.splitlines() if line.lower().startswith(".param")
+             for word in line.split()[1:]]
+    lines = [f".param {name}={os.environ[f'SIGNOFF_{name.upper()}']}" for name in names
+             if name != "code" and f"SIGNOFF_{name.upper()}" in os.environ]
+
+    # ngspice can lose one of the last parameters defined twice, so spares follow them as in signoff's own decks
+    if lines:
+        lines.append(".param " + " ".join(f"trim_spare{index}=0" for index in range(100)))
+    return lines
+
+
 def deck(header, netlist):
     fixture = (ROOT / "benches" / "fixture.sp").read_text().replace("$ROOT", str(ROOT))
     lines = ["lumcsa trim search, 1 pC", f".include {header}", netlist.read_text(), ".param qpc=1 t0=2u", fixture,
-             ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option numdgt=9",
+             *overrides(fixture), ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option numdgt=9",
              "save v(out) v(in) v(xdut.vref) v(xdut.xcsa.x)"]
     for code in CODES:
         lines += [f"* code {code}", f"alterparam code = {code}", "reset", "tran 0.5n 6u",

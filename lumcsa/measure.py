@@ -54,6 +54,16 @@ def read_wrdata(path):
     return {name: table[:, index] for index, name in enumerate(names)}
 
 
+def read_number(path):
+    path = Path(path)
+    if not path.is_file():
+        raise FileNotFoundError(f"{path}: no such file")
+    fields = path.read_text().split()
+    if len(fields) != 1 or not _is_number(fields[0]):
+        raise MeasureError(f"{path}: expected one number, found {' '.join(fields)[:60]!r}")
+    return _finite(fields[0], str(path))
+
+
 def _is_number(text):
     try:
         float(text)

@@ -135,13 +135,17 @@ def run_startup(arguments, folder):
     reference_gain = abs(reference_peak) / arguments.charge * PICO
     log(f"working baseline {level:.6g} V, gain {reference_gain:.4g} V/pC")
 
-    # settling before the pulse
-    settled = measure.settle_time(time, value, level, arguments.tolerance, arguments.start)
+    # settling before the pulse, which the deck may place after a longer ramp
+    start = arguments.start
+    if arguments.start_file:
+        log(f"reading {folder / arguments.start_file}")
+        start = measure.read_number(folder / arguments.start_file)
+    settled = measure.settle_time(time, value, level, arguments.tolerance, start)
 
     # one pulse after the ramp, against the level just before it; a channel that settled in
     # another state shows another gain
-    window = time >= arguments.start - arguments.last
-    base, peak, _ = find_pulse(time[window], value[window], arguments.start)
+    window = time >= start - arguments.last
+    base, peak, _ = find_pulse(time[window], value[window], start)
     gain = abs(peak) / arguments.charge * PICO
     if abs(gain / reference_gain - 1) > arguments.match:
         raise MeasureError(f"gain {gain:.4g} V/pC after the ramp, {reference_gain:.4g} V/pC from the operating point")
@@ -230,7 +234,9 @@ def build_parser():
     bench.add_argument("--node", required=True)
     bench.add_argument("--last", type=positive, required=True, help="averaging span of the reference (s)")
     bench.add_argument("--tolerance", type=positive, required=True, help="settling band (V)")
-    bench.add_argument("--start", type=number, required=True, help="pulse start after the ramp (s)")
+    start = bench.add_mutually_exclusive_group(required=True)
+    start.add_argument("--start", type=number, help="pulse start after the ramp (s)")
+    start.add_argument("--start-file", help="file holding the pulse start after the ramp (s)")
     bench.add_argument("--charge", type=positive, required=True, help="injected charge (C)")
     bench.add_argument("--reference-start", type=number, required=True, help="pulse start in the reference (s)")
     bench.add_argument("--match", type=positive, required=True, help="largest relative gain difference after the ramp")

@@ -586,9 +586,10 @@ def test_read_raw_garbled_raises(tmp_path):
 
 
 # start-up command
-def write_startup(folder, final, gain=0.5, reference_gain=0.5):
-    time = np.concatenate((np.linspace(0, 500e-6, 5001), 500e-6 + uneven_time(9e-6, 2e-9)[1:]))
-    value = approach(time, final, -1.0) + crrc2(time, 505e-6, -gain)
+def write_startup(folder, final, gain=0.5, reference_gain=0.5, pulse_at=505e-6):
+    quiet = pulse_at - 5e-6
+    time = np.concatenate((np.linspace(0, quiet, 5001), quiet + uneven_time(9e-6, 2e-9)[1:]))
+    value = approach(time, final, -1.0) + crrc2(time, pulse_at, -gain)
     write_wrdata(folder / "startup.dat", {"time": time, "out": value})
     reference = uneven_time(12e-6, 2e-9)
     write_wrdata(folder / "startup_reference.dat", {"time": reference, "out": 1.3 + crrc2(reference, 8e-6, -reference_gain)})
@@ -630,6 +631,60 @@ def test_cli_startup_gain_off_by_three_percent_fails_either_way(tmp_path):
         write_startup(tmp_path, 1.3, gain=gain, reference_gain=reference_gain)
         result = post(STARTUP, tmp_path)
         assert result.returncode != 0 and "gain" in result.stderr
+
+
+def start_file_arguments(name="startup_pulse.txt"):
+    index = STARTUP.index("--start")
+    return STARTUP[:index] + ["--start-file", name] + STARTUP[index + 2:]
+
+
+def test_cli_startup_start_file_matches_start(tmp_path):
+    write_startup(tmp_path, 1.3)
+    (tmp_path / "startup_pulse.txt").write_text("0.000505\n")
+    assert figures(post(start_file_arguments(), tmp_path)) == figures(post(STARTUP, tmp_path))
+
+
+def test_cli_startup_start_file_after_long_ramp(tmp_path):
+    write_startup(tmp_path, 1.3, pulse_at=1.495e-3)
+    (tmp_path / "startup_pulse.txt").write_text("0.001495\n")
+    values = figures(post(start_file_arguments(), tmp_path))
+    assert values["settle"] == pytest.approx(SETTLE_TAU * math.log(200) / 1e-6, abs=0.2)
+    assert values["gain_after"] == pytest.approx(0.5, rel=1e-3)
+
+
+@pytest.mark.parametrize("text", ["", "pulse\n", "0.000505 0.000509\n", "nan\n"])
+def test_cli_startup_garbled_start_file_fails(tmp_path, text):
+    write_startup(tmp_path, 1.3)
+    (tmp_path / "startup_pulse.txt").write_text(text)
+    result = post(start_file_arguments(), tmp_path)
+    assert result.returncode != 0 and result.stdout == ""
+
+
+def test_cli_startup_start_twice_fails(tmp_path):
+    write_startup(tmp_path, 1.3)
+    (tmp_path / "startup_pulse.txt").write_text("0.000505\n")
+    result = post(STARTUP + ["--start-file", "startup_pulse.txt"], tmp_path)
+    assert result.returncode != 0 and result.stdout == ""
+
+
+# one number from a file
+def test_read_number_known(tmp_path):
+    path = tmp_path / "number.txt"
+    path.write_text(" 0.001495\n")
+    assert measure.read_number(path) == 1.495e-3
+
+
+@pytest.mark.parametrize("text", ["", "\n", "1.5e-3 2\n", "0.5m\n", "inf\n", "time = 1e-3\n"])
+def test_read_number_garbled_raises(tmp_path, text):
+    path = tmp_path / "number.txt"
+    path.write_text(text)
+    with pytest.raises(MeasureError):
+        measure.read_number(path)
+
+
+def test_read_number_missing_raises(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        measure.read_number(tmp_path / "missing.txt")
 
 
 # noise by block
