@@ -11,7 +11,7 @@ RUNS := build/signoff/lumcsa.sim
 
 ROWLESS := drive buffer_sweep buffer_step shaper_block
 
-.PHONY: all setup netlist layout pulse bench trim $(ROWLESS) mosratio_check test plots clean
+.PHONY: all setup netlist layout pulse bench trim ranges $(ROWLESS) mosratio_check test plots clean
 
 all: netlist layout
 
@@ -52,6 +52,10 @@ bench: setup netlist layout
 # gain, FWHM and baseline at every trim code, tt (the pulse bench measures every code)
 trim: setup netlist layout
 	signoff sim $(CONFIG) pulse --corner tt
+
+# figures across each pin's operating range at tt, tables and plots in build/ranges
+ranges: setup netlist layout
+	$(PYTHON) -m lumcsa.ranges
 
 # benches that no row reads, at every corner
 $(ROWLESS): setup netlist layout
