@@ -12,7 +12,7 @@ RUNS := build/signoff/lumcsa.sim
 ROWLESS := drive buffer_sweep buffer_step shaper_block
 STUDIES := overload enc_cdet power_blocks
 
-.PHONY: all setup netlist layout model pulse bench trim $(ROWLESS) $(STUDIES) mosratio_check test plots clean
+.PHONY: all setup netlist layout model pulse bench trim ranges $(ROWLESS) $(STUDIES) mosratio_check test plots clean
 
 all: netlist layout model
 
@@ -60,6 +60,10 @@ bench: setup netlist layout model
 # gain, FWHM and baseline at every trim code, tt (the pulse bench measures every code)
 trim: setup netlist layout model
 	signoff sim $(CONFIG) pulse --corner tt
+
+# figures across each pin's operating range at tt, tables and plots in build/ranges
+ranges: setup netlist layout model
+	$(PYTHON) -m lumcsa.ranges
 
 # benches that no row reads, at every corner
 $(ROWLESS): setup netlist layout model
