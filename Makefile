@@ -12,7 +12,7 @@ RUNS := build/signoff/lumcsa.sim
 ROWLESS := drive buffer_sweep buffer_step shaper_block
 STUDIES := overload enc_cdet power_blocks
 
-.PHONY: all setup netlist layout model pulse bench trim ranges $(ROWLESS) $(STUDIES) mosratio_check test plots clean
+.PHONY: all setup netlist layout model pulse bench trim ranges fine_linearity $(ROWLESS) $(STUDIES) mosratio_check test plots clean
 
 all: netlist layout model
 
@@ -72,6 +72,10 @@ $(ROWLESS): setup netlist layout model
 # overload recovery, ENC against Cdet and power by block, each into build/TARGET
 $(STUDIES): setup netlist layout model
 	$(PYTHON) -m lumcsa.overload $@
+
+# fine linearity on the model, at every corner
+fine_linearity: setup netlist layout model
+	signoff sim $(CONFIG) fine_linearity --corner tt,ss_cold,ff_hot,ss_lowrc,ff_lowvdd
 
 # MOS resistor ratio on the extracted core, as drawn and with M2 at four units (reads 1.25)
 mosratio_check: setup netlist layout model

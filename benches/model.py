@@ -21,10 +21,10 @@ CHARGE = 1e-12
 START = 2e-6
 BAND = (1e3, 8e6)
 DECAY = (0.5e-6, 4e-6)
-CHARGES = [(0.25, "small"), (1, "medium"), (2, "large")]
+CHARGES = [(1, "medium", "0.5n", "4.6u"), (0.25, "small", "2n", "6.5u"), (2, "large", "2n", "6.5u")]
 SPAN = (1.9e-6, 4.5e-6)
 GRID = 0.5e-9
-NOISE_BAND = (1e3, 100e6)
+NOISE_BAND = (100, 100e6)
 
 # model parameters as the bench prints them
 PRINTED = [("cf", "pf", 1e12), ("tau1", "us", 1e6), ("tauz", "us", 1e6), ("kmos", "", 1), ("rin", "ohm", 1),
@@ -86,63 +86,74 @@ def trim_pins(code):
     return ("VDD" if code % 2 else "0"), ("VDD" if code // 2 else "0")
 
 
-def block_deck(header, netlist, code):
+def preamp_deck(header, netlist, code):
     trim0, trim1 = trim_pins(code)
-    lines = ["lumcsa model block runs", f".include {header}", netlist.read_text(),
+    lines = ["lumcsa model preamp block", f".include {header}", netlist.read_text(),
              f".include {ROOT}/spice/shaper1.spice", f".include {ROOT}/spice/shaper2.spice",
              ".param qpc=1 vpre=1.3 vfb_drop=0.1 ibias=10u", *corner_params(), "", *pins(), "",
              "* preamp with its pole-zero network and shaper1, loaded by shaper2",
-             "Ibias0 VDD IB0 {ibias}",
-             "Xbias0 IB0 VREF0 VREFB0 IBCSA0 IBOTA10 IBOTA20 IBBUF0 VDD 0 bias",
+             "Ibias VDD IB {ibias}",
+             "Xbias IB VREF VREFB IBCSA IBOTA1 IBOTA2 IBBUF VDD 0 bias",
              "Cdet IN 0 10p",
              "Vstep STEP 0 pwl(0 0 2u 0 2.005u {qpc}) ac 1",
              "Rstep STEP INJ 50",
              "Cinj INJ IN 1p",
-             "Xcsa IN P VFB VDD 0 IBCSA0 csa_core",
-             "Xsh1 P S1 VREF0 VDD 0 IBOTA10 shaper1",
-             f"Xload2 S1 LOAD2 VPRE VREFB0 {trim0} {trim1} VDD 0 IBOTA20 shaper2",
-             "Xloadbuf LOAD2 LOADOUT VDD 0 IBBUF0 buffer",
+             "Xcsa IN P VFB VDD 0 IBCSA csa_core",
+             "Xsh1 P S1 VREF VDD 0 IBOTA1 shaper1",
+             f"Xload2 S1 LOAD2 VPRE VREFB {trim0} {trim1} VDD 0 IBOTA2 shaper2",
+             "Xloadbuf LOAD2 LOADOUT VDD 0 IBBUF buffer",
              "Cloadout LOADOUT 0 10p"]
 
-    # shaper2 at every code for the trim steps, each loaded by a buffer and the digitizer load
-    for index in CODES:
-        trim0, trim1 = trim_pins(index)
-        lines += ["", f"* shaper2 at code {index}",
-                  f"Ibias{index + 1} VDD IB{index + 1} {{ibias}}",
-                  f"Xbias{index + 1} IB{index + 1} VREF{index + 1} VREFB{index + 1} IBCSA{index + 1} IBOTA1{index + 1} "
-                  f"IBOTA2{index + 1} IBBUF{index + 1} VDD 0 bias",
-                  f"Vdrive{index} DRIVE{index} 0 dc 0.9 ac 1",
-                  f"Rdrive{index} DRIVE{index} IN2_{index} 50",
-                  f"Xsh2_{index} IN2_{index} S2_{index} VPRE VREFB{index + 1} {trim0} {trim1} VDD 0 IBOTA2{index + 1} shaper2",
-                  f"Xbuf{index} S2_{index} OUT{index} VDD 0 IBBUF{index + 1} buffer",
-                  f"Cload{index} OUT{index} 0 10p"]
-
-    # charge responses, then the shaper2 drive at the level of S1
-    run_lines = ["save v(xcsa.x) v(s1) v(in)"]
-    for charge, name in CHARGES:
-        run_lines += [f"alterparam qpc = {charge}", "reset", "tran 0.5n 8u",
+    # 1 pC finely for the shapes, 0.25 and 2 pC coarsely for the decay of X
+    run_lines = ["save v(xcsa.x) v(s1) v(in) v(vdd)"]
+    for charge, name, step, stop in CHARGES:
+        run_lines += [f"alterparam qpc = {charge}", "reset", f"tran {step} {stop}",
                       "let x = v(xcsa.x)", "let s1 = v(s1)", f"wrdata preamp_{name}.dat x s1"]
-    run_lines += ["meas tran s1dc find v(s1) at=1.9u", "set s1value = \"$&s1dc\""]
-    run_lines += [f"alter vdrive{index} dc = $s1value" for index in CODES]
+    run_lines += ["let sourcegate = v(vdd) - v(in)", "meas tran s1level find v(s1) at=1.9u",
+                  "meas tran vsg find sourcegate at=1.9u"]
 
     # small-signal transfers
-    nodes = ["v(xcsa.x)", "v(s1)", "v(step)"] + [f"v(in2_{index})" for index in CODES] \
-        + [f"v(s2_{index})" for index in CODES] + [f"v(out{index})" for index in CODES]
-    run_lines += ["save " + " ".join(nodes), "ac dec 40 1k 300meg",
+    run_lines += ["save v(xcsa.x) v(s1) v(step)", "ac dec 40 1k 300meg",
                   "let hx = v(xcsa.x)/v(step)", "let h1 = v(s1)/v(xcsa.x)"]
     names = ["hx", "h1"]
-    for index in CODES:
-        run_lines += [f"let h2_{index} = v(s2_{index})/v(in2_{index})"]
-        names += [f"h2_{index}"]
     for name in names:
         run_lines += [f"let {name}_re = real({name})", f"let {name}_im = imag({name})"]
-    run_lines += ["wrdata blocks_ac.dat " + " ".join(f"{name}_re {name}_im" for name in names)]
+    run_lines += ["wrdata preamp_ac.dat " + " ".join(f"{name}_re {name}_im" for name in names)]
+    return "\n".join(lines + [""] + control(run_lines)) + "\n"
 
-    # back-end static curve at the code, and the output level at rest
-    run_lines += ["save all", "op", f"let level = v(out{code}) - v(vpre)", "let s1level = $s1value",
-                  "let vsg = v(vdd) - v(in)", "print s1level vsg level"]
-    run_lines += ["let low = $s1value - 0.05", "let high = $s1value + 0.55",
-                  f"dc vdrive{code} $&low $&high 0.005", f"let out = v(out{code})", "wrdata backend_dc.dat out"]
+
+def shaper2_deck(header, netlist, code, level):
+    lines = ["lumcsa model shaper2 block", f".include {header}", netlist.read_text(),
+             f".include {ROOT}/spice/shaper2.spice",
+             ".param vpre=1.3 vfb_drop=0.1 ibias=10u", *corner_params(), "", *pins()]
+
+    # shaper2 at every code, each at the level of S1 and loaded by a buffer and the digitizer load
+    for index in CODES:
+        trim0, trim1 = trim_pins(index)
+        lines += ["", f"* code {index}",
+                  f"Ibias{index} VDD IB{index} {{ibias}}",
+                  f"Xbias{index} IB{index} VREF{index} VREFB{index} IBCSA{index} IBOTA1{index} "
+                  f"IBOTA2{index} IBBUF{index} VDD 0 bias",
+                  f"Vdrive{index} DRIVE{index} 0 dc {level:.6f} ac 1",
+                  f"Rdrive{index} DRIVE{index} IN2_{index} 50",
+                  f"Xsh2_{index} IN2_{index} S2_{index} VPRE VREFB{index} {trim0} {trim1} VDD 0 IBOTA2{index} shaper2",
+                  f"Xbuf{index} S2_{index} OUT{index} VDD 0 IBBUF{index} buffer",
+                  f"Cload{index} OUT{index} 0 10p"]
+
+    # small-signal gain at every code
+    nodes = [f"v(in2_{index})" for index in CODES] + [f"v(s2_{index})" for index in CODES]
+    run_lines = ["save " + " ".join(nodes), "ac dec 40 1k 300meg"]
+    names = []
+    for index in CODES:
+        run_lines += [f"let h2_{index} = v(s2_{index})/v(in2_{index})",
+                      f"let h2_{index}_re = real(h2_{index})", f"let h2_{index}_im = imag(h2_{index})"]
+        names += [f"h2_{index}"]
+    run_lines += ["wrdata shaper2_ac.dat " + " ".join(f"{name}_re {name}_im" for name in names)]
+
+    # output level at rest, then the static curve at the code
+    run_lines += ["save all", "op", f"let level = v(out{code}) - v(vpre)", "print level"]
+    run_lines += [f"dc vdrive{code} {level - 0.05:.6f} {level + 0.55:.6f} 0.005", f"let out = v(out{code})",
+                  "wrdata backend_dc.dat out"]
     return "\n".join(lines + [""] + control(run_lines)) + "\n"
 
 
@@ -190,11 +201,15 @@ def printed(output, name):
 
 def fit_blocks(folder, header, netlist, code):
     """Run the blocks on transistors and fit every model parameter but the noise."""
-    log(f"block runs at code {code}: preamp and shaper1 loaded by shaper2, shaper2 at every code")
-    output = run(folder, "blocks.sp", block_deck(header, netlist, code))
-    data = measure.read_wrdata(folder / "blocks_ac.dat")
+    log(f"preamp block: csa_core and shaper1, loaded by shaper2 at code {code}")
+    output = run(folder, "preamp.sp", preamp_deck(header, netlist, code))
+    params = {"vin_level": printed(output, "s1level"), "vsg": printed(output, "vsg")}
+    log(f"shaper2 block at every code, driven at the S1 level of {params['vin_level']:.4f} V")
+    output = run(folder, "shaper2.sp", shaper2_deck(header, netlist, code, params["vin_level"]))
+    params["vbase"] = printed(output, "level")
+    data = measure.read_wrdata(folder / "preamp_ac.dat")
+    data.update(measure.read_wrdata(folder / "shaper2_ac.dat"))
     frequency = data["frequency"]
-    params = {"vin_level": printed(output, "s1level"), "vsg": printed(output, "vsg"), "vbase": printed(output, "level")}
     errors = {}
 
     # small signal: the decay of X and the zero, where the signal is slow and small
@@ -229,9 +244,14 @@ def fit_blocks(folder, header, netlist, code):
         f"lin {values['lin'] * 1e6:.2f} uH, rms error {errors['preamp']:.4f} of the peak")
 
     # pole-zero network and shaper1 at 1 pC, driven by the X that the preamp made
-    start = {name: small1[name] for name in ("g1", "taud", "tau_s1", "tau_o1")}
-    values, errors["shaper1"] = fit.fit_waveform(fit.shaper1_system, time, wave["x"], wave["s1"], start,
-                                                 {"tauz": params["tauz"]}, (START, START + 1.5e-6))
+    # g1 is the resistor ratio from the small-signal run, because the gain trades against taud in
+    # the shape; the two remaining poles are interchangeable, so the longer one is called tau_s1
+    start = {name: small1[name] for name in ("taud", "tau_s1", "tau_o1")}
+    fixed = {"tauz": params["tauz"], "g1": small1["g1"]}
+    values, errors["shaper1"] = fit.fit_waveform(fit.shaper1_system, time, wave["x"], wave["s1"], start, fixed,
+                                                 (START, START + 1.5e-6))
+    values["tau_s1"], values["tau_o1"] = max(values["tau_s1"], values["tau_o1"]), min(values["tau_s1"], values["tau_o1"])
+    values["g1"] = small1["g1"]
     values, factor = fit.match_peak(fit.shaper1_system, values, "g1", {"tauz": params["tauz"]}, time, wave["x"], wave["s1"])
     params.update(values)
     log(f"shaper1 at 1 pC: g1 {values['g1']:.4f} ({100 * (factor - 1):+.2f} % to its own peak), "
@@ -348,7 +368,7 @@ def model_noise(folder, card, code):
 
 def card_of(params):
     keys = ["vsg", "rin", "lin", "cf", "tau1", "kmos", "tauz", "taud", "g1", "tau_s1", "tau_o1", "g2", "step1", "step2",
-            "step3", "tau_s2", "tau_o2", "gbuf", "tau_buf", "q_buf", "vbase", "a2", "en", "kf", "in_white", "en2"]
+            "step3", "tau_s2", "tau_o2", "gbuf", "tau_buf", "q_buf", "vbase", "a2", "en", "kf", "in_white", "en2", "kf2"]
     return fit.model_card("channel", {key: params[key] for key in keys if key in params})
 
 
@@ -377,7 +397,7 @@ def agreement():
     sizes, noise_error = fit.fit_noise(frequency, density, params, code_gain, NOISE_BAND)
     params.update(sizes)
     log(f"noise: en {sizes['en'] * 1e9:.3f} nV/rtHz, kf {sizes['kf']:.3g} V^2, "
-        f"in {sizes['in_white'] * 1e15:.1f} fA/rtHz, en2 {sizes['en2'] * 1e9:.2f} nV/rtHz, "
+        f"in {sizes['in_white'] * 1e15:.1f} fA/rtHz, en2 {sizes['en2'] * 1e9:.2f} nV/rtHz, kf2 {sizes['kf2']:.3g} V^2, "
         f"rms relative error {noise_error:.3f}")
 
     # model at 1 pC and its noise
@@ -413,7 +433,7 @@ def pileup():
     fixture = model_fixture(code, card)
     fixture = [line.replace("Vstep STEP 0 pwl(0 0 {t0} 0 {t0+5n} {qpc}) ac 1", "Vstep STEP 0 pwl(" + " ".join(points) + ")")
                for line in fixture]
-    if not any(line.startswith("Vstep STEP 0 pwl(0 0 ") and "{qpc}" not in line for line in fixture):
+    if "Vstep STEP 0 pwl(0 0 " + points[1] not in "\n".join(fixture):
         raise SystemExit("model: the fixture's step source was not replaced")
     end = times[-1] + PILEUP_PERIOD
     steps = [f"pre_osdi {OSDI}", "save v(out)", f"tran 1n {end:.9g} 0 20n", "let out = v(out)", "wrdata pileup.dat out"]

@@ -19,7 +19,7 @@ PREAMP = ("cf", "tau1", "rin", "lin")
 SHAPER1 = ("g1", "tauz", "taud", "tau_s1", "tau_o1")
 SHAPER2 = ("g2", "tau_s2", "tau_o2")
 BUFFER = ("gbuf", "tau_buf", "q_buf")
-NOISE = ("en", "kf", "in_white", "en2")
+NOISE = ("en", "kf", "in_white", "en2", "kf2")
 
 
 def _laplace(frequency):
@@ -195,7 +195,8 @@ def noise_basis(frequency, params, code_gain):
     """Output power density of each model noise source at unit size, one column each.
 
     The columns are the series white (1 V^2/Hz), series 1/f (1 V^2 at 1 Hz), parallel white
-    (1 A^2/Hz) and back-end white (1 V^2/Hz at the shaper2 input) sources.
+    (1 A^2/Hz), back-end white (1 V^2/Hz at the shaper2 input) and back-end 1/f (1 V^2 at 1 Hz)
+    sources.
     """
     s = _laplace(frequency)
     frequency = np.asarray(frequency, dtype=float)
@@ -217,11 +218,12 @@ def noise_basis(frequency, params, code_gain):
         np.abs(series * front) ** 2 / frequency,
         np.abs(parallel * front) ** 2,
         np.abs(late) ** 2,
+        np.abs(late) ** 2 / frequency,
     ])
 
 
 def fit_noise(frequency, density, params, code_gain, band):
-    """Size the four model noise sources to an output noise density (V/sqrt(Hz))."""
+    """Size the five model noise sources to an output noise density (V/sqrt(Hz))."""
     frequency = np.asarray(frequency, dtype=float)
     density = np.asarray(density, dtype=float)
     if density.shape != frequency.shape:
@@ -234,11 +236,12 @@ def fit_noise(frequency, density, params, code_gain, band):
     basis = noise_basis(frequency[selected], params, code_gain)
     power = density[selected] ** 2
 
-    # weigh each point by its own size, so the fit is relative across the band
-    weighted = basis / power[:, None]
+    # weigh each point by its power per decade, which is what the integrated noise sums
+    weight = frequency[selected] / np.max(power * frequency[selected])
+    weighted = basis * weight[:, None]
     scale = weighted.max(axis=0)
     scale[scale == 0] = 1
-    sizes, _ = nnls(weighted / scale, np.ones_like(power))
+    sizes, _ = nnls(weighted / scale, power * weight)
     sizes = sizes / scale
     model = basis @ sizes
     error = float(np.sqrt(np.mean((model / power - 1) ** 2)))
@@ -247,6 +250,7 @@ def fit_noise(frequency, density, params, code_gain, band):
         "kf": sizes[1],
         "in_white": math.sqrt(sizes[2]),
         "en2": math.sqrt(sizes[3]),
+        "kf2": sizes[4],
     }, error
 
 

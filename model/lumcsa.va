@@ -50,6 +50,7 @@ module lumcsa(in, out, vfb, vpre, ibias, trim0, trim1, vdd, vss);
     parameter real kf = 0.0 from [0:inf);               // series 1/f, V^2 at 1 Hz
     parameter real in_white = 0.0 from [0:inf);         // parallel white, A/sqrt(Hz)
     parameter real en2 = 0.0 from [0:inf);              // back end at the shaper2 input, V/sqrt(Hz)
+    parameter real kf2 = 0.0 from [0:inf);              // back end 1/f, V^2 at 1 Hz
 
     real supply, vin0, iin, discharge, code1, code2, code3, gain2, excursion;
 
@@ -89,6 +90,7 @@ module lumcsa(in, out, vfb, vpre, ibias, trim0, trim1, vdd, vss);
         // shaper2, inverting, with the back-end noise at its input
         I(s2, vss) <+ tau_s2 * ddt(V(s2, vss)) + V(s2, vss) + gain2 * V(s1_ota, vss);
         I(s2, vss) <+ white_noise(en2 * en2 * gain2 * gain2, "back_end");
+        I(s2, vss) <+ flicker_noise(kf2 * gain2 * gain2, 1.0, "back_end_flicker");
         I(s2_ota, vss) <+ tau_o2 * ddt(V(s2_ota, vss)) + V(s2_ota, vss) - V(s2, vss);
 
         // buffer, second order: follower_rate holds tau_buf times the slope

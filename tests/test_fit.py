@@ -73,9 +73,9 @@ def test_fit_refuses_bad_input(frequency, measured, start, band, message):
 
 
 def test_noise_fit_recovers_known_sources():
-    sizes = {"en": 3e-9, "kf": 2e-13, "in_white": 50e-15, "en2": 20e-9}
+    sizes = {"en": 3e-9, "kf": 2e-13, "in_white": 50e-15, "en2": 20e-9, "kf2": 1e-12}
     basis = fit.noise_basis(FREQUENCY, PARAMS, PARAMS["g2"])
-    power = basis @ np.array([sizes["en"] ** 2, sizes["kf"], sizes["in_white"] ** 2, sizes["en2"] ** 2])
+    power = basis @ np.array([sizes["en"] ** 2, sizes["kf"], sizes["in_white"] ** 2, sizes["en2"] ** 2, sizes["kf2"]])
     found, error = fit.fit_noise(FREQUENCY, np.sqrt(power), PARAMS, PARAMS["g2"], (1e3, 1e8))
     assert error < 1e-6
     for name, value in sizes.items():
