@@ -288,8 +288,7 @@ def fit_blocks(folder, header, netlist, code):
         table = post.load(folder, f"preamp_{name}.dat", "time", ["x"])
         base = measure.baseline(table["time"], table["x"], START)
         early, late = (float(np.interp(START + at, table["time"], table["x"])) - base for at in DECAY)
-        decay = np.exp(-(DECAY[1] - DECAY[0]) / params["tau1"])
-        law = (1 - early * decay / late) / (early * (1 - decay))
+        law = fit.mos_law(early, late, DECAY[1] - DECAY[0], params["tau1"])
         log(f"preamp, {name} charge: X {1e3 * early:.1f} mV at {DECAY[0] * 1e6:g} us, {1e3 * late:.1f} mV at "
             f"{DECAY[1] * 1e6:g} us, kmos {law:.3f} /V")
         if name == "large":
@@ -297,14 +296,8 @@ def fit_blocks(folder, header, netlist, code):
 
     # back-end static curve about its rest point, in output volts
     curve = measure.read_wrdata(folder / "backend_dc.dat")
-    drive = curve[next(iter(curve))] - params["vin_level"]
-    excursion = curve["out"] - float(np.interp(0.0, drive, curve["out"]))
-    selected = (excursion < 0.0) & (excursion > -1.05)
-    if np.count_nonzero(selected) < 10:
-        raise measure.MeasureError("back-end sweep has too few points in the signal range")
-    second, first, _ = np.polyfit(drive[selected], excursion[selected], 2)
-    params["a2"] = float(second / first**2)
-    log(f"back end: DC gain {-first:.4f} at rest, a2 {params['a2']:.4f} /V")
+    rest_gain, params["a2"] = fit.curvature(curve[next(iter(curve))], curve["out"], params["vin_level"])
+    log(f"back end: DC gain {rest_gain:.4f} at rest, a2 {params['a2']:.4f} /V")
     return params, errors
 
 
@@ -442,12 +435,10 @@ def pileup():
 
     # baseline just before each pulse, and at the end
     time, value = post.load_transient(folder, "pileup.dat", "out")
+    shifts = [1e3 * shift for shift in measure.baseline_shifts(time, value, times, 1e-6)]
+    for at, shift in zip(times[1:] + [end], shifts):
+        log(f"baseline {shift:+.4f} mV at {(at - 1e-6) * 1e6:.1f} us")
     reference = measure.baseline(time, value, times[0])
-    shifts = []
-    for at in times[1:] + [end]:
-        level = float(np.interp(at - 1e-6, time, value))
-        shifts.append(1e3 * (level - reference))
-        log(f"baseline {1e3 * (level - reference):+.4f} mV at {(at - 1e-6) * 1e6:.1f} us")
     peak = float(np.min(value) - reference)
     print(f"shift = {max(abs(shift) for shift in shifts):.4f}")
     print(f"peak = {peak:.6g}")

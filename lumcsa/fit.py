@@ -191,6 +191,41 @@ def match_peak(system, values, gain, fixed, time, drive, measured):
     return dict(values, **{gain: values[gain] * factor}), factor
 
 
+def mos_law(early, late, interval, tau1):
+    """Conductance change per volt of a MOS resistor from two samples of its decay.
+
+    X decays as dv/dt = -v (1 - k v) / tau1 from early to late, interval apart; k is returned.
+    """
+    if not all(math.isfinite(value) for value in (early, late, interval, tau1)):
+        raise MeasureError("decay samples must be finite")
+    if interval <= 0 or tau1 <= 0:
+        raise MeasureError("interval and tau1 must be positive")
+    if early == 0 or late == 0 or math.copysign(1, early) != math.copysign(1, late) or abs(late) >= abs(early):
+        raise MeasureError(f"X does not decay from {early:g} V to {late:g} V")
+    decay = math.exp(-interval / tau1)
+    return (1 - early * decay / late) / (early * (1 - decay))
+
+
+def curvature(drive, output, rest):
+    """Gain at rest and relative gain change per volt of output from a static transfer curve.
+
+    Fits output - output(rest) = b1 u + b2 u^2 with u = drive - rest over the points whose output
+    excursion lies between 0 and -1.05 V, and returns (-b1, b2 / b1^2).
+    """
+    drive = np.asarray(drive, dtype=float) - rest
+    output = np.asarray(output, dtype=float)
+    if drive.shape != output.shape or drive.ndim != 1 or not np.all(np.isfinite(output)):
+        raise MeasureError("drive and output must be finite 1-D arrays of one length")
+    if np.any(np.diff(drive) <= 0) or not drive[0] <= 0 <= drive[-1]:
+        raise MeasureError("drive must increase through the rest point")
+    excursion = output - float(np.interp(0.0, drive, output))
+    selected = (excursion < 0.0) & (excursion > -1.05)
+    if np.count_nonzero(selected) < 10:
+        raise MeasureError("too few points in the signal range")
+    second, first, _ = np.polyfit(drive[selected], excursion[selected], 2)
+    return float(-first), float(second / first**2)
+
+
 def noise_basis(frequency, params, code_gain):
     """Output power density of each model noise source at unit size, one column each.
 

@@ -341,3 +341,20 @@ def decay_time(values, times):
     if not math.isfinite(ratio) or ratio <= 1:
         raise MeasureError(f"no decay between the samples (ratio {ratio:g})")
     return (end - start) / math.log(ratio)
+
+
+def baseline_shifts(time, value, pulses, before):
+    """Return the level just before each pulse after the first, and at the end, less the level before the first."""
+    time, value = _waveform(time, value)
+    before = _finite(before, "before")
+    pulses = [_finite(pulse, "pulse time") for pulse in pulses]
+    if len(pulses) < 2 or any(later <= earlier for earlier, later in zip(pulses, pulses[1:])):
+        raise MeasureError("need two or more pulse times in order")
+    if before <= 0 or pulses[0] - before < time[0]:
+        raise MeasureError("no record before the first pulse")
+    period = pulses[-1] - pulses[-2]
+    if time[-1] < pulses[-1] + period - before:
+        raise MeasureError(f"record ends at {time[-1]:g} s, before the last period does")
+    reference = float(np.interp(pulses[0] - before, time, value))
+    marks = [pulse - before for pulse in pulses[1:]] + [pulses[-1] + period - before]
+    return [float(np.interp(mark, time, value)) - reference for mark in marks]

@@ -108,3 +108,74 @@ def test_model_card():
         fit.model_card("channel", {"cf": float("nan")})
     with pytest.raises(MeasureError):
         fit.model_card("channel", {})
+
+
+TIME = np.arange(0, 3e-6, 0.5e-9)
+STEP = np.clip((TIME - 0.2e-6) / 5e-9, 0, 1)
+
+
+def test_waveform_fit_recovers_preamp():
+    measured = fit.simulate(fit.preamp_system(**pick(fit.PREAMP)), TIME, STEP)
+    settled = measured[np.argmin(np.abs(TIME - 0.7e-6))]
+    assert settled == pytest.approx(-1e-12 / PARAMS["cf"] * math.exp(-0.5e-6 / PARAMS["tau1"]), rel=0.02)
+    start = {name: PARAMS[name] * 1.2 for name in ("cf", "rin", "lin")}
+    values, error = fit.fit_waveform(fit.preamp_system, TIME, STEP, measured, start, {"tau1": PARAMS["tau1"]},
+                                     (0.2e-6, 0.5e-6))
+    assert error < 1e-6
+    assert values["cf"] == pytest.approx(PARAMS["cf"], rel=1e-4)
+
+
+def test_waveform_fit_keeps_bounds():
+    measured = fit.simulate(fit.buffer_system(0.99, 20e-9, 0.1), TIME, STEP)
+    values, _ = fit.fit_waveform(fit.buffer_system, TIME, STEP, measured, {"gbuf": 1.0, "tau_buf": 15e-9, "q_buf": 0.5},
+                                 {}, (0.2e-6, 1e-6), {"q_buf": (0.2, 2.0)})
+    assert 0.2 <= values["q_buf"] <= 2.0
+    with pytest.raises(MeasureError, match="bounds"):
+        fit.fit_waveform(fit.buffer_system, TIME, STEP, measured, {"gbuf": 1.0, "tau_buf": 15e-9, "q_buf": 0.1},
+                         {}, (0.2e-6, 1e-6), {"q_buf": (0.2, 2.0)})
+
+
+def test_simulate_refuses_uneven_time():
+    with pytest.raises(MeasureError, match="even"):
+        fit.simulate(fit.shaper2_system(2.0, 80e-9, 5e-9), np.array([0, 1e-9, 3e-9, 4e-9]), np.ones(4))
+    with pytest.raises(MeasureError, match="one length"):
+        fit.simulate(fit.shaper2_system(2.0, 80e-9, 5e-9), TIME, np.ones(5))
+
+
+def test_match_peak_scales_the_gain():
+    measured = fit.simulate(fit.shaper2_system(2.0, 80e-9, 5e-9), TIME, STEP)
+    values, factor = fit.match_peak(fit.shaper2_system, {"g2": 1.0, "tau_s2": 80e-9, "tau_o2": 5e-9}, "g2", {},
+                                    TIME, STEP, measured)
+    assert factor == pytest.approx(2.0, rel=1e-9)
+    assert values["g2"] == pytest.approx(2.0, rel=1e-9)
+    with pytest.raises(MeasureError, match="other sign"):
+        fit.match_peak(fit.shaper2_system, {"g2": 1.0, "tau_s2": 80e-9, "tau_o2": 5e-9}, "g2", {}, TIME, STEP, -measured)
+
+
+def test_mos_law_known_decay():
+    tau1, law, early = 5e-6, 4.0, -0.4
+    interval = 3.5e-6
+    decay = math.exp(-interval / tau1)
+    late = early * decay / (1 - law * early * (1 - decay))
+    assert fit.mos_law(early, late, interval, tau1) == pytest.approx(law, rel=1e-9)
+    assert fit.mos_law(early, early * decay, interval, tau1) == pytest.approx(0.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("early, late", [(-0.1, -0.2), (-0.1, 0.05), (0.0, -0.1), (float("nan"), -0.1)])
+def test_mos_law_refuses_no_decay(early, late):
+    with pytest.raises(MeasureError):
+        fit.mos_law(early, late, 3.5e-6, 5e-6)
+
+
+def test_curvature_known_quadratic():
+    drive = np.linspace(0.75, 1.4, 131)
+    rest = 0.8
+    u = drive - rest
+    output = 1.3 - 2.1 * u + 0.09 * u**2
+    gain, curve = fit.curvature(drive, output, rest)
+    assert gain == pytest.approx(2.1, rel=1e-6)
+    assert curve == pytest.approx(0.09 / 2.1**2, rel=1e-6)
+    with pytest.raises(MeasureError):
+        fit.curvature(drive[::-1], output[::-1], rest)
+    with pytest.raises(MeasureError):
+        fit.curvature(drive, output, 2.0)

@@ -750,3 +750,18 @@ def test_decay_time_without_decay_raises():
         measure.decay_time([0.87, 0.70, 0.70], (3e-6, 5e-6))
     with pytest.raises(MeasureError):
         measure.decay_time([0.87, 0.70, 0.60], (3e-6, 5e-6))
+
+
+def test_baseline_shifts_known_steps():
+    time = np.linspace(0, 350e-6, 3501)
+    value = 1.3 + np.where(time > 150e-6, 0.002, 0.0) - np.where(time > 250e-6, 0.005, 0.0)
+    shifts = measure.baseline_shifts(time, value, [50e-6, 150e-6, 250e-6], 1e-6)
+    assert shifts == pytest.approx([0.0, 0.002, -0.003], abs=1e-12)
+
+
+@pytest.mark.parametrize("pulses, before", [([50e-6], 1e-6), ([150e-6, 50e-6], 1e-6), ([0.5e-6, 100e-6], 1e-6),
+                                            ([50e-6, 300e-6], 1e-6)])
+def test_baseline_shifts_refuses_bad_records(pulses, before):
+    time = np.linspace(0, 350e-6, 3501)
+    with pytest.raises(measure.MeasureError):
+        measure.baseline_shifts(time, np.full(time.size, 1.3), pulses, before)
