@@ -92,7 +92,7 @@ test: setup netlist layout model
 	signoff run $(CONFIG)
 
 # datasheet plots, committed under doc/
-plots: setup netlist layout model
+plots: setup netlist layout model enc_cdet overload
 	$(PYTHON) -m lumcsa.plot datasheet doc
 
 clean:

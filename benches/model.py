@@ -244,15 +244,23 @@ def fit_blocks(folder, header, netlist, code):
         f"lin {values['lin'] * 1e6:.2f} uH, rms error {errors['preamp']:.4f} of the peak")
 
     # pole-zero network and shaper1 at 1 pC, driven by the X that the preamp made
-    # g1 is the resistor ratio from the small-signal run, because the gain trades against taud in
-    # the shape; the two remaining poles are interchangeable, so the longer one is called tau_s1
-    start = {name: small1[name] for name in ("taud", "tau_s1", "tau_o1")}
-    fixed = {"tauz": params["tauz"], "g1": small1["g1"]}
-    values, errors["shaper1"] = fit.fit_waveform(fit.shaper1_system, time, wave["x"], wave["s1"], start, fixed,
-                                                 (START, START + 1.5e-6))
-    values["tau_s1"], values["tau_o1"] = max(values["tau_s1"], values["tau_o1"]), min(values["tau_s1"], values["tau_o1"])
-    values["g1"] = small1["g1"]
-    values, factor = fit.match_peak(fit.shaper1_system, values, "g1", {"tauz": params["tauz"]}, time, wave["x"], wave["s1"])
+    # Only g1 taud and the set of three poles show in the shape, so the fit runs from two starts and
+    # keeps the better one. The pole nearest the small-signal taud is named taud, the longer of the
+    # other two tau_s1, and g1 follows.
+    fixed = {"tauz": params["tauz"]}
+    best = None
+    for stretch in (1.0, 1.5):
+        start = {"g1": small1["g1"] / stretch, "taud": small1["taud"] * stretch,
+                 "tau_s1": small1["tau_s1"] / stretch, "tau_o1": small1["tau_o1"]}
+        values, error = fit.fit_waveform(fit.shaper1_system, time, wave["x"], wave["s1"], start, fixed,
+                                         (START, START + 1.5e-6))
+        if best is None or error < best[1]:
+            best = values, error
+    values, errors["shaper1"] = best
+    gain = values["g1"] * values["taud"]
+    poles = sorted((values["taud"], values["tau_s1"], values["tau_o1"]), key=lambda pole: abs(pole - small1["taud"]))
+    values = {"taud": poles[0], "tau_s1": max(poles[1:]), "tau_o1": min(poles[1:]), "g1": gain / poles[0]}
+    values, factor = fit.match_peak(fit.shaper1_system, values, "g1", fixed, time, wave["x"], wave["s1"])
     params.update(values)
     log(f"shaper1 at 1 pC: g1 {values['g1']:.4f} ({100 * (factor - 1):+.2f} % to its own peak), "
         f"taud {values['taud'] * 1e9:.2f} ns, tau_s1 {values['tau_s1'] * 1e9:.2f} ns, tau_o1 {values['tau_o1'] * 1e9:.2f} ns, "

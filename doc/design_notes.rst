@@ -276,3 +276,47 @@ Cap model multiplier
 
 cap_mim_m3_1 gives the capacitance of one unit whatever its MF, so C2 is drawn as five separate
 instances of the C1 unit, which also gives each its own mismatch draw.
+
+Behavioural model
+-----------------
+
+The model bench fits the Verilog-A model from block runs of the transistors at the corner and then
+compares the model's peak at 1 pC with the transistor chain's at the code that the gain search
+chooses. Three fitting methods were run in turn at all five corners of the channel's configuration.
+
+1. Small-signal fits. Each block's ``.ac`` transfer was fitted from 1 kHz to 8 MHz. The model read
+   1.8 % off at tt but 14.4 % low at ss_lowrc. At that corner the product of the blocks' ``.ac``
+   transfers peaks at 433 mV for 1 pC, while the chain reaches 511 mV. The charge turns the input
+   device off for anything above about 0.1 pC, and the class-AB buffer is far faster with a large
+   error than its small-signal pole of 39 ns. No small-signal fit can describe the 1 pC pulse.
+2. Waveform fits at 1 pC. The preamp block (loaded by shaper2) records X and S1 at 1 pC, and a
+   second run drives shaper2 and the buffer with that S1 from an ideal source, because the recorded
+   node already carries OTA1's own output impedance. This chain of block runs reproduces the
+   transistor chain's peak within 0.4 % at ss_lowrc. Each stage was then fitted to its own recorded
+   input and output, but their errors of 1 to 3 % of the peak added up to 7.7 % at ss_lowrc. The
+   buffer fits worst, because it catches up on the falling edge faster than a linear stage can.
+3. Each stage held to its own peak. After the shape fit, the gain of shaper1, shaper2 and the buffer
+   is scaled so that the stage, driven by its recorded input, peaks where its recorded output does.
+   The buffer takes the largest correction (-4 to -8 %). The model then agrees within 1.21 % at
+   every corner (model bench, first full run).
+
+A first preamp compression term was taken from the peak of X at 0.25 and 2 pC and read -12 %. That
+peak includes the preamp's ringing at small charges, while the shaped output stays linear, and the
+term made the model 6 % low. The model now carries the physical law instead: M1's conductance grows
+as X falls below V_in, at kmos = 1 / (2 Vov) per volt (4.8 /V at tt, from the decay of X after
+2 pC), and M2 follows the same law, so the pole-zero cancellation holds at large signals exactly as
+in the circuit.
+
+In the shaper1 fit only the product of g1 and taud and the set of three poles show in the shape, so
+the fitted g1 read from 2.6 to 8.6 over the corners. Holding g1 or taud at its small-signal value
+gave a worse shape, and the peak error rose to 2.3 % at ss_cold and 2.7 % at ss_lowrc. The fit now
+runs free from two starts and keeps the better one, and the pole nearest the small-signal taud is
+named taud. The peak error is 1.22 % or less at every corner.
+
+The first noise fit weighed every frequency alike and missed the chain's shoulder at 1 to 10 kHz
+(the divider and VREF filters), so the model's ENC read 5 % low. The fit now weighs each point by
+its power per decade and has a back-end 1/f source, and the model's ENC is within 1.5 % at tt.
+
+The block runs first shared one deck, in which three 8 us transients also carried the four shaper2
+instances of the trim fit. It took 6.5 minutes a corner. The preamp, shaper2 and back-end runs are
+now three decks, and a corner takes about 45 s for its block runs.
