@@ -420,11 +420,16 @@ def agreement():
         print(f"{name} = {value:.6g}")
 
 
-def pileup():
+def prepared():
+    """Fit the model at the corner's own code and return the run folder, the code and the card."""
     folder, header, netlist = setup()
     code = preset_code()
     params, _ = fit_blocks(folder, header, netlist, code)
-    card = card_of(params)
+    return folder, code, card_of(params)
+
+
+def pileup():
+    folder, code, card = prepared()
 
     # staircase on the step source, one 2 pC step every period
     times = [START + index * PILEUP_PERIOD for index in range(PILEUP_PULSES)]
@@ -453,10 +458,7 @@ def pileup():
 
 
 def linearity():
-    folder, header, netlist = setup()
-    chosen = preset_code()
-    params, _ = fit_blocks(folder, header, netlist, chosen)
-    card = card_of(params)
+    folder, chosen, card = prepared()
     log(f"model: {len(FINE_CHARGES)} charges from {FINE_CHARGES[0]} to {FINE_CHARGES[-1]} pC, code {chosen}")
     results = model_pulses(folder, card, chosen, FINE_CHARGES, "fine")
     charges = [0.0] + [result["charge"] for result in results]

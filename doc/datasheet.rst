@@ -4,13 +4,13 @@ lumcsa datasheet
 lumcsa is one charge-sensitive readout channel for a gas TPC pad. It converts a positive charge of
 0 to 2 pC on a 10 pF pad into a negative CR-RC² pulse of 0.50 V/pC on the baseline set by VPRE, and
 drives a 40 MS/s digitizer through 10 pF. It runs from one supply of 1.71 to 1.89 V over 0 to 70 C,
-in SKY130.
+in SKY130, and draws 0.94 mW.
 
 The preamp core (csa_core) is drawn in Magic, and every channel figure below is simulated on its
 extraction, with the shapers, the buffer and the bias block from their schematics (junction areas
-and estimated wire loads). The core's own figures come from its extraction alone. Each figure names
-its bench. All were run with ``signoff sim`` on 2026-12-23, from the same configuration that the
-sign-off run uses.
+and estimated wire loads). Figures marked *model* come from the Verilog-A model, which is fitted to
+block runs of the same netlists at the same corner. Each figure names its bench or make target. All
+were run with ``signoff sim`` on 2026-12-23, from the same configuration that the sign-off run uses.
 
 Operation
 ---------
@@ -22,8 +22,8 @@ with a 22 uA PMOS pull-up, so IN to X inverts once. A Miller capacitor of 3.6 pF
 D. When a charge arrives, the input device turns off and the whole fold current slews D, so X can
 sink the Rd current and C1's charging current of a 2 pC pulse. C1 = 4.1 pF (4.3 pF with the fringe
 that the extraction adds) and the MOS resistor M1
-close the loop from X to IN, so X falls by Q/C1 and returns with tau1 = R1 C1 (3.3 to 4.7 us from
-the decay of X after 1 pC).
+close the loop from X to IN, so X falls by Q/C1 and returns with tau1 = R1 C1 (2.6 to 4.7 us over the
+corners, from the decay of X after 1 pC).
 
 X drives P through C2 = 5 C1 in parallel with M2. M1 and M2 are nfet_01v8 units of W/L = 0.42/16,
 each drawn as two series halves, one unit for M1 and five for M2, all with their gates at
@@ -48,28 +48,46 @@ Pins
 
    * - Pin
      - Direction
+     - Level
+     - Range run at tt
      - Function
    * - IN
      - input
-     - charge input, DC level V_in; connect the pad and the test capacitor here
+     - V_in = VDD - Vsg, 0.69 to 1.04 V over the corners
+     - leakage into IN 0 to 10 nA
+     - charge input; connect the pad and the test capacitor here
    * - OUT
      - output
-     - pulse output on the VPRE baseline, into up to 10 pF
+     - 1 to 12 mV below VPRE at rest, falls 0.50 V/pC
+     - load up to 10 pF
+     - pulse output to the digitizer
    * - VFB
      - input
-     - gate voltage of the MOS resistors, VDD - 0.10 V; draws no current
+     - VDD - 0.10 V, draws no current
+     - VDD - 0.05 to VDD - 0.15 V
+     - gate of the MOS resistors M1 and M2
    * - VPRE
      - input
-     - output baseline, 1.30 V; draws about 0.6 uA
+     - 1.30 V, draws about 0.6 uA
+     - 1.1 to 1.5 V
+     - output baseline
    * - IBIAS
      - input
-     - bias current, 10 uA into the pin
+     - 10 uA into the pin
+     - 8 to 12 uA
+     - bias current for every block
    * - TRIM0, TRIM1
      - input
-     - static gain trim, each at VSS or VDD
+     - VSS or VDD, static
+     -
+     - gain trim code
    * - VDD, VSS
      - supply
      - 1.71 to 1.89 V
+     - ramps of 1 us to 1 ms
+     - supply
+
+The operating ranges below give what each pin does to the main figures.
 
 Gain trim
 ---------
@@ -119,121 +137,233 @@ baseline stay put (``make trim``, pulse bench at tt).
      - 1.2949 V
 
 To choose a code, inject 1 pC through a known capacitor at each code and keep the code whose gain is
-nearest 0.50 V/pC. That is what the pulse bench does at every corner.
+nearest 0.50 V/pC. That is what the pulse bench does at every corner. The untrimmed gain reads
+0.459 V/pC at ss_cold and 0.583 V/pC at ff_hot, because C1 moves by about 12 % either way, so every
+part needs its code. The code changes neither the pulse shape nor the noise figure.
 
 Characteristics
 ---------------
 
-The slow corner is ss at 1.71 V and 0 C with resistors and capacitors high, the fast corner ff at
-1.89 V and 70 C with both low. The gain row gives the code that the search chooses. Every other row
-is at code 0.
+The rows are the specification's. The corners are tt, ss_cold (ss, 1.71 V, 0 C, res and cap high),
+ff_hot (ff, 1.89 V, 70 C, res and cap low), and two crossings of the specification's ranges that are
+corners of the sign-off too: ss_lowrc (ss, 1.71 V, 0 C, res and cap low) and ff_lowvdd (ff, 1.71 V,
+70 C, res and cap low). Each corner runs at the trim code that the gain search finds there, which is
+0 at tt, 2 at ss_cold and 1 at the other three. The undershoot, linearity, loop and start-up benches
+run at code 0 at ss_cold and ff_hot. The margin is the distance to the limit at the worst corner.
 
 .. list-table::
    :header-rows: 1
 
-   * - Parameter
-     - Bench, condition
-     - ss_cold
+   * - Row
+     - Bench
      - tt
+     - ss_cold
      - ff_hot
+     - ss_lowrc
+     - ff_lowvdd
      - Limit
-   * - Gain (code)
-     - pulse, 1 pC
-     - 0.505 (2)
+     - Margin
+   * - Gain at 1 pC (code)
+     - pulse
      - 0.517 (0)
+     - 0.505 (2)
      - 0.523 (1)
+     - 0.512 (1)
+     - 0.509 (1)
      - 0.45 to 0.55 V/pC
-   * - Gain at code 0
-     - pulse, 1 pC
-     - 0.459
-     - 0.517
-     - 0.583
-     - V/pC
-   * - FWHM
-     - pulse, 1 pC
-     - 363
+     - 0.027 V/pC, ff_hot
+   * - FWHM at 1 pC
+     - pulse
      - 291
+     - 363
      - 229
+     - 233
+     - 234
      - 200 to 400 ns
-   * - Undershoot
-     - undershoot, 2 pC, 20 us after the peak
-     - 0.04
+     - 29 ns, ff_hot
+   * - Undershoot at 2 pC
+     - undershoot
      - 0.05
+     - 0.04
      - 0.11
-     - 1 % of peak
-   * - INL
-     - linearity, 0.25 to 2 pC
-     - 0.29
+     - 0.04
+     - 0.08
+     - 1 % of the peak
+     - 0.89 %, ff_hot
+   * - INL, 0.25 to 2 pC
+     - linearity
      - 0.36
+     - 0.29
      - 0.32
+     - 0.34
+     - 0.31
      - 1 % of full scale
-   * - ENC
-     - noise, 10 pF, 100 Hz to 1 GHz
-     -
-     - 1,424
-     -
-     - 1500 e- rms
-   * - Baseline sigma
-     - baseline, 30 mismatch samples
-     -
-     - 3.9
-     -
-     - 15 mV
-   * - Baseline, OUT - VPRE
-     - baseline, idle
-     - -1.3
-     - -4.4
-     - -7.9
-     - mV
-   * - Power
-     - power, idle, VDD and VPRE
-     -
-     - 0.938
-     -
-     - 0.95 mW
-   * - Settling after power-up
-     - startup, 10 us supply ramp, within 5 mV
-     - 420
-     - 344
-     - 273
-     - 500 us
-   * - Phase margin, preamp / shaper1 / shaper2 / buffer
+     - 0.64 %, tt
+   * - Phase margin, preamp
      - loops
-     - 72 / 78 / 82 / 94
-     - 72 / 70 / 71 / 83
-     - 70 / 60 / 58 / 73
-     - 45 deg
-   * - Lowest X
-     - drive, 2 pC
-     - 0.28
-     - 0.39
-     - 0.52
-     - V
+     - 72
+     - 72
+     - 70
+     - 67
+     - 69
+     - 45 deg or more
+     - 22 deg, ss_lowrc
+   * - Phase margin, shaper1
+     - loops
+     - 70
+     - 78
+     - 60
+     - 70
+     - 64
+     - 45 deg or more
+     - 15 deg, ff_hot
+   * - Phase margin, shaper2
+     - loops
+     - 71
+     - 82
+     - 58
+     - 72
+     - 61
+     - 45 deg or more
+     - 13 deg, ff_hot
+   * - Phase margin, buffer
+     - loops
+     - 83
+     - 94
+     - 73
+     - 89
+     - 79
+     - 45 deg or more
+     - 28 deg, ff_hot
+   * - Settling after a 10 us supply ramp
+     - startup
+     - 344
+     - 420
+     - 273
+     - 256
+     - 271
+     - 500 us or less
+     - 80 us, ss_cold
+   * - Model peak at 1 pC against the transistors (model)
+     - model
+     - 0.98
+     - 0.69
+     - 1.17
+     - 1.22
+     - 0.18
+     - 3 % or less
+     - 1.78 %, ss_lowrc
+   * - Baseline shift, 2 pC pulses 100 us apart (model, stretch)
+     - pileup
+     - 0.000
+     - 0.000
+     - 0.000
+     - 0.000
+     - 0.000
+     - 5 mV or less
+     - 5 mV
+
+The rows that the specification holds at tt alone:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Bench
+     - tt
+     - Limit
+     - Margin
+   * - Gain at 1 pC, main function
+     - pulse
+     - 0.517 V/pC
+     - 0.45 to 0.55 V/pC
+     - 0.033 V/pC
+   * - ENC with 10 pF
+     - noise
+     - 1,424 e-
+     - 1500 e- or less
+     - 76 e-
+   * - ENC with 10 pF, stretch
+     - noise
+     - 1,424 e-
+     - 1000 e- or less
+     - missed by 424 e-
+   * - Power
+     - power
+     - 0.938 mW
+     - 0.95 mW or less
+     - 0.012 mW
+   * - Undershoot at 2 pC, worst of 30 mismatch samples
+     - undershoot
+     - 0.12 %
+     - 1 % or less
+     - 0.88 %
+   * - Baseline sigma, 30 mismatch samples
+     - baseline
+     - 3.9 mV
+     - 15 mV or less
+     - 11.1 mV
+   * - MOS resistor ratio spread, 30 mismatch samples (stretch)
+     - mosratio
+     - 1.4 % (sigma over mean)
+     - none
+     -
+
+Other figures from the same runs:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Bench
+     - tt
+     - ss_cold
+     - ff_hot
+     - ss_lowrc
+     - ff_lowvdd
+   * - Gain at code 0
+     - pulse
+     - 0.517
+     - 0.459
+     - 0.583
+     - 0.568
+     - 0.566
+   * - OUT - VPRE at rest (code)
+     - pulse
+     - -4.4 mV (0)
+     - -1.5 mV (2)
+     - -7.4 mV (1)
+     - -10.8 mV (1)
+     - -11.6 mV (1)
    * - VREF - V_in
-     - pulse, idle
-     - 1.3
-     - -1.0
-     - -4.4
-     - mV
-   * - MOS resistor ratio spread
-     - mosratio, 30 mismatch samples
-     -
-     - 1.4
-     -
-     - % (sigma over mean)
+     - pulse
+     - -1.0 mV
+     - 1.3 mV
+     - -4.4 mV
+     - 0.0 mV
+     - -4.2 mV
+   * - tau1 from the decay of X after 1 pC
+     - pulse
+     - 3.6 us
+     - 3.3 us
+     - 4.7 us
+     - 2.6 us
+     - 4.1 us
+   * - Phase margin, VREFB amplifier
+     - loops
+     - 91 deg
+     - 104 deg
+     - 73 deg
+     - 90 deg
+     - 78 deg
 
 ENC is the output noise of ``.noise``, integrated from 100 Hz to 1 GHz, divided by the transient gain
-of the same run. By block it is: preamp 764 e-, shaper1 851 e- (OTA1 about 620 e-, Rd and Rf1 about
-580 e-), shaper2 722 e-, buffer 353 e- and bias block 255 e-.
+of the same run. The drawn core alone, loaded by shaper1 and the bias block, gives a charge gain at X
+of 0.207, 0.233 and 0.267 V/pC at ss_cold, tt and ff_hot for 1 pC (core bench, limit 0.20 to
+0.27 V/pC).
 
-The drawn core alone, loaded by shaper1 and the bias block, gives a charge gain at X of 0.207, 0.233
-and 0.267 V/pC at ss_cold, tt and ff_hot for 1 pC (core bench, limit 0.20 to 0.27 V/pC).
-
-Crossings
----------
-
-The corners above put the passives and the supply on the same side as the transistors. Three
-crossings of the specification's ranges were also run.
+The third crossing, ff at 1.89 V and 70 C with res and cap high, is not a corner of the sign-off. It
+was run with the pulse, linearity, undershoot and start-up benches.
 
 .. list-table::
    :header-rows: 1
@@ -245,100 +375,760 @@ crossings of the specification's ranges were also run.
      - INL
      - Undershoot
      - Start-up
-     - Baseline
-   * - ss, 1.71 V, 0 C, res and cap low (ss_lowrc)
-     - 1
-     - 0.512 V/pC
-     - 233 ns
-     - 0.34 %
-     - 0.04 %
-     - 256 us
-     - -10.8 mV
-   * - ff, 1.71 V, 70 C, res and cap low (ff_lowvdd)
-     - 1
-     - 0.509 V/pC
-     - 234 ns
-     - 0.31 %
-     - 0.08 %
-     - 271 us
-     - -11.7 mV
+     - OUT - VPRE
    * - ff, 1.89 V, 70 C, res and cap high
      - 3
      - 0.502 V/pC
      - 385 ns
-     - 1.41 %
+     - 1.41 %, missed
      - 0.05 %
      - 451 us
      - +0.9 mV
 
-The first two are corners of the channel's configuration at code 1, so every row that holds at
-every corner is run there. At the
-third, INL misses its 1 % because OTA1's output stage hands over from its sink to its source near
-0.5 pC. OTA1 idles sinking the shaper2 level-shift current of about 45 uA, and the handover costs
-about 8 % of the gain at 0.5 pC at that corner. The gain, FWHM and INL at the crossings are from the
-pulse and linearity benches, the start-up and undershoot figures at code 0 for the third crossing.
+INL misses its 1 % there because OTA1's output stage hands over from its sink to its source near
+0.5 pC. OTA1 idles sinking the shaper2 level-shift current of about 45 uA, and the hand-over costs
+about 8 % of the gain at 0.5 pC at that crossing. The undershoot and start-up figures there are at
+code 0. This row stands in the pending list.
 
-Curves
-------
+Noise
+-----
 
-The output for 1 pC at each corner:
-
-.. image:: pulse_corners.png
-
-The output at tt for 0.25 to 2 pC:
-
-.. image:: pulse_charges.png
-
-The output noise density at tt:
+At tt the ENC with the 10 pF pad is 1,424 e- (noise bench). By block it is: preamp 764 e-, shaper1
+851 e- (OTA1 about 620 e-, Rd and Rf1 about 580 e-), shaper2 722 e-, buffer 353 e- and bias block
+255 e-, added in quadrature. The output noise density:
 
 .. image:: noise_tt.png
 
-The drawn core, 232 by 229 um: the MIM array with C1 in the middle of C2 and a ring of dummy units on
-top, the M1 and M2 row under it, and the bias, input and X-stage rows below:
+Only the preamp's share grows with the detector capacitance. The total follows 28.5 e-/pF as a
+straight line (1,148 e- at 0 pF, largest residual 43 e-), and the preamp share 39.8 e-/pF, while the
+shapers, the buffer and the bias block hardly move. The limit of 1500 e- holds up to about 12 pF.
+The gain stays between 0.516 and 0.518 V/pC over this range (``make enc_cdet``, noise bench at tt).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cdet
+     - ENC
+     - Preamp
+     - Shaper1
+     - Shaper2
+     - Buffer
+     - Bias
+     - Gain
+   * - 5 pF
+     - 1,330 e-
+     - 573
+     - 852
+     - 723
+     - 354
+     - 240
+     - 0.516 V/pC
+   * - 10 pF
+     - 1,424 e-
+     - 764
+     - 851
+     - 722
+     - 353
+     - 255
+     - 0.517 V/pC
+   * - 20 pF
+     - 1,677 e-
+     - 1,160
+     - 850
+     - 720
+     - 352
+     - 294
+     - 0.518 V/pC
+   * - 30 pF
+     - 1,985 e-
+     - 1,562
+     - 849
+     - 720
+     - 352
+     - 341
+     - 0.518 V/pC
+   * - 40 pF
+     - 2,324 e-
+     - 1,962
+     - 850
+     - 722
+     - 353
+     - 394
+     - 0.517 V/pC
+
+.. image:: enc_cdet.png
+
+Linearity
+---------
+
+The chain's gain rises slightly with the charge, from 0.507 V/pC at 0.25 pC to 0.526 V/pC at 2 pC
+at tt (linearity bench), so the peaks bow above a straight line. The INL is 0.29 to 0.36 % over the
+five corners. The fine sweep runs the model from 0 to 2 pC in 0.05 pC steps at every corner
+(``make fine_linearity``, fine_linearity bench). The model carries the back end's static curve and
+M1's conductance law, fitted from the block runs, and reads 0.35 to 0.49 %, under the 1 % limit at
+every corner. The largest residual sits at 0 pC, where the straight line through the peaks misses
+the origin, at every corner but ff_hot, where it sits at 2 pC.
+
+.. image:: inl.png
+
+The model's INL is as follows (model, fine_linearity bench, 41 points from 0 to 2 pC):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - tt
+     - ss_cold
+     - ff_hot
+     - ss_lowrc
+     - ff_lowvdd
+   * - Code
+     - 0
+     - 0
+     - 0
+     - 1
+     - 1
+   * - INL, model
+     - 0.39 %
+     - 0.35 %
+     - 0.35 %
+     - 0.49 %
+     - 0.47 %
+   * - INL, transistors, 0.25 to 2 pC
+     - 0.36 %
+     - 0.29 %
+     - 0.32 %
+     - 0.34 %
+     - 0.31 %
+
+Operating ranges
+----------------
+
+Each pin was moved over its range at tt with every other pin at its default, at code 0
+(``make ranges``). A figure outside its row's limit is marked.
+
+.. list-table:: IBIAS
+   :header-rows: 1
+
+   * - Figure (bench)
+     - 8 uA
+     - 9 uA
+     - 10 uA
+     - 11 uA
+     - 12 uA
+   * - Gain at 1 pC (pulse)
+     - 0.514
+     - 0.516
+     - 0.517
+     - 0.515
+     - 0.511 V/pC
+   * - FWHM (pulse)
+     - 301
+     - 295
+     - 291
+     - 289
+     - 288 ns
+   * - ENC (noise)
+     - 1,440
+     - 1,431
+     - 1,424
+     - 1,420
+     - 1,424 e-
+   * - Power (power)
+     - 0.764
+     - 0.852
+     - 0.938
+     - 1.025, over 0.95
+     - 1.110 mW, over 0.95
+
+IBIAS sets every block current, so the power follows it at about 87 uW per uA. Hold IBIAS at 10 uA or
+a little below. Gain, FWHM and noise hardly move, and the gain search keeps code 0 over the range.
+
+.. list-table:: VFB, given as VDD - VFB
+   :header-rows: 1
+
+   * - Figure (bench)
+     - 0.05 V
+     - 0.075 V
+     - 0.10 V
+     - 0.125 V
+     - 0.15 V
+   * - Gain at 1 pC (pulse)
+     - 0.515
+     - 0.516
+     - 0.517
+     - 0.518
+     - 0.519 V/pC
+   * - FWHM (pulse)
+     - 290.7
+     - 290.9
+     - 291.1
+     - 291.3
+     - 291.5 ns
+   * - tau1 (pulse)
+     - 3.0
+     - 3.3
+     - 3.6
+     - 4.0
+     - 4.4 us
+   * - ENC (noise)
+     - 1,434
+     - 1,429
+     - 1,424
+     - 1,419
+     - 1,414 e-
+   * - Power (power)
+     - 0.939
+     - 0.938
+     - 0.938
+     - 0.938
+     - 0.938 mW
+
+VFB sets the on-resistance of M1 and M2 together, so it moves tau1 and leaves the pulse alone. The
+undershoot was not run across VFB.
+
+.. list-table:: VPRE
+   :header-rows: 1
+
+   * - Figure (bench)
+     - 1.1 V
+     - 1.2 V
+     - 1.3 V
+     - 1.4 V
+     - 1.5 V
+   * - Gain at 1 pC (pulse)
+     - 0.523
+     - 0.520
+     - 0.517
+     - 0.514
+     - 0.511 V/pC
+   * - FWHM (pulse)
+     - 288
+     - 290
+     - 291
+     - 292
+     - 293 ns
+   * - ENC (noise)
+     - 1,447
+     - 1,440
+     - 1,424
+     - 1,396
+     - 1,342 e-
+   * - Power (power)
+     - 0.902
+     - 0.920
+     - 0.938
+     - 0.957, over 0.95
+     - 0.974 mW, over 0.95
+   * - INL, 0.25 to 2 pC (linearity)
+     - 0.54
+     -
+     -
+     -
+     - 0.22 %
+   * - OUT at rest (pulse)
+     - 1.099
+     - 1.197
+     - 1.296
+     - 1.393
+     - 1.489 V
+
+OUT follows VPRE. At 1.1 V the 2 pC pulse still fits, with the gain at 2 pC 0.9 % under that at
+1.5 pC. The supply current rises by about 10 uA per 100 mV of VPRE, so 1.3 V is the highest of these
+settings that holds the power limit.
+
+.. list-table:: Detector leakage into IN
+   :header-rows: 1
+
+   * - Figure (bench)
+     - 0 nA
+     - 1 nA
+     - 2 nA
+     - 5 nA
+     - 10 nA
+   * - Undershoot at 2 pC (undershoot)
+     - 0.047
+     - 0.047
+     - 0.048
+     - 0.048
+     - 0.049 %
+   * - OUT at rest (pulse)
+     - 1.2956
+     - 1.2954
+     - 1.2953
+     - 1.2948
+     - 1.2940 V
+   * - Baseline shift (pulse)
+     - 0.0
+     - -0.2
+     - -0.3
+     - -0.8
+     - -1.6 mV
+
+The leakage flows through M1, so X sits a little lower and tau1 shortens from 3.6 to 3.4 us at
+10 nA. The baseline moves by 1.6 mV and the undershoot does not change. The pulse bench prints the
+baseline to 0.1 mV, which sets the resolution of the shift.
+
+Power-up
+--------
+
+After a supply ramp the channel comes up in its working state from every ramp that was run (start-up
+bench at tt, ``make ranges``). The start-up row holds the settling after a 10 us ramp, counted from
+the start of the ramp, to 500 us.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Supply ramp
+     - 1 us
+     - 10 us
+     - 1 ms
+   * - Settled within 5 mV, from the start of the ramp
+     - 342 us
+     - 344 us
+     - 1,094 us
+   * - Settled within 5 mV, from the end of the ramp
+     - 341 us
+     - 334 us
+     - 94 us
+   * - Gain at 1 pC after the ramp
+     - 0.5174 V/pC
+     - 0.5174 V/pC
+     - 0.5174 V/pC
+
+A 1 ms ramp lets the channel follow the supply, so it settles 94 us after the ramp ends. Take the
+first pulse 0.5 ms after the supply is up.
+
+Overload
+--------
+
+Inputs of 4 pC and 10 pC (twice and five times full scale) were run at three corners (``make
+overload``, overload bench). Recovery is counted from the injection until OUT stays within 10 mV (1 %
+of the 1 V full scale) of its level before the pulse. No node was left off its level at the end of
+the 40 us run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Charge
+     - OUT recovered
+     - OUT lowest
+     - OUT highest
+     - X back within 10 mV
+   * - tt
+     - 4 pC
+     - 1.3 us
+     - 0.032 V
+     - 1.50 V
+     - 17 us
+   * - tt
+     - 10 pC
+     - 3.4 us
+     - 0.032 V
+     - 1.53 V
+     - 19 us
+   * - ss_cold
+     - 4 pC
+     - 1.7 us
+     - 0.022 V
+     - 1.42 V
+     - 14 us
+   * - ss_cold
+     - 10 pC
+     - 4.2 us
+     - 0.022 V
+     - 1.42 V
+     - 17 us
+   * - ff_hot
+     - 4 pC
+     - 0.7 us
+     - 0.043 V
+     - 1.31 V
+     - 29 us
+   * - ff_hot
+     - 10 pC
+     - 2.9 us
+     - 0.047 V
+     - 1.63 V
+     - 30 us
+
+During an overload OUT bottoms out 20 to 47 mV above VSS. Above 4 pC X reaches the bottom of its
+range and the preamp loses its virtual ground: IN rises by up to 0.64 V, and OUT holds a plateau near
+0.86 V (tt, 10 pC) until C1 has discharged. On the way back OUT overshoots its baseline by up to
+0.33 V. X returns to its level only at the preamp's own decay rate, which the pole-zero network
+hides from OUT, so a pulse within about 30 us of an overload sees less room at X. Reject samples for
+5 us after an overflow.
+
+.. image:: overload_tt.png
+
+Power by block
+--------------
+
+Each block has its own supply ammeter in the power_blocks bench (``make power_blocks``). The VPRE pin
+feeds only the shaper2 divider, so shaper2 carries its power, and the bias block carries the 10 uA
+of IBIAS and the reference currents that it sources into the other blocks. The sum equals the power
+bench's figure at each corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Preamp (csa_core)
+     - 372 uW
+     - 339 uW
+     - 403 uW
+   * - Shaper1 (OTA1)
+     - 183 uW
+     - 154 uW
+     - 217 uW
+   * - Shaper2 (OTA2, level-shift current, VPRE)
+     - 180 uW
+     - 174 uW
+     - 164 uW
+   * - Buffer
+     - 130 uW
+     - 111 uW
+     - 151 uW
+   * - Bias
+     - 74 uW
+     - 67 uW
+     - 82 uW
+   * - Channel
+     - 0.938 mW
+     - 0.846 mW
+     - 1.016 mW
+
+The power row holds at tt only. The preamp takes 40 % of the channel, and its input device alone
+draws 155 uA, which the noise needed.
+
+Behavioural model
+-----------------
+
+model/lumcsa.va is a continuous-time Verilog-A model of the channel with the same nine pins. ``make
+model`` compiles it with OpenVAF into ``build/lumcsa.osdi``. In ngspice, load it and give it a
+parameter card from the model bench's run at your corner:
+
+::
+
+   .include build/signoff/lumcsa.sim.model/spec/model/tt/model.lib
+   Nchan IN OUT VFB VPRE IBIAS TRIM0 TRIM1 VDD VSS channel
+   .control
+   pre_osdi build/lumcsa.osdi
+   .endc
+
+The model follows the signal path of the circuit. IN is a virtual ground at VDD - vsg, reached
+through rin with lin in series, so the charge on the pad is collected as in the preamp. X integrates
+the collected charge on cf and decays through M1 with tau1, whose conductance grows by kmos per volt
+as X falls. The pole-zero network has its zero at tauz and follows the same law, so the cancellation
+holds at large signals as it does in the circuit. Shaper1 (g1 with poles taud, tau_s1 and tau_o1) and
+shaper2 (g2, tau_s2 and tau_o2) invert, and TRIM0 and TRIM1 step g2 by step1 to step3. The buffer is
+second order (tau_buf, q_buf) and drives OUT through rout = 600 Ohm on VPRE + vbase, with a static
+curvature a2. The noise of the channel is five sources sized to the transistors' ``.noise`` at OUT:
+a white and a 1/f series source at IN (en, kf), a parallel source at IN (in_white), and a white and a
+1/f source at the shaper2 input (en2, kf2).
+
+The model bench fits every parameter from block runs of the same netlists at the same corner, the
+extracted core included. The preamp block (csa_core and shaper1, loaded by shaper2) gives tau1 and
+tauz from its ``.ac`` transfer, the trim steps come from shaper2's at each code, and cf, rin, lin and
+the shaper1 poles come from its waveforms at 1 pC. A second run drives shaper2 and the buffer with
+the S1 of that run and gives their parameters. Each stage's gain is then held to that stage's own
+peak. kmos comes from the decay of X after 2 pC, and a2 from a DC sweep of shaper2 and the buffer.
+The bench then runs the model and the transistor chain at 1 pC at the code that the gain search
+chooses, and prints the difference of the peaks.
+
+.. list-table:: Model against transistors (model bench)
+   :header-rows: 1
+
+   * - Corner
+     - Code
+     - Gain, transistors
+     - Gain, model
+     - Peak error
+     - FWHM, transistors / model
+     - ENC, transistors / model
+     - tauz / tau1
+   * - tt
+     - 0
+     - 0.5167
+     - 0.5117
+     - 0.98 %
+     - 291 / 280 ns
+     - 1,424 / 1,431 e-
+     - 1.010
+   * - ss_cold
+     - 2
+     - 0.5049
+     - 0.5084
+     - 0.69 %
+     - 363 / 350 ns
+     - 1,283 / 1,270 e-
+     - 1.016
+   * - ff_hot
+     - 1
+     - 0.5233
+     - 0.5171
+     - 1.17 %
+     - 229 / 219 ns
+     - 1,599 / 1,607 e-
+     - 0.997
+   * - ss_lowrc
+     - 1
+     - 0.5115
+     - 0.5178
+     - 1.22 %
+     - 233 / 211 ns
+     - 1,154 / 1,140 e-
+     - 1.020
+   * - ff_lowvdd
+     - 1
+     - 0.5090
+     - 0.5099
+     - 0.18 %
+     - 234 / 220 ns
+     - 1,563 / 1,552 e-
+     - 1.002
+
+.. image:: model_tt.png
+
+.. list-table:: Model parameters (model bench)
+   :header-rows: 1
+
+   * - Parameter
+     - Meaning
+     - tt
+     - Over the five corners
+   * - vsg
+     - VDD - V_in
+     - 0.948 V
+     - 0.846 to 1.018 V
+   * - rin, lin
+     - virtual ground at IN
+     - 981 Ohm, 2.1 uH
+     - 981 to 1401 Ohm, 2.1 to 6.7 uH
+   * - cf
+     - charge gain at X is 1/cf
+     - 4.34 pF
+     - 3.85 to 4.83 pF
+   * - tau1
+     - decay of X, small signal
+     - 5.84 us
+     - 3.66 to 11.9 us
+   * - kmos
+     - conductance change of M1 and M2 per volt at X
+     - 4.8 /V
+     - 3.4 to 9.5 /V
+   * - tauz
+     - pole-zero zero
+     - 5.90 us
+     - 3.73 to 11.9 us
+   * - g1, taud, tau_s1, tau_o1
+     - shaper1 and the differentiator
+     - 7.58, 42, 122, 17 ns
+     - g1 2.70 to 7.58, poles 12 to 146 ns
+   * - g2, tau_s2, tau_o2
+     - shaper2 at code 0
+     - 2.168, 82, 6.7 ns
+     - g2 2.133 to 2.177
+   * - step1, step2, step3
+     - trim steps of g2
+     - -10.4, +10.4, +20.9 %
+     - within 0.3 % of these
+   * - gbuf, tau_buf, q_buf
+     - buffer
+     - 1.000, 3.5 ns, 0.2
+     - gbuf 0.998 to 1.002
+   * - vbase
+     - OUT - VPRE at rest
+     - -9.4 mV
+     - -17.5 to -8.4 mV
+   * - a2
+     - back-end gain change per volt at OUT
+     - -0.024 /V
+     - -0.031 to -0.018 /V
+   * - en, kf
+     - series noise at IN
+     - 5.7 nV/rtHz, 4.2e-11 V²
+     - 1.6 to 5.8 nV/rtHz
+   * - in_white
+     - parallel noise at IN
+     - 0.22 pA/rtHz
+     - 0 to 0.30 pA/rtHz
+   * - en2, kf2
+     - back-end noise at the shaper2 input
+     - 13 nV/rtHz, 2.6e-11 V²
+     - 4.1 to 23 nV/rtHz
+
+Only g1 times taud and the set of three poles show in the shape of the first stage, so the fit names
+the pole nearest the small-signal differentiator taud, and g1 follows from it. The five noise
+sources share out the spectrum differently from corner to corner, while their sum gives the ENC
+within 1.2 %. The supply current (idd = 520 uA), the VPRE input resistance and the IBIAS pin level are
+fixed defaults, not fits.
+
+Keep the following in mind when you use the model:
+
+- It is fitted at 1 pC, the pins at their defaults and the trim code of the corner. Its FWHM reads 4
+  to 10 % short of the transistors', because the preamp and buffer are faster with a large signal
+  than the fitted stages.
+- It has no supply rails, so an overload is not clipped and the recovery of the overload section is
+  not modelled. It has no mismatch, no supply rejection and no dependence on IBIAS or VFB.
+- vbase comes from the shaper2 block and differs from the channel's own baseline by up to 6 mV.
+
+The model carries the pile-up record and the fine linearity sweep. The pile-up bench sends ten 2 pC
+pulses 100 us apart into the model and reads OUT 1 us before each pulse and at the end. The baseline
+shift is 0.000 mV at every corner (model, pileup bench, printed to 1 uV). tau1 is 12 us at the most
+and the pole-zero network is matched within 2 %, so less than 1 uV of each pulse is left after
+100 us.
+
+Layout
+------
+
+The drawn core is 232 by 229 um: the MIM array with C1 in the middle of C2 and a ring of dummy units
+on top, the M1 and M2 row under it, and the bias, input and X-stage rows below. It passes DRC and LVS
+in its own sign-off configuration, and the channel runs on its extraction.
 
 .. image:: csa_core_layout.png
 
-The curves are drawn by ``make plots`` from fresh runs of the pulse, linearity and noise benches, and
-the layout picture from ``build/layout/csa_core.gds``.
+The curves in this datasheet are drawn by ``make plots`` from fresh runs of the pulse, linearity,
+fine_linearity, model and noise benches, and from the plots of ``make enc_cdet`` and ``make
+overload``. The layout picture is drawn from ``build/layout/csa_core.gds``.
 
 Changes from the original chain
 -------------------------------
 
-The chain is that of the LEPS2 TPC front-end ASIC described in the master's thesis "Development of
-front-end circuits for the LEPS2 TPC" (Kyoto University), sections 3.2 and 3.3.
+lumcsa keeps the chain of the LEPS2 TPC front-end ASIC described in the master's thesis "Development
+of front-end circuits for the LEPS2 TPC" (Kyoto University): a charge amplifier with pole-zero
+cancellation, two active low-pass stages and an output buffer, for 0 to 2 pC. That chip ran from
+±2.5 V in a 0.25 um process, and most of the changes below follow from moving it to one 1.8 V supply.
+The table gives the thesis section or table for every original figure. Where the thesis text gives no
+value, the cell says "not stated". Details that appear only in its schematics (figures 3.8 and 3.9)
+are left out.
 
 .. list-table::
    :header-rows: 1
 
    * - Item
-     - Original chain
+     - Original chain (thesis section)
      - lumcsa
      - Reason
-   * - Supply
-     - ±2.5 V
-     - 1.71 to 1.89 V
-     - single supply in SKY130
-   * - Gain
-     - 1 V/pC
-     - 0.50 V/pC, with a two-bit trim
-     - the 2 pC pulse must fit the 1.8 V swing, and C1 moves by 12 % either way
-   * - Preamp feedback
-     - C1 = 3 pF, C2 = 10 pF, M1 : M2 = 3 : 10 units
-     - C1 = 4.1 pF in four MIM units, C2 in twenty, M1 : M2 = 1 : 5 units
-     - X must stay above 0.14 V at 2 pC with low cap at ss and 0 C
-   * - MOS resistor gates
-     - the Vpre pin, which also set the output offset
-     - VFB = VDD - 0.10 V; VPRE sets the output baseline alone
-     - at least 0.11 V of overdrive at every corner, with V_in following VDD
+   * - Process and supply
+     - 0.25 um process, eight channels on a 2.8 by 2.8 mm chip, ±2.5 V from regulators on the test
+       board (3.2, Table 3.1, 3.6.1)
+     - SKY130, one channel, one supply of 1.71 to 1.89 V
+     - The channel is built on SKY130's 1.8 V core devices (nfet_01v8, pfet_01v8 and the lvt
+       nfet), so it runs from their single supply, which has no mid-rail ground.
+   * - Gain and range
+     - 1 V/pC for 0 to 2 pC, single-ended output (Table 3.1). The shaper output reaches -2 V at 2 pC
+       (3.3.3).
+     - 0.50 V/pC for 0 to 2 pC, falling from the VPRE baseline of 1.30 V
+     - A 2 V pulse does not fit in a 1.71 V supply. At 0.50 V/pC a 2 pC pulse falls by 1.0 V, from
+       1.30 V to about 0.30 V, and the INL stays at 0.29 to 0.36 % (linearity bench).
    * - Preamp
-     - operational amplifier with a source follower
-     - folded cascode with a non-inverting X stage (mirror into an NMOS sink)
-     - X sinks the 2 pC current while it idles near V_in, and the fold inverts the gain node
-   * - Shaping
-     - two active low-pass stages of about 50 to 60 ns
-     - two active low-pass stages near 75 ns, CR-RC²
-     - FWHM near 290 ns for the 40 MS/s digitizer, under 400 ns with res and cap high
+     - An operational amplifier block reused from an earlier, proven ASIC with its internal
+       parameters changed, and a source follower as level shifter. Its input and output stage
+       currents are set by the IPREB and ICBIAS pins (3.3.1). Input device type and size, cascode or
+       folding, and load are not stated.
+     - Folded cascode. A 1000/0.5 um pfet_01v8 at 155 uA folds into one NMOS sink, and the cascode
+       branch (10 uA) feeds an lvt PMOS diode at G. G is mirrored 1:1 into D, and D drives the X
+       stage, an NMOS sink at X with a 22 uA PMOS pull-up. The Miller capacitor (3.6 pF) sits between
+       X and D.
+     - At 2 pC, X must sink about 250 uA (the Rd current and C1's charge) while it idles near V_in,
+       0.69 to 1.04 V. A follower can only source, so X is a common-source sink. The fold inverts, and
+       the mirror into D restores the sign of the loop. The folded cascode also saved the current and
+       noise of the first mirror-loaded design (preamp 764 e- at tt).
+   * - Feedback and pole-zero capacitors and resistors
+     - C1 = 3 pF and C2 = 10 pF. The feedback and pole-zero resistors are NMOS devices of equal W and
+       L in the ratio M1 : M2 = 3 : 10 (3.3.1). Their W and L and the preamp decay time in the ASIC
+       are not stated. C1 is a MIM capacitor (3.6.6).
+     - C1 = 4.1 pF (4.3 pF with the extracted fringe) and C2 = 5 C1 in MIM units. M1 and M2 are one
+       and five units of a 0.42/16 um nfet_01v8, each drawn as two series halves. tau1 = R1 C1 is
+       2.6 to 4.7 us over the five corners (decay of X after 1 pC).
+     - X falls by Q/C1 from V_in, so the larger C1 keeps X in the sink's range at 2 pC. The lowest X
+       is 0.28 V at ss_cold (drive bench). Rd with C2 sets the 79 ns differentiator.
+   * - MOS resistor gates and pole-zero tracking
+     - Both NMOS gates are on the Vpre pin, and C1/M1 = C2/M2 holds the two time constants equal
+       (3.3.1). Vpre also sets the current in the two NMOS devices and with it the output offset
+       (3.3.1). The levels at their other terminals are not stated. The offset moved by about 20 mV
+       from 20 to 60 C (3.6.6, Table 3.8).
+     - Both gates are on VFB = VDD - 0.10 V. M1 and M2 each have one end at X and the other at the
+       level of V_in (IN for M1, P for M2). They share one common-centroid row, and C1 sits in the
+       middle of C2's MIM array. The ratio spread is 1.4 % (sigma over mean, mosratio bench, 30
+       mismatch samples).
+     - Equal gate, source and drain levels keep C1/M1 = C2/M2 at every corner and at large signal,
+       although the value of each MOS resistor moves widely. VFB gives at least 0.11 V of overdrive at
+       every corner while V_in follows VDD. Taking the gate off the baseline pin means that the
+       baseline can be set without touching the time constants.
+   * - Shaper stages
+     - Two active low-pass stages on a reused operational amplifier block, with time constants of
+       about 50 ns set by the feedback resistors and capacitors (3.3.2). Stage gains are not stated.
+       The simulated FWHM is 230 ns at TT (Table 3.2), the measured FWHM 220 to 230 ns (Table 3.9).
+     - Shaper1 (Rd = 3.7 kOhm, Rf1 = 14.4 kOhm, Cf1 = 5.0 pF, G1 = 3.90) around ota_lvt and shaper2
+       (Rin2 = 3.0 kOhm at code 0, Rf2 = 6.64 kOhm, Cf2 = 11.9 pF, G2 = 2.21) around ota_n. The three
+       time constants are 72 ns (Rf1 Cf1), 79 ns (Rf2 Cf2) and 79 ns (Rd C2), and the FWHM is 229, 291
+       and 363 ns at ff_hot, tt and ss_cold.
+     - The FWHM is centred in the 200 to 400 ns window because the corners, with their resistor and
+       capacitor spread, move it by about -21 % and +25 % from tt. The poles are shorter than a plain
+       CR-RC² would need because the OTAs and the buffer add about 20 ns. Most of the gain sits in
+       shaper1, so the noise of shaper2 and the buffer divides by G1.
+   * - Shaper levels
+     - Not stated. The reference levels of the two low-pass stages are not given in the text (3.3.2).
+     - Shaper1 works about VREF, a replica of V_in at the input device's current density, filtered by
+       1 MOhm and 50 pF. Shaper2's + input is a divider from VPRE to VREFB in the ratio G2, filtered by
+       200 pF, so S2 idles at VPRE. VREFB is a low-impedance copy of VREF.
+     - With one supply there is no ground to work about. X and P idle at V_in, so shaper1 must work
+       about the same level to keep DC out of Rd and M2. Shaper2 then moves the level to VPRE. Because S1
+       idles at VREF and OTA2's summing node near 0.96 V, about 43 uA flows through Rf2 and Rin2 at tt,
+       and this current is counted in the power.
+   * - Baseline
+     - Set by the Vpre pin through the preamp's NMOS currents (3.3.1). At Vpre = 500 mV the output
+       offset averaged -251 mV on one test board and -294 mV on the other, with under 20 mV between
+       channels (3.6.4, Table 3.4).
+     - Set by VPRE (1.30 V, about 0.6 uA) through the shaper2 divider. OUT - VPRE is -1.3, -4.4 and
+       -7.9 mV at ss_cold, tt and ff_hot, and the sigma is 3.9 mV over 30 mismatch samples (baseline
+       bench).
+     - The pulse falls, so the baseline sits high in the supply to leave room for 1.0 V of swing.
+       The baseline set at the last stage does not change M1, M2 or the preamp's operating point.
+   * - Gain trim
+     - None stated. The gain rests on the MIM feedback capacitor (3.6.6). The corners varied the
+       transistors only and gave 0.99 to 1.01 V/pC (3.4, Table 3.2). The measured gain was
+       0.996 ± 0.016 V/pC (Table 3.9).
+     - Two static pins, TRIM0 and TRIM1, select one of four gains in steps of about 10 % by switching
+       three branches of Rin2, with the divider arm switched in the same proportions. FWHM and
+       baseline stay put across the codes.
+     - C1 moves by 12 % either way over the corners against a gain window of ±10 %, so the untrimmed
+       gain reads 0.459 to 0.583 V/pC. You choose the code by injecting 1 pC at each code and keeping
+       the one nearest 0.50 V/pC.
+   * - Output buffer
+     - ABUF, a buffer block reused from other ASICs. It drives 10 pF at 2 pC and follows the -2 V
+       shaper output, with its bias set by the OBIAS pin (about 60 uA or more) (3.3.3).
+     - Class-AB follower whose dominant pole is the 10 pF load, driven through 1 kOhm inside its loop
+       and 600 Ohm outside it
+     - The earlier degenerated buffer gave about 4,600 e-, nearly all of the channel's noise. The
+       load-compensated follower gives 353 e- at tt (noise bench).
+   * - Bias
+     - Five external pins (Vpre, IPREB, ICBIAS, IBAMP and OBIAS) set by trimmers on the test board, at
+       -1.17, -1.58, +1.24 and -1.49 V for the four bias pins (3.3.1 to 3.3.3, 3.6.1, 3.6.2)
+     - One 10 uA current into IBIAS. The bias block makes the block currents, VREF and VREFB. VFB and
+       VPRE are the only bias voltages you supply.
+     - VREF must follow V_in over process, supply and temperature, so it is made on chip from a
+       replica of the input device.
+   * - Noise
+     - About 1,000 e- specified (Table 3.1), about 2,000 e- measured (3.6.4, Table 3.9). The input
+       capacitance for these figures is not stated.
+     - 1,424 e- at tt with a 10 pF pad (noise bench), against a limit of 1500 e-
+     - The project's limit is set with the 10 pF pad at the input. The thesis figures give no input
+       capacitance, so you cannot compare the two directly.
    * - Power
-     - about 7 mW per channel
-     - 0.94 mW per channel
-     - some 10,000 pads in one cooling budget
+     - Under 20 mW per channel specified (Table 3.1), about 7 mW per channel measured (3.6.7,
+       Table 3.9)
+     - 0.938 mW at tt (power bench), against a limit of 0.95 mW
+     - The TPC has about 10,000 channels and its whole readout must stay under 800 W (Abstract).
+   * - Temperature and corners
+     - 20 to 60 C (Table 3.1, 3.6.6). Corners FF, FS, SF and SS varied the transistors only (3.4).
+     - 0 to 70 C. The corners combine process, supply, temperature and the resistor and capacitor
+       spread.
+     - The 0 to 70 C range is the project's own specification. The corners include the passives
+       because C1 alone moves the gain by 12 % either way, which transistor corners do not show.

@@ -66,8 +66,9 @@ unless a code is named.
      - With VFB = VDD - 0.20 V, M1 sits at threshold at ff_hot and the square-law M2 compresses 2 pC.
      - Risks INL and model
      - VFB = VDD - 0.10 V, unit devices W/L = 0.42/16.
-     - Pulse bench prints ``tau1`` at every corner (3.3 to 4.7 us); linearity bench at ff_hot
-       (0.32 %). Closed.
+     - Pulse bench prints ``tau1`` at every corner (2.6 to 4.7 us); linearity bench at ff_hot
+       (0.32 %). The model bench fits M1's law (kmos 3.4 to 9.5 /V) and its peak agrees within
+       1.22 % at every corner. Closed.
    * - R8
      - cap_mim_m3_1 moves by +12.0 % and -11.4 %, wider than the gain window.
      - Blocks gain at the cap corners

@@ -57,6 +57,16 @@ def buffer(frequency, gbuf, tau_buf, q_buf, rout=ROUT, cload=CLOAD):
     return gbuf / ((1 + s * tau_buf / q_buf + (s * tau_buf) ** 2) * (1 + s * rout * cload))
 
 
+def _guesses(start, points, per_parameter, span):
+    names = list(start)
+    if points < per_parameter * len(names):
+        raise MeasureError(f"{points} points in the {span}, too few for {len(names)} parameters")
+    guess = np.array([start[name] for name in names], dtype=float)
+    if np.any(guess <= 0) or not np.all(np.isfinite(guess)):
+        raise MeasureError("first guesses must be positive")
+    return names, guess
+
+
 def fit_transfer(function, frequency, measured, start, band):
     """Fit the named parameters of a transfer function to a measured complex response.
 
@@ -71,12 +81,7 @@ def fit_transfer(function, frequency, measured, start, band):
     if not np.all(np.isfinite(measured)) or np.any(measured == 0):
         raise MeasureError("response has a zero or non-finite point")
     selected = (frequency >= band[0]) & (frequency <= band[1])
-    names = list(start)
-    if np.count_nonzero(selected) < 2 * len(names):
-        raise MeasureError(f"{np.count_nonzero(selected)} points in the band, too few for {len(names)} parameters")
-    guess = np.array([start[name] for name in names], dtype=float)
-    if np.any(guess <= 0) or not np.all(np.isfinite(guess)):
-        raise MeasureError("first guesses must be positive")
+    names, guess = _guesses(start, np.count_nonzero(selected), 2, "band")
 
     # fit the log of each parameter, so every one stays positive
     def residual(logs):
@@ -148,12 +153,7 @@ def fit_waveform(system, time, drive, measured, start, fixed, window, bounds=Non
     if measured.shape != time.shape or not np.all(np.isfinite(measured)):
         raise MeasureError("measured waveform must be finite and as long as the time")
     selected = (time >= window[0]) & (time <= window[1])
-    names = list(start)
-    if np.count_nonzero(selected) < 4 * len(names):
-        raise MeasureError(f"{np.count_nonzero(selected)} points in the window, too few for {len(names)} parameters")
-    guess = np.array([start[name] for name in names], dtype=float)
-    if np.any(guess <= 0) or not np.all(np.isfinite(guess)):
-        raise MeasureError("first guesses must be positive")
+    names, guess = _guesses(start, np.count_nonzero(selected), 4, "window")
     scale = float(np.max(np.abs(measured[selected])))
     if scale == 0:
         raise MeasureError("measured waveform is flat in the window")

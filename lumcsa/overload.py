@@ -12,6 +12,7 @@ from pathlib import Path
 import numpy as np
 
 from lumcsa.measure import MeasureError
+from lumcsa.plot import figure, save
 
 CONFIG = "signoff/lumcsa.toml"
 BUILD = Path("build")
@@ -182,29 +183,6 @@ def write_table(folder, name, header, rows, notes=()):
     (folder / f"{name}.md").write_text("\n".join(lines) + "\n")
     log(f"wrote {folder / name}.md and .csv")
     print("\n".join(lines))
-
-
-def figure(title, xlabel, ylabel):
-    import matplotlib
-
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as plt
-
-    fig, axes = plt.subplots(figsize=(5.0, 3.2), dpi=100)
-    axes.set_title(title, fontsize=10)
-    axes.set_xlabel(xlabel)
-    axes.set_ylabel(ylabel)
-    axes.grid(True, alpha=0.3)
-    return fig, axes
-
-
-def save(fig, path):
-    import matplotlib.pyplot as plt
-
-    fig.tight_layout()
-    fig.savefig(path)
-    plt.close(fig)
-    log(f"wrote {path}")
 
 
 def number(value):

@@ -21,7 +21,10 @@ pole-zero network uses M2, five units of the same device, across C2 = 5 C1. Both
 voltage VFB = VDD - 0.10 V and one terminal at X, and their other terminals sit at the same DC level,
 so C1/M1 = C2/M2 holds over process, temperature and signal. In the layout M1 and M2 share one
 common-centroid row and C1 sits in the middle of C2's MIM array. Two static pins, TRIM0 and TRIM1,
-set the gain in steps of about 10 %. The datasheet is [doc/datasheet.rst](doc/datasheet.rst).
+set the gain in steps of about 10 %. A Verilog-A model of the channel (`model/lumcsa.va`, compiled
+by OpenVAF) is fitted at every corner from block runs of the same netlists, and carries the pile-up
+record and the fine linearity sweep. The datasheet, which is also the user guide, is
+[doc/datasheet.rst](doc/datasheet.rst).
 
 ## Results
 
@@ -47,17 +50,19 @@ that the pulse bench chooses. Every other bench runs at code 0.
 | Phase margin, shaper2 | loops | 45 deg or more | 71 | 82 | 58 | met |
 | Phase margin, buffer | loops | 45 deg or more | 83 | 94 | 73 | met |
 | Settling after a 10 us ramp | startup | 500 us or less | 344 | 420 | 273 | met |
-| Model peak against transistors | model | 3 % or less | | | | model not built |
+| Model peak against transistors at 1 pC | model | 3 % or less | 0.98 | 0.69 | 1.17 | met |
+| Baseline shift, 2 pC every 100 us (model, stretch) | pileup | 5 mV or less | 0.000 | 0.000 | 0.000 | met |
 | MOS resistor ratio spread, 30 samples (stretch) | mosratio | none | 1.4 % | | | recorded |
 
 The ENC at tt divides by block as follows (noise bench, extracted core): preamp 764 e-, shaper1
 851 e-, shaper2 722 e-, buffer 353 e-, bias 255 e-.
 
 Two crossings of the specification's ranges are corners of the channel's configuration, at the trim
-code that the pulse bench finds there, so CI runs every row that holds at every corner there too: ss_lowrc (ss, 1.71 V, 0 C,
-res and cap low) and ff_lowvdd (ff, 1.71 V, 70 C, res and cap low), both at code 1. The third
-crossing, ff at 1.89 V and 70 C with res and cap high, meets gain and FWHM at code 3 but reads an INL
-of 1.41 %, and it stands in the pending list.
+code that the pulse bench finds there, so CI runs every row that holds at every corner there too:
+ss_lowrc (ss, 1.71 V, 0 C, res and cap low) and ff_lowvdd (ff, 1.71 V, 70 C, res and cap low), both
+at code 1. The model agrees within 1.22 and 0.18 % there. The third crossing, ff at 1.89 V and 70 C
+with res and cap high, meets gain and FWHM at code 3 but reads an INL of 1.41 %, and it stands in
+the pending list. The datasheet gives every row at every corner with its margin.
 
 The drawn core has its own configuration, `signoff/csa_core.toml`, with DRC, LVS, the extraction and
 the charge gain at X for 1 pC (core bench, limit 0.20 to 0.27 V/pC): 0.207, 0.233 and 0.267 V/pC at
@@ -69,8 +74,8 @@ design review with its status is in [doc/design_review.rst](doc/design_review.rs
 
 ## Getting started
 
-The machine needs ngspice, xschem, Magic, the SKY130 kit (sky130A) under `PDK_ROOT` (default
-`/opt/pdk`), Python 3 and the `signoff` command. `signoff` is the project's sign-off tool. Its last
+The machine needs ngspice, xschem, Magic, OpenVAF, the SKY130 kit (sky130A) under `PDK_ROOT`
+(default `/opt/pdk`), Python 3 and the `signoff` command. `signoff` is the project's sign-off tool. Its last
 line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that
 failed stands in the pending list. The Python packages (numpy, scipy, matplotlib, pytest, klayout) are
 installed from `requirements.txt` by both commands below.
@@ -96,10 +101,16 @@ Other targets:
 | `make layout` | draws the core with `layout/csa_core.tcl` into `build/layout/csa_core.gds` |
 | `make bench BENCH=noise CORNER=ss_cold` | runs one bench at one corner |
 | `make trim` | gain, FWHM and baseline at every trim code at tt |
+| `make model` | compiles `model/lumcsa.va` with OpenVAF into `build/lumcsa.osdi` |
+| `make fine_linearity` | the model from 0 to 2 pC in 0.05 pC steps at every corner, with its INL |
+| `make ranges` | gain, FWHM, ENC and power against IBIAS, VFB and VPRE, undershoot and baseline against leakage, and power-up from 1 us to 1 ms ramps, at tt, into `build/ranges` |
+| `make overload` | recovery after 4 and 10 pC at three corners, into `build/overload` |
+| `make enc_cdet` | ENC against detector capacitance from 5 to 40 pF at tt, into `build/enc_cdet` |
+| `make power_blocks` | the supply power of each block at three corners, into `build/power_blocks` |
 | `make mosratio_check` | the MOS resistor ratio on the extracted core, as drawn and with M2 at four units |
 | `make drive` | 2 pC at every corner: lowest X and the peak output currents of OTA1, OTA2 and the buffer |
 | `make buffer_sweep` | sweeps the buffer input from 0.2 to 1.6 V at every corner |
-| `make plots` | simulates and redraws the datasheet curves and the layout picture in `doc/` |
+| `make plots` | simulates and redraws the datasheet curves and the layout picture in `doc/` (runs `make enc_cdet overload` first) |
 
 ## Project layout
 
@@ -108,13 +119,17 @@ Other targets:
 | `cells/` | xschem leaves with symbols: csa_core, ota_lvt, ota_n, buffer, bias |
 | `layout/` | the Magic script that draws csa_core from the kit's device generators |
 | `spice/` | SPICE levels above them: shaper1, shaper2 with the trim, and the channel top lumcsa |
-| `benches/` | ngspice decks for each row, the channel fixture they share, the loop bench and the trim search |
-| `lumcsa/` | measurements (numpy, scipy), the bench post-processing and the plots |
+| `benches/` | ngspice decks for each row, the channel fixture they share, the loop bench, the trim search and the model bench |
+| `model/` | the Verilog-A model of the channel |
+| `lumcsa/` | measurements and model fits (numpy, scipy), the bench post-processing, the studies and the plots |
 | `tests/` | pytest tests of the measurements; own inputs in `tests/cases/` |
 | `signoff/` | the two configurations, the locked limits, the pending list and the planted faults |
 | `doc/` | datasheet, design review, design notes, and the curves that `make plots` generates |
 
-The design has no logic, so there is no logic bench or flow. Two faults are planted. In the
-channel's configuration, `signoff/faults/c1_doubled.patch` draws C1 with eight units in the schematic
-and the layout, and the main function row catches it. In the core's configuration,
+The design has no logic, so there is no logic bench or flow. Three faults are planted, each a patch
+that the sign-off applies to a copy. In the channel's configuration,
+`signoff/faults/c1_doubled.patch` draws C1 with eight units in the schematic and the layout, and the
+main function row catches it. `signoff/faults/m2_four_units.patch` leaves one of M2's five units as a
+dummy, which moves the model's fitted pole-zero zero from 1.01 tau1 to 1.26 tau1 (model bench, tt),
+and the undershoot row catches it (1.83 % at tt). In the core's configuration,
 `signoff/faults/m2_half_on_x.patch` wires one M2 half to X in the layout, and LVS catches it.
