@@ -3,14 +3,16 @@
 * passive network
 .subckt shaper1_network P SUM S1 VSS
 
-* input resistor, 3.7 kOhm: with C2 (21.3 pF as drawn) it sets the 79 ns differentiator
-XRD P SUM VSS sky130_fd_pr__res_high_po W=1.41 L=15.01 mult=1
+* input resistor, 3.81 kOhm: with C2 (21.3 pF as drawn) it sets the 81 ns differentiator
+XRD P SUM VSS sky130_fd_pr__res_high_po W=1.41 L=15.49 mult=1
 
-* feedback, 14.4 kOhm for a gain of 3.90, 5.0 pF for 72 ns
+* feedback, 14.0 kOhm for a gain of 3.68, 5.0 pF for 70 ns
 * G1 carries most of the chain's gain, so the noise of shaper2 and the buffer divides by it. The
 * poles sit near 75 ns, under the 85 ns of the plain CR-RC2, because the OTAs and the buffer add
 * about 20 ns of their own and the FWHM must stay under 400 ns with res and cap high.
-XRF1 SUM S1 VSS sky130_fd_pr__res_high_po W=1.41 L=61.45 mult=1
+* Rd is 3 % above and Rf1 2.5 % below their first values, which recentres the gain now that OTA1
+* no longer loses up to 3 % of the peak in its class-AB hand-over.
+XRF1 SUM S1 VSS sky130_fd_pr__res_high_po W=1.41 L=59.89 mult=1
 XCF1 SUM S1 sky130_fd_pr__cap_mim_m3_1 W=49.87 L=49.87
 
 * bottom plate of CF1 on the OTA output, wire loads
