@@ -75,7 +75,7 @@ $(STUDIES): setup netlist layout model
 
 # fine linearity on the model, at every corner
 fine_linearity: setup netlist layout model
-	signoff sim $(CONFIG) fine_linearity --corner tt,ss_cold,ff_hot,ss_lowrc,ff_lowvdd
+	signoff sim $(CONFIG) fine_linearity --corner tt,ss_cold,ff_hot,ss_lowrc,ff_lowvdd,ff_highrc
 
 # MOS resistor ratio on the extracted core, as drawn and with M2 at four units (reads 1.25)
 mosratio_check: setup netlist layout model

@@ -291,6 +291,19 @@ def fit_blocks(folder, header, netlist, code):
     log(f"buffer at 1 pC: gbuf {values['gbuf']:.4f} ({100 * (factor - 1):+.2f} % to its own peak), tau_buf {values['tau_buf'] * 1e9:.2f} ns, "
         f"q_buf {values['q_buf']:.3f}, rms error {errors['buffer']:.4f} of the peak")
 
+    # hold the cascade of fitted stages, from the charge to OUT, to the peak of the block runs
+    code_gain = params["g2"] * (1 + params.get(f"step{code}", 0.0))
+    stages = [fit.preamp_system(*(params[name] for name in fit.PREAMP)),
+              fit.shaper1_system(*(params[name] for name in fit.SHAPER1)),
+              fit.shaper2_system(code_gain, params["tau_s2"], params["tau_o2"])]
+    signal = drive
+    for system in stages:
+        signal = fit.simulate(system, time, signal)
+    values, factor = fit.match_peak(fit.buffer_system, {name: params[name] for name in fit.BUFFER}, "gbuf", {},
+                                    time, signal, wave["out"])
+    params["gbuf"] = values["gbuf"]
+    log(f"model cascade: gbuf {params['gbuf']:.4f} ({100 * (factor - 1):+.2f} %) to the 1 pC peak of the block runs")
+
     # MOS resistor law from the decay of X after 2 pC, checked at 0.25 pC
     for name in ("large", "small"):
         table = post.load(folder, f"preamp_{name}.dat", "time", ["x"])

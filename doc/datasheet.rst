@@ -22,17 +22,17 @@ with a 22 uA PMOS pull-up, so IN to X inverts once. A Miller capacitor of 3.6 pF
 D. When a charge arrives, the input device turns off and the whole fold current slews D, so X can
 sink the Rd current and C1's charging current of a 2 pC pulse. C1 = 4.1 pF (4.3 pF with the fringe
 that the extraction adds) and the MOS resistor M1
-close the loop from X to IN, so X falls by Q/C1 and returns with tau1 = R1 C1 (2.6 to 4.7 us over the
+close the loop from X to IN, so X falls by Q/C1 and returns with tau1 = R1 C1 (2.6 to 6.3 us over the
 corners, from the decay of X after 1 pC).
 
 X drives P through C2 = 5 C1 in parallel with M2. M1 and M2 are nfet_01v8 units of W/L = 0.42/16,
 each drawn as two series halves, one unit for M1 and five for M2, all with their gates at
 VFB = VDD - 0.10 V. Since C2/M2 = C1/M1 and both have one end at X and the other at V_in, the pole of
-the preamp is cancelled at every corner and at large signals too. Rd = 3.7 kOhm carries the
+the preamp is cancelled at every corner and at large signals too. Rd = 3.81 kOhm carries the
 pole-zero current from P into OTA1's summing node and sets the differentiator time constant of
-79 ns.
+81 ns.
 
-Shaper1 (Rf1 = 14.4 kOhm, Cf1 = 5.0 pF, G1 = 3.90) and shaper2 (Rin2 = 3.0 kOhm at code 0,
+Shaper1 (Rf1 = 14.0 kOhm, Cf1 = 5.0 pF, G1 = 3.68) and shaper2 (Rin2 = 3.0 kOhm at code 0,
 Rf2 = 6.64 kOhm, Cf2 = 11.9 pF, G2 = 2.21) are inverting low-pass stages. Most of the gain sits in
 shaper1, so the noise of shaper2 and the buffer divides by G1. Shaper1 works about VREF, a replica of
 V_in made by a pfet at the input device's current density and filtered by 1 MOhm and 50 pF.
@@ -111,45 +111,46 @@ baseline stay put (``make trim``, pulse bench at tt).
      - 0
      - 0
      - none
-     - 0.517 V/pC
-     - 291.1 ns
+     - 0.510 V/pC
+     - 290.6 ns
      - 1.2956 V
    * - 1
      - 0
      - 1
      - -10 %
-     - 0.464 V/pC
-     - 291.6 ns
+     - 0.458 V/pC
+     - 291.3 ns
      - 1.2960 V
    * - 2
      - 1
      - 0
      - +10 %
-     - 0.570 V/pC
-     - 290.7 ns
-     - 1.2952 V
+     - 0.563 V/pC
+     - 290.0 ns
+     - 1.2953 V
    * - 3
      - 1
      - 1
      - +20 %
-     - 0.622 V/pC
-     - 290.3 ns
+     - 0.615 V/pC
+     - 289.6 ns
      - 1.2949 V
 
 To choose a code, inject 1 pC through a known capacitor at each code and keep the code whose gain is
 nearest 0.50 V/pC. That is what the pulse bench does at every corner. The untrimmed gain reads
-0.459 V/pC at ss_cold and 0.583 V/pC at ff_hot, because C1 moves by about 12 % either way, so every
+0.452 V/pC at ss_cold and 0.582 V/pC at ff_hot, because C1 moves by about 12 % either way, so every
 part needs its code. The code changes neither the pulse shape nor the noise figure.
 
 Characteristics
 ---------------
 
 The rows are the specification's. The corners are tt, ss_cold (ss, 1.71 V, 0 C, res and cap high),
-ff_hot (ff, 1.89 V, 70 C, res and cap low), and two crossings of the specification's ranges that are
-corners of the sign-off too: ss_lowrc (ss, 1.71 V, 0 C, res and cap low) and ff_lowvdd (ff, 1.71 V,
-70 C, res and cap low). Each corner runs at the trim code that the gain search finds there, which is
-0 at tt, 2 at ss_cold and 1 at the other three. The undershoot, linearity, loop and start-up benches
-run at code 0 at ss_cold and ff_hot. The margin is the distance to the limit at the worst corner.
+ff_hot (ff, 1.89 V, 70 C, res and cap low), and three crossings of the specification's ranges that
+are corners of the sign-off too: ss_lowrc (ss, 1.71 V, 0 C, res and cap low), ff_lowvdd (ff, 1.71 V,
+70 C, res and cap low) and ff_highrc (ff, 1.89 V, 70 C, res and cap high). Each corner runs at the
+trim code that the gain search finds there, which is 0 at tt, 2 at ss_cold and ff_highrc, and 1 at
+the other three. The undershoot, linearity, loop and start-up benches run at code 0 at ss_cold and
+ff_hot. The margin is the distance to the limit at the worst corner.
 
 .. list-table::
    :header-rows: 1
@@ -161,80 +162,89 @@ run at code 0 at ss_cold and ff_hot. The margin is the distance to the limit at 
      - ff_hot
      - ss_lowrc
      - ff_lowvdd
+     - ff_highrc
      - Limit
      - Margin
    * - Gain at 1 pC (code)
      - pulse
-     - 0.517 (0)
-     - 0.505 (2)
-     - 0.523 (1)
-     - 0.512 (1)
-     - 0.509 (1)
+     - 0.510 (0)
+     - 0.498 (2)
+     - 0.522 (1)
+     - 0.502 (1)
+     - 0.511 (1)
+     - 0.500 (2)
      - 0.45 to 0.55 V/pC
-     - 0.027 V/pC, ff_hot
+     - 0.028 V/pC, ff_hot
    * - FWHM at 1 pC
      - pulse
      - 291
      - 363
      - 229
      - 233
-     - 234
+     - 233
+     - 371
      - 200 to 400 ns
      - 29 ns, ff_hot
    * - Undershoot at 2 pC
      - undershoot
      - 0.05
      - 0.04
-     - 0.11
+     - 0.13
      - 0.04
-     - 0.08
+     - 0.10
+     - 0.05
      - 1 % of the peak
-     - 0.89 %, ff_hot
+     - 0.87 %, ff_hot
    * - INL, 0.25 to 2 pC
      - linearity
-     - 0.36
-     - 0.29
-     - 0.32
-     - 0.34
-     - 0.31
+     - 0.15
+     - 0.26
+     - 0.10
+     - 0.23
+     - 0.16
+     - 0.13
      - 1 % of full scale
-     - 0.64 %, tt
+     - 0.74 %, ss_cold
    * - Phase margin, preamp
      - loops
-     - 72
+     - 71
      - 72
      - 70
      - 67
      - 69
+     - 76
      - 45 deg or more
      - 22 deg, ss_lowrc
    * - Phase margin, shaper1
      - loops
      - 70
      - 78
-     - 60
-     - 70
-     - 64
+     - 61
+     - 69
+     - 63
+     - 73
      - 45 deg or more
-     - 15 deg, ff_hot
+     - 16 deg, ff_hot
    * - Phase margin, shaper2
      - loops
-     - 71
+     - 70
      - 82
-     - 58
+     - 57
      - 72
      - 61
+     - 69
      - 45 deg or more
-     - 13 deg, ff_hot
+     - 12 deg, ff_hot
    * - Phase margin, buffer
      - loops
      - 83
-     - 94
-     - 73
-     - 89
+     - 95
+     - 74
+     - 90
      - 79
+     - 80
      - 45 deg or more
-     - 28 deg, ff_hot
+     - 29 deg, ff_hot
    * - Settling after a 10 us supply ramp
      - startup
      - 344
@@ -242,26 +252,29 @@ run at code 0 at ss_cold and ff_hot. The margin is the distance to the limit at 
      - 273
      - 256
      - 271
+     - 450
      - 500 us or less
-     - 80 us, ss_cold
+     - 50 us, ff_highrc
    * - Model peak at 1 pC against the transistors (model)
      - model
-     - 0.98
-     - 0.69
-     - 1.17
-     - 1.22
-     - 0.18
+     - 1.23
+     - 1.20
+     - 0.95
+     - 1.50
+     - 1.53
+     - 0.97
      - 3 % or less
-     - 1.78 %, ss_lowrc
+     - 1.47 %, ff_lowvdd
    * - Baseline shift, 2 pC pulses 100 us apart (model, stretch)
      - pileup
-     - 0.000
-     - 0.000
-     - 0.000
-     - 0.000
-     - 0.000
+     - PT
+     - PS
+     - PF
+     - PL
+     - PV
+     - PH
      - 5 mV or less
-     - 5 mV
+     - PMARGIN
 
 The rows that the specification holds at tt alone:
 
@@ -275,24 +288,24 @@ The rows that the specification holds at tt alone:
      - Margin
    * - Gain at 1 pC, main function
      - pulse
-     - 0.517 V/pC
+     - 0.510 V/pC
      - 0.45 to 0.55 V/pC
-     - 0.033 V/pC
+     - 0.040 V/pC
    * - ENC with 10 pF
      - noise
-     - 1,424 e-
+     - 1,423 e-
      - 1500 e- or less
-     - 76 e-
+     - 77 e-
    * - ENC with 10 pF, stretch
      - noise
-     - 1,424 e-
+     - 1,423 e-
      - 1000 e- or less
-     - missed by 424 e-
+     - missed by 423 e-
    * - Power
      - power
-     - 0.938 mW
+     - 0.936 mW
      - 0.95 mW or less
-     - 0.012 mW
+     - 0.014 mW
    * - Undershoot at 2 pC, worst of 30 mismatch samples
      - undershoot
      - 0.12 %
@@ -321,20 +334,23 @@ Other figures from the same runs:
      - ff_hot
      - ss_lowrc
      - ff_lowvdd
+     - ff_highrc
    * - Gain at code 0
      - pulse
-     - 0.517
-     - 0.459
-     - 0.583
-     - 0.568
-     - 0.566
+     - 0.510
+     - 0.452
+     - 0.582
+     - 0.557
+     - 0.569
+     - 0.454
    * - OUT - VPRE at rest (code)
      - pulse
      - -4.4 mV (0)
      - -1.5 mV (2)
-     - -7.4 mV (1)
-     - -10.8 mV (1)
+     - -7.3 mV (1)
+     - -10.7 mV (1)
      - -11.6 mV (1)
+     - +0.9 mV (2)
    * - VREF - V_in
      - pulse
      - -1.0 mV
@@ -342,6 +358,7 @@ Other figures from the same runs:
      - -4.4 mV
      - 0.0 mV
      - -4.2 mV
+     - -2.9 mV
    * - tau1 from the decay of X after 1 pC
      - pulse
      - 3.6 us
@@ -349,6 +366,7 @@ Other figures from the same runs:
      - 4.7 us
      - 2.6 us
      - 4.1 us
+     - 6.3 us
    * - Phase margin, VREFB amplifier
      - loops
      - 91 deg
@@ -356,53 +374,25 @@ Other figures from the same runs:
      - 73 deg
      - 90 deg
      - 78 deg
+     - 83 deg
 
 ENC is the output noise of ``.noise``, integrated from 100 Hz to 1 GHz, divided by the transient gain
 of the same run. The drawn core alone, loaded by shaper1 and the bias block, gives a charge gain at X
-of 0.207, 0.233 and 0.267 V/pC at ss_cold, tt and ff_hot for 1 pC (core bench, limit 0.20 to
+of 0.206, 0.233 and 0.267 V/pC at ss_cold, tt and ff_hot for 1 pC (core bench, limit 0.20 to
 0.27 V/pC).
-
-The third crossing, ff at 1.89 V and 70 C with res and cap high, is not a corner of the sign-off. It
-was run with the pulse, linearity, undershoot and start-up benches.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Crossing
-     - Code
-     - Gain
-     - FWHM
-     - INL
-     - Undershoot
-     - Start-up
-     - OUT - VPRE
-   * - ff, 1.89 V, 70 C, res and cap high
-     - 3
-     - 0.502 V/pC
-     - 385 ns
-     - 1.41 %, missed
-     - 0.05 %
-     - 451 us
-     - +0.9 mV
-
-INL misses its 1 % there because OTA1's output stage hands over from its sink to its source near
-0.5 pC. OTA1 idles sinking the shaper2 level-shift current of about 45 uA, and the hand-over costs
-about 8 % of the gain at 0.5 pC at that crossing. The undershoot and start-up figures there are at
-code 0. This row stands in the pending list.
 
 Noise
 -----
 
-At tt the ENC with the 10 pF pad is 1,424 e- (noise bench). By block it is: preamp 764 e-, shaper1
-851 e- (OTA1 about 620 e-, Rd and Rf1 about 580 e-), shaper2 722 e-, buffer 353 e- and bias block
-255 e-, added in quadrature. The output noise density:
+At tt the ENC with the 10 pF pad is 1,423 e- (noise bench). By block it is: preamp 752 e-, shaper1
+850 e-, shaper2 731 e-, buffer 358 e- and bias block 256 e-, added in quadrature. The output noise density:
 
 .. image:: noise_tt.png
 
-Only the preamp's share grows with the detector capacitance. The total follows 28.5 e-/pF as a
-straight line (1,148 e- at 0 pF, largest residual 43 e-), and the preamp share 39.8 e-/pF, while the
+Only the preamp's share grows with the detector capacitance. The total follows 27.8 e-/pF as a
+straight line (1,154 e- at 0 pF, largest residual 42 e-), and the preamp share 39.1 e-/pF, while the
 shapers, the buffer and the bias block hardly move. The limit of 1500 e- holds up to about 12 pF.
-The gain stays between 0.516 and 0.518 V/pC over this range (``make enc_cdet``, noise bench at tt).
+The gain stays between 0.509 and 0.511 V/pC over this range (``make enc_cdet``, noise bench at tt).
 
 .. list-table::
    :header-rows: 1
@@ -416,54 +406,54 @@ The gain stays between 0.516 and 0.518 V/pC over this range (``make enc_cdet``, 
      - Bias
      - Gain
    * - 5 pF
-     - 1,330 e-
-     - 573
-     - 852
-     - 723
-     - 354
-     - 240
-     - 0.516 V/pC
-   * - 10 pF
-     - 1,424 e-
-     - 764
+     - 1,331 e-
+     - 564
      - 851
-     - 722
-     - 353
-     - 255
-     - 0.517 V/pC
+     - 732
+     - 358
+     - 242
+     - 0.509 V/pC
+   * - 10 pF
+     - 1,423 e-
+     - 752
+     - 850
+     - 731
+     - 358
+     - 256
+     - 0.510 V/pC
    * - 20 pF
-     - 1,677 e-
-     - 1,160
-     - 850
-     - 720
-     - 352
-     - 294
-     - 0.518 V/pC
-   * - 30 pF
-     - 1,985 e-
-     - 1,562
+     - 1,668 e-
+     - 1,142
      - 849
-     - 720
-     - 352
-     - 341
-     - 0.518 V/pC
+     - 729
+     - 357
+     - 294
+     - 0.511 V/pC
+   * - 30 pF
+     - 1,969 e-
+     - 1,537
+     - 849
+     - 729
+     - 357
+     - 339
+     - 0.511 V/pC
    * - 40 pF
-     - 2,324 e-
-     - 1,962
+     - 2,301 e-
+     - 1,931
      - 850
-     - 722
-     - 353
-     - 394
-     - 0.517 V/pC
+     - 731
+     - 358
+     - 391
+     - 0.510 V/pC
 
 .. image:: enc_cdet.png
 
 Linearity
 ---------
 
-The chain's gain rises slightly with the charge, from 0.507 V/pC at 0.25 pC to 0.526 V/pC at 2 pC
-at tt (linearity bench), so the peaks bow above a straight line. The INL is 0.29 to 0.36 % over the
-five corners. The fine sweep runs the model from 0 to 2 pC in 0.05 pC steps at every corner
+The chain's gain rises slightly with the charge, from 0.493 V/pC at 0.25 pC to 0.516 V/pC at 2 pC
+at tt (linearity bench), so the peaks bow above a straight line. The INL is 0.10 to 0.26 % over the
+six corners. The fine sweep runs the model from 0 to 2 pC in 0.05 pC steps at every corner
 (``make fine_linearity``, fine_linearity bench). The model carries the back end's static curve and
 M1's conductance law, fitted from the block runs, and reads 0.35 to 0.49 %, under the 1 % limit at
 every corner. The largest residual sits at 0 pC, where the straight line through the peaks misses
@@ -517,29 +507,29 @@ Each pin was moved over its range at tt with every other pin at its default, at 
      - 11 uA
      - 12 uA
    * - Gain at 1 pC (pulse)
-     - 0.514
-     - 0.516
-     - 0.517
-     - 0.515
+     - 0.505
+     - 0.508
+     - 0.510
+     - 0.511
      - 0.511 V/pC
    * - FWHM (pulse)
      - 301
      - 295
      - 291
-     - 289
-     - 288 ns
+     - 288
+     - 286 ns
    * - ENC (noise)
-     - 1,440
-     - 1,431
-     - 1,424
-     - 1,420
-     - 1,424 e-
+     - 1,444
+     - 1,433
+     - 1,422
+     - 1,413
+     - 1,405 e-
    * - Power (power)
-     - 0.764
-     - 0.852
-     - 0.938
-     - 1.025, over 0.95
-     - 1.110 mW, over 0.95
+     - 0.762
+     - 0.850
+     - 0.936
+     - 1.022, over 0.95
+     - 1.108 mW, over 0.95
 
 IBIAS sets every block current, so the power follows it at about 87 uW per uA. Hold IBIAS at 10 uA or
 a little below. Gain, FWHM and noise hardly move, and the gain search keeps code 0 over the range.
@@ -554,17 +544,17 @@ a little below. Gain, FWHM and noise hardly move, and the gain search keeps code
      - 0.125 V
      - 0.15 V
    * - Gain at 1 pC (pulse)
-     - 0.515
-     - 0.516
-     - 0.517
-     - 0.518
-     - 0.519 V/pC
+     - 0.509
+     - 0.509
+     - 0.510
+     - 0.511
+     - 0.512 V/pC
    * - FWHM (pulse)
-     - 290.7
-     - 290.9
-     - 291.1
-     - 291.3
-     - 291.5 ns
+     - 290.2
+     - 290.4
+     - 290.6
+     - 290.8
+     - 291.0 ns
    * - tau1 (pulse)
      - 3.0
      - 3.3
@@ -572,17 +562,17 @@ a little below. Gain, FWHM and noise hardly move, and the gain search keeps code
      - 4.0
      - 4.4 us
    * - ENC (noise)
-     - 1,434
-     - 1,429
-     - 1,424
-     - 1,419
-     - 1,414 e-
+     - 1,433
+     - 1,428
+     - 1,422
+     - 1,418
+     - 1,413 e-
    * - Power (power)
-     - 0.939
-     - 0.938
-     - 0.938
-     - 0.938
-     - 0.938 mW
+     - 0.937
+     - 0.937
+     - 0.936
+     - 0.936
+     - 0.936 mW
 
 VFB sets the on-resistance of M1 and M2 together, so it moves tau1 and leaves the pulse alone. The
 undershoot was not run across VFB.
@@ -597,35 +587,35 @@ undershoot was not run across VFB.
      - 1.4 V
      - 1.5 V
    * - Gain at 1 pC (pulse)
-     - 0.523
-     - 0.520
      - 0.517
-     - 0.514
-     - 0.511 V/pC
+     - 0.513
+     - 0.510
+     - 0.508
+     - 0.504 V/pC
    * - FWHM (pulse)
-     - 288
-     - 290
+     - 287
+     - 289
      - 291
      - 292
      - 293 ns
    * - ENC (noise)
-     - 1,447
-     - 1,440
-     - 1,424
-     - 1,396
+     - 1,446
+     - 1,439
+     - 1,422
+     - 1,394
      - 1,342 e-
    * - Power (power)
      - 0.902
-     - 0.920
-     - 0.938
-     - 0.957, over 0.95
-     - 0.974 mW, over 0.95
+     - 0.919
+     - 0.936
+     - 0.954, over 0.95
+     - 0.972 mW, over 0.95
    * - INL, 0.25 to 2 pC (linearity)
-     - 0.54
-     -
-     -
-     -
-     - 0.22 %
+     - 0.26
+     - 
+     - 
+     - 
+     - 0.18 %
    * - OUT at rest (pulse)
      - 1.099
      - 1.197
@@ -633,9 +623,8 @@ undershoot was not run across VFB.
      - 1.393
      - 1.489 V
 
-OUT follows VPRE. At 1.1 V the 2 pC pulse still fits, with the gain at 2 pC 0.9 % under that at
-1.5 pC. The supply current rises by about 10 uA per 100 mV of VPRE, so 1.3 V is the highest of these
-settings that holds the power limit.
+OUT follows VPRE, and the 2 pC pulse still fits at 1.1 V. The supply current rises by about 10 uA per
+100 mV of VPRE, so 1.3 V is the highest of these settings that holds the power limit.
 
 .. list-table:: Detector leakage into IN
    :header-rows: 1
@@ -647,26 +636,26 @@ settings that holds the power limit.
      - 5 nA
      - 10 nA
    * - Undershoot at 2 pC (undershoot)
-     - 0.047
-     - 0.047
-     - 0.048
-     - 0.048
-     - 0.049 %
+     - 0.049
+     - 0.049
+     - 0.050
+     - 0.050
+     - 0.051 %
    * - OUT at rest (pulse)
      - 1.2956
      - 1.2954
      - 1.2953
      - 1.2948
-     - 1.2940 V
+     - 1.2941 V
    * - Baseline shift (pulse)
      - 0.0
      - -0.2
      - -0.3
      - -0.8
-     - -1.6 mV
+     - -1.5 mV
 
 The leakage flows through M1, so X sits a little lower and tau1 shortens from 3.6 to 3.4 us at
-10 nA. The baseline moves by 1.6 mV and the undershoot does not change. The pulse bench prints the
+10 nA. The baseline moves by 1.5 mV and the undershoot hardly changes. The pulse bench prints the
 baseline to 0.1 mV, which sets the resolution of the shift.
 
 Power-up
@@ -692,9 +681,9 @@ the start of the ramp, to 500 us.
      - 334 us
      - 94 us
    * - Gain at 1 pC after the ramp
-     - 0.5174 V/pC
-     - 0.5174 V/pC
-     - 0.5174 V/pC
+     - 0.5107 V/pC
+     - 0.5108 V/pC
+     - 0.5108 V/pC
 
 A 1 ms ramp lets the channel follow the supply, so it settles 94 us after the ramp ends. Take the
 first pulse 0.5 ms after the supply is up.
@@ -720,7 +709,7 @@ the 40 us run.
      - 4 pC
      - 1.3 us
      - 0.032 V
-     - 1.50 V
+     - 1.49 V
      - 17 us
    * - tt
      - 10 pC
@@ -749,8 +738,8 @@ the 40 us run.
    * - ff_hot
      - 10 pC
      - 2.9 us
-     - 0.047 V
-     - 1.63 V
+     - 0.046 V
+     - 1.62 V
      - 30 us
 
 During an overload OUT bottoms out 20 to 47 mV above VSS. Above 4 pC X reaches the bottom of its
@@ -782,9 +771,9 @@ bench's figure at each corner.
      - 339 uW
      - 403 uW
    * - Shaper1 (OTA1)
-     - 183 uW
-     - 154 uW
-     - 217 uW
+     - 181 uW
+     - 152 uW
+     - 215 uW
    * - Shaper2 (OTA2, level-shift current, VPRE)
      - 180 uW
      - 174 uW
@@ -798,9 +787,9 @@ bench's figure at each corner.
      - 67 uW
      - 82 uW
    * - Channel
-     - 0.938 mW
-     - 0.846 mW
-     - 1.016 mW
+     - 0.936 mW
+     - 0.845 mW
+     - 1.015 mW
 
 The power row holds at tt only. The preamp takes 40 % of the channel, and its input device alone
 draws 155 uA, which the noise needed.
@@ -836,7 +825,9 @@ extracted core included. The preamp block (csa_core and shaper1, loaded by shape
 tauz from its ``.ac`` transfer, the trim steps come from shaper2's at each code, and cf, rin, lin and
 the shaper1 poles come from its waveforms at 1 pC. A second run drives shaper2 and the buffer with
 the S1 of that run and gives their parameters. Each stage's gain is then held to that stage's own
-peak. kmos comes from the decay of X after 2 pC, and a2 from a DC sweep of shaper2 and the buffer.
+peak, and the whole cascade, from the charge to OUT, to the peak of that chain of block runs through
+the buffer's gain. kmos comes from the decay of X after 2 pC, and a2 from a DC sweep of shaper2 and
+the buffer.
 The bench then runs the model and the transistor chain at 1 pC at the code that the gain search
 chooses, and prints the difference of the peaks.
 
@@ -853,44 +844,52 @@ chooses, and prints the difference of the peaks.
      - tauz / tau1
    * - tt
      - 0
-     - 0.5167
-     - 0.5117
-     - 0.98 %
-     - 291 / 280 ns
-     - 1,424 / 1,431 e-
+     - 0.5102
+     - 0.5165
+     - 1.23 %
+     - 291 / 281 ns
+     - 1,423 / 1,398 e-
      - 1.010
    * - ss_cold
      - 2
-     - 0.5049
-     - 0.5084
-     - 0.69 %
-     - 363 / 350 ns
-     - 1,283 / 1,270 e-
-     - 1.016
+     - 0.4981
+     - 0.5040
+     - 1.20 %
+     - 363 / 349 ns
+     - 1,283 / 1,265 e-
+     - 1.015
    * - ff_hot
      - 1
-     - 0.5233
-     - 0.5171
-     - 1.17 %
+     - 0.5224
+     - 0.5274
+     - 0.95 %
      - 229 / 219 ns
-     - 1,599 / 1,607 e-
+     - 1,578 / 1,553 e-
      - 0.997
    * - ss_lowrc
      - 1
-     - 0.5115
-     - 0.5178
-     - 1.22 %
-     - 233 / 211 ns
-     - 1,154 / 1,140 e-
+     - 0.5020
+     - 0.5096
+     - 1.50 %
+     - 233 / 212 ns
+     - 1,160 / 1,143 e-
      - 1.020
    * - ff_lowvdd
      - 1
-     - 0.5090
-     - 0.5099
-     - 0.18 %
-     - 234 / 220 ns
-     - 1,563 / 1,552 e-
-     - 1.002
+     - 0.5109
+     - 0.5187
+     - 1.53 %
+     - 233 / 219 ns
+     - 1,533 / 1,502 e-
+     - 1.001
+   * - ff_highrc
+     - 2
+     - 0.5002
+     - 0.5050
+     - 0.97 %
+     - 371 / 367 ns
+     - 1,628 / 1,583 e-
+     - 0.989
 
 .. image:: model_tt.png
 
@@ -900,23 +899,27 @@ chooses, and prints the difference of the peaks.
    * - Parameter
      - Meaning
      - tt
-     - Over the five corners
+     - Lowest to highest over the six corners
    * - vsg
      - VDD - V_in
      - 0.948 V
      - 0.846 to 1.018 V
-   * - rin, lin
-     - virtual ground at IN
-     - 981 Ohm, 2.1 uH
-     - 981 to 1401 Ohm, 2.1 to 6.7 uH
+   * - rin
+     - virtual ground at IN, resistive
+     - 986 Ohm
+     - 810 to 1403 Ohm
+   * - lin
+     - virtual ground at IN, inductive
+     - 2.0 uH
+     - 1.2 to 6.7 uH
    * - cf
      - charge gain at X is 1/cf
      - 4.34 pF
-     - 3.85 to 4.83 pF
+     - 3.85 to 4.85 pF
    * - tau1
      - decay of X, small signal
-     - 5.84 us
-     - 3.66 to 11.9 us
+     - 5.85 us
+     - 3.66 to 14.78 us
    * - kmos
      - conductance change of M1 and M2 per volt at X
      - 4.8 /V
@@ -924,58 +927,103 @@ chooses, and prints the difference of the peaks.
    * - tauz
      - pole-zero zero
      - 5.90 us
-     - 3.73 to 11.9 us
-   * - g1, taud, tau_s1, tau_o1
-     - shaper1 and the differentiator
-     - 7.58, 42, 122, 17 ns
-     - g1 2.70 to 7.58, poles 12 to 146 ns
-   * - g2, tau_s2, tau_o2
-     - shaper2 at code 0
-     - 2.168, 82, 6.7 ns
-     - g2 2.133 to 2.177
-   * - step1, step2, step3
-     - trim steps of g2
-     - -10.4, +10.4, +20.9 %
-     - within 0.3 % of these
-   * - gbuf, tau_buf, q_buf
-     - buffer
-     - 1.000, 3.5 ns, 0.2
-     - gbuf 0.998 to 1.002
+     - 3.73 to 14.62 us
+   * - g1
+     - shaper1 gain
+     - 6.50
+     - 2.57 to 7.01
+   * - taud
+     - differentiator pole
+     - 48 ns
+     - 35 to 94 ns
+   * - tau_s1
+     - shaper1 pole
+     - 118 ns
+     - 28 to 158 ns
+   * - tau_o1
+     - OTA1 pole
+     - 11 ns
+     - 10 to 24 ns
+   * - g2
+     - shaper2 gain at code 0
+     - 2.167
+     - 2.140 to 2.184
+   * - tau_s2
+     - shaper2 pole
+     - 82 ns
+     - 58 to 108 ns
+   * - tau_o2
+     - OTA2 pole
+     - 6.7 ns
+     - 5.3 to 10.5 ns
+   * - step1
+     - trim step, code 1
+     - -10.4 %
+     - -10.5 to -10.3 %
+   * - step2
+     - trim step, code 2
+     - +10.4 %
+     - +10.3 to +10.5 %
+   * - step3
+     - trim step, code 3
+     - +20.9 %
+     - +20.6 to +21.0 %
+   * - gbuf
+     - buffer gain
+     - 1.026
+     - 1.010 to 1.035
+   * - tau_buf
+     - buffer time constant
+     - 3.6 ns
+     - 3.1 to 4.7 ns
+   * - q_buf
+     - buffer quality factor
+     - 0.20
+     - 0.20 to 0.20
    * - vbase
      - OUT - VPRE at rest
      - -9.4 mV
-     - -17.5 to -8.4 mV
+     - -17.5 to -2.1 mV
    * - a2
      - back-end gain change per volt at OUT
      - -0.024 /V
-     - -0.031 to -0.018 /V
-   * - en, kf
-     - series noise at IN
-     - 5.7 nV/rtHz, 4.2e-11 V²
-     - 1.6 to 5.8 nV/rtHz
+     - -0.030 to -0.018 /V
+   * - en
+     - series white noise at IN
+     - 5.6 nV/rtHz
+     - 1.6 to 6.2 nV/rtHz
+   * - kf
+     - series 1/f noise at IN, at 1 Hz
+     - 3.8 e-11 V²
+     - 2.3 to 4.9 e-11 V²
    * - in_white
      - parallel noise at IN
-     - 0.22 pA/rtHz
-     - 0 to 0.30 pA/rtHz
-   * - en2, kf2
-     - back-end noise at the shaper2 input
-     - 13 nV/rtHz, 2.6e-11 V²
-     - 4.1 to 23 nV/rtHz
+     - 0.23 pA/rtHz
+     - 0.00 to 0.30 pA/rtHz
+   * - en2
+     - back-end white noise at the shaper2 input
+     - 12.6 nV/rtHz
+     - 4.0 to 26.9 nV/rtHz
+   * - kf2
+     - back-end 1/f noise, at 1 Hz
+     - 2.4 e-11 V²
+     - 1.9 to 3.1 e-11 V²
 
 Only g1 times taud and the set of three poles show in the shape of the first stage, so the fit names
 the pole nearest the small-signal differentiator taud, and g1 follows from it. The five noise
 sources share out the spectrum differently from corner to corner, while their sum gives the ENC
-within 1.2 %. The supply current (idd = 520 uA), the VPRE input resistance and the IBIAS pin level are
+within 3 %, on the low side. The buffer's q_buf sits at the lower bound of its fit (0.2), so the
+buffer behaves as two real poles. The supply current (idd = 520 uA), the VPRE input resistance and the IBIAS pin level are
 fixed defaults, not fits.
 
 Keep the following in mind when you use the model:
 
-- It is fitted at 1 pC, the pins at their defaults and the trim code of the corner. Its FWHM reads 4
-  to 10 % short of the transistors', because the preamp and buffer are faster with a large signal
+- It is fitted at 1 pC, the pins at their defaults and the trim code of the corner. Its FWHM reads 1
+  to 9 % short of the transistors', because the preamp and buffer are faster with a large signal
   than the fitted stages.
 - It has no supply rails, so an overload is not clipped and the recovery of the overload section is
   not modelled. It has no mismatch, no supply rejection and no dependence on IBIAS or VFB.
-- vbase comes from the shaper2 block and differs from the channel's own baseline by up to 6 mV.
+- vbase comes from the shaper2 block and differs from the channel's own baseline by up to 7 mV.
 
 The model carries the pile-up record and the fine linearity sweep. The pile-up bench sends ten 2 pC
 pulses 100 us apart into the model and reads OUT 1 us before each pulse and at the end. The baseline
@@ -1025,7 +1073,7 @@ are left out.
        (3.3.3).
      - 0.50 V/pC for 0 to 2 pC, falling from the VPRE baseline of 1.30 V
      - A 2 V pulse does not fit in a 1.71 V supply. At 0.50 V/pC a 2 pC pulse falls by 1.0 V, from
-       1.30 V to about 0.30 V, and the INL stays at 0.29 to 0.36 % (linearity bench).
+       1.30 V to about 0.30 V, and the INL stays at 0.10 to 0.26 % (linearity bench).
    * - Preamp
      - An operational amplifier block reused from an earlier, proven ASIC with its internal
        parameters changed, and a source follower as level shifter. Its input and output stage
@@ -1038,16 +1086,16 @@ are left out.
      - At 2 pC, X must sink about 250 uA (the Rd current and C1's charge) while it idles near V_in,
        0.69 to 1.04 V. A follower can only source, so X is a common-source sink. The fold inverts, and
        the mirror into D restores the sign of the loop. The folded cascode also saved the current and
-       noise of the first mirror-loaded design (preamp 764 e- at tt).
+       noise of the first mirror-loaded design (preamp 752 e- at tt).
    * - Feedback and pole-zero capacitors and resistors
      - C1 = 3 pF and C2 = 10 pF. The feedback and pole-zero resistors are NMOS devices of equal W and
        L in the ratio M1 : M2 = 3 : 10 (3.3.1). Their W and L and the preamp decay time in the ASIC
        are not stated. C1 is a MIM capacitor (3.6.6).
      - C1 = 4.1 pF (4.3 pF with the extracted fringe) and C2 = 5 C1 in MIM units. M1 and M2 are one
        and five units of a 0.42/16 um nfet_01v8, each drawn as two series halves. tau1 = R1 C1 is
-       2.6 to 4.7 us over the five corners (decay of X after 1 pC).
+       2.6 to 6.3 us over the six corners (decay of X after 1 pC).
      - X falls by Q/C1 from V_in, so the larger C1 keeps X in the sink's range at 2 pC. The lowest X
-       is 0.28 V at ss_cold (drive bench). Rd with C2 sets the 79 ns differentiator.
+       is 0.28 V at ss_cold (drive bench). Rd with C2 sets the 81 ns differentiator.
    * - MOS resistor gates and pole-zero tracking
      - Both NMOS gates are on the Vpre pin, and C1/M1 = C2/M2 holds the two time constants equal
        (3.3.1). Vpre also sets the current in the two NMOS devices and with it the output offset
@@ -1065,9 +1113,9 @@ are left out.
      - Two active low-pass stages on a reused operational amplifier block, with time constants of
        about 50 ns set by the feedback resistors and capacitors (3.3.2). Stage gains are not stated.
        The simulated FWHM is 230 ns at TT (Table 3.2), the measured FWHM 220 to 230 ns (Table 3.9).
-     - Shaper1 (Rd = 3.7 kOhm, Rf1 = 14.4 kOhm, Cf1 = 5.0 pF, G1 = 3.90) around ota_lvt and shaper2
+     - Shaper1 (Rd = 3.81 kOhm, Rf1 = 14.0 kOhm, Cf1 = 5.0 pF, G1 = 3.68) around ota_lvt and shaper2
        (Rin2 = 3.0 kOhm at code 0, Rf2 = 6.64 kOhm, Cf2 = 11.9 pF, G2 = 2.21) around ota_n. The three
-       time constants are 72 ns (Rf1 Cf1), 79 ns (Rf2 Cf2) and 79 ns (Rd C2), and the FWHM is 229, 291
+       time constants are 70 ns (Rf1 Cf1), 79 ns (Rf2 Cf2) and 81 ns (Rd C2), and the FWHM is 229, 291
        and 363 ns at ff_hot, tt and ss_cold.
      - The FWHM is centred in the 200 to 400 ns window because the corners, with their resistor and
        capacitor spread, move it by about -21 % and +25 % from tt. The poles are shorter than a plain
@@ -1107,7 +1155,7 @@ are left out.
      - Class-AB follower whose dominant pole is the 10 pF load, driven through 1 kOhm inside its loop
        and 600 Ohm outside it
      - The earlier degenerated buffer gave about 4,600 e-, nearly all of the channel's noise. The
-       load-compensated follower gives 353 e- at tt (noise bench).
+       load-compensated follower gives 358 e- at tt (noise bench).
    * - Bias
      - Five external pins (Vpre, IPREB, ICBIAS, IBAMP and OBIAS) set by trimmers on the test board, at
        -1.17, -1.58, +1.24 and -1.49 V for the four bias pins (3.3.1 to 3.3.3, 3.6.1, 3.6.2)
@@ -1118,13 +1166,13 @@ are left out.
    * - Noise
      - About 1,000 e- specified (Table 3.1), about 2,000 e- measured (3.6.4, Table 3.9). The input
        capacitance for these figures is not stated.
-     - 1,424 e- at tt with a 10 pF pad (noise bench), against a limit of 1500 e-
+     - 1,423 e- at tt with a 10 pF pad (noise bench), against a limit of 1500 e-
      - The project's limit is set with the 10 pF pad at the input. The thesis figures give no input
        capacitance, so you cannot compare the two directly.
    * - Power
      - Under 20 mW per channel specified (Table 3.1), about 7 mW per channel measured (3.6.7,
        Table 3.9)
-     - 0.938 mW at tt (power bench), against a limit of 0.95 mW
+     - 0.936 mW at tt (power bench), against a limit of 0.95 mW
      - The TPC has about 10,000 channels and its whole readout must stay under 800 W (Abstract).
    * - Temperature and corners
      - 20 to 60 C (Table 3.1, 3.6.6). Corners FF, FS, SF and SS varied the transistors only (3.4).

@@ -297,8 +297,15 @@ chooses. Three fitting methods were run in turn at all five corners of the chann
    buffer fits worst, because it catches up on the falling edge faster than a linear stage can.
 3. Each stage held to its own peak. After the shape fit, the gain of shaper1, shaper2 and the buffer
    is scaled so that the stage, driven by its recorded input, peaks where its recorded output does.
-   The buffer takes the largest correction (-4 to -8 %). The model then agrees within 1.21 % at
+   The buffer takes the largest correction (-4 to -8 %). The model then agreed within 1.21 % at
    every corner (model bench, first full run).
+
+After OTA1's class-AB stage was rebiased (below), the same fit read up to 2.2 % at ss_lowrc and
+2.0 % at ff_hot, always low: the stages, each held to its own peak, lose a little of the peak when
+they drive one another. The whole cascade of fitted stages, from the charge to OUT, is now held to
+the 1 pC peak of the chain of block runs (the back-end run's OUT) through the buffer's gain, which
+moves by 1 to 4 %. The model now agrees within 1.53 % at every corner (model bench, six corners),
+which is about how far the chain of block runs lies from the transistor chain.
 
 A first preamp compression term was taken from the peak of X at 0.25 and 2 pC and read -12 %. That
 peak includes the preamp's ringing at small charges, while the shaped output stays linear, and the
@@ -311,7 +318,7 @@ In the shaper1 fit only the product of g1 and taud and the set of three poles sh
 the fitted g1 read from 2.6 to 8.6 over the corners. Holding g1 or taud at its small-signal value
 gave a worse shape, and the peak error rose to 2.3 % at ss_cold and 2.7 % at ss_lowrc. The fit now
 runs free from two starts and keeps the better one, and the pole nearest the small-signal taud is
-named taud. The peak error is 1.22 % or less at every corner.
+named taud. The peak error was then 1.22 % or less at every corner.
 
 The first noise fit weighed every frequency alike and missed the chain's shoulder at 1 to 10 kHz
 (the divider and VREF filters), so the model's ENC read 5 % low. The fit now weighs each point by
@@ -320,3 +327,25 @@ its power per decade and has a back-end 1/f source, and the model's ENC is withi
 The block runs first shared one deck, in which three 8 us transients also carried the four shaper2
 instances of the trim fit. It took 6.5 minutes a corner. The preamp, shaper2 and back-end runs are
 now three decks, and a corner takes about 45 s for its block runs.
+
+OTA1 hand-over at the hot, fast crossing
+----------------------------------------
+
+At ff, 70 C, 1.89 V with res and cap high the linearity bench read an INL of 1.41 % at trim code 3.
+The gain per pC dipped to 0.458 V/pC at 0.5 pC, against 0.486 at 0.25 pC and 0.527 at 2 pC. Node
+waveforms put the bend in shaper1 alone: S1 over X fell from 1.16 to 1.11 at 0.5 pC and rose to
+1.30 at 2 pC, while shaper2 and the buffer stayed within 1 %. At idle OTA1's output sink MO2 carries
+about 32 uA of shaper2's level-shift current there, six times its own class-AB bias, so MA3 was left
+at 0.19 uA. GP barely moved while GN fell, and near 0.5 pC MO2 had shut off before MO1 took over. MA7
+is now MO2/16, which puts MO2's class-AB bias near the current it sinks. MA8 is MO1/2, so that MO1
+idles at about 2.6 uA at tt and the supply current does not rise.
+
+Three attempts were recorded. MA7 and MA8 alone gave an INL of 0.130 % at code 2, but OTA1 no longer
+lost part of the peak in the hand-over, and the gain at ff_hot rose to 0.538 V/pC against the
+0.55 V/pC limit. Rd 3 % higher as well left 0.532 V/pC, because a longer differentiator also raises
+the CR-RC² peak. Rf1 2.5 % lower as well brings G1 from 3.90 to 3.68, which recentres the gain. The
+fix costs a little at ff_hot: the undershoot rose from 0.105 to 0.132 % and shaper2's phase margin
+fell from 58.0 to 57.1 deg. On block decks, MA8 at MO1/4 gave back the margin but raised the power
+at tt by about 1.5 uW, and MA1 and MA2 at 3.75 uA brought the undershoot back to about 0.09 % but cost
+2 deg of margin, so neither was kept. The crossing is
+now a corner of the sign-off (ff_highrc) at code 2.

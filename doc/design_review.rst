@@ -31,7 +31,7 @@ unless a code is named.
      - Blocks ENC
      - Noise is budgeted at OUT for every stage, and the noise bench lists the largest contributors
        from ``.noise``.
-     - Noise bench at tt: 1,424 e- (preamp 764, shaper1 851, shaper2 722, buffer 353, bias 255 e-).
+     - Noise bench at tt: 1,423 e- (preamp 752, shaper1 850, shaper2 731, buffer 358, bias 256 e-).
        Closed.
    * - R3
      - A unity-gain buffer whose input follows OUT down to 0.2 V clips with a pfet_01v8 or nfet_01v8
@@ -39,7 +39,7 @@ unless a code is named.
      - Blocks INL
      - The buffer input is a native nfet_03v3_nvt pair with no hand-over inside the swing.
      - ``make buffer_sweep`` (0.2 to 1.6 V, every corner) and the linearity bench at every corner
-       (INL 0.36 % or less). Closed for range.
+       (INL 0.26 % or less). Closed for range.
    * - R4
      - The shaper2 divider pulled its level-shift current through the filtered VREF.
      - Risks gain and INL
@@ -61,21 +61,21 @@ unless a code is named.
        not limited by a bias. The OTAs and the buffer have class-AB outputs.
      - Drive bench (``make drive``) at every corner: OTA1 sources up to 514 uA, OTA2 sinks up to
        243 uA and the buffer up to 142 uA, all at ff_hot. The core is extracted, so its sink current is
-       no longer probed, and the linearity bench covers it (INL 0.36 % or less). Closed.
+       no longer probed, and the linearity bench covers it (INL 0.26 % or less). Closed.
    * - R7
      - With VFB = VDD - 0.20 V, M1 sits at threshold at ff_hot and the square-law M2 compresses 2 pC.
      - Risks INL and model
      - VFB = VDD - 0.10 V, unit devices W/L = 0.42/16.
-     - Pulse bench prints ``tau1`` at every corner (2.6 to 4.7 us); linearity bench at ff_hot
-       (0.32 %). The model bench fits M1's law (kmos 3.4 to 9.5 /V) and its peak agrees within
-       1.22 % at every corner. Closed.
+     - Pulse bench prints ``tau1`` at every corner (2.6 to 6.3 us); linearity bench at ff_hot
+       (0.10 %). The model bench fits M1's law (kmos 3.4 to 9.5 /V) and its peak agrees within
+       1.53 % at every corner. Closed.
    * - R8
      - cap_mim_m3_1 moves by +12.0 % and -11.4 %, wider than the gain window.
      - Blocks gain at the cap corners
      - Gain is centred at tt. A two-bit trim of Rin2 (codes of 0, -10, +10 and +20 %) is set per part,
        and the pulse bench keeps the code nearest 0.50 V/pC.
-     - Pulse bench: code 0 gives 0.459, 0.517 and 0.583 V/pC at ss_cold, tt and ff_hot, the search
-       0.505 (code 2), 0.517 (code 0) and 0.523 (code 1). Closed.
+     - Pulse bench: code 0 gives 0.452, 0.510 and 0.582 V/pC at ss_cold, tt and ff_hot, the search
+       0.498 (code 2), 0.510 (code 0) and 0.522 (code 1). Closed.
    * - R9
      - The offset budget used the wrong gains; with an ordinary OTA2 the baseline sigma is 14.9 mV.
      - Risks baseline sigma
@@ -110,19 +110,19 @@ unless a code is named.
        reaches D when the input device turns off.
      - Loop bench: preamp margin 70 to 72 deg at tt, ss_cold and ff_hot. Start-up bench: settles, and
        the gain after the ramp equals the operating-point start's. Linearity bench at every corner:
-       INL 0.36 % or less. Closed.
+       INL 0.26 % or less. Closed.
    * - V2
      - The passive network alone gave 1,436 e-, led by the shaper2 divider's kT/C on 20 pF.
      - Blocks ENC
-     - The divider filter is 200 pF. G1 is raised to 3.90 with G2 at 2.21, so the later stages' noise
-       divides by G1.
-     - Noise bench at tt: 1,424 e- in all; the divider gives under 200 e-. Closed.
+     - The divider filter is 200 pF. G1 is raised to 3.90 (3.68 since OTA1's class-AB stage was
+       rebiased) with G2 at 2.21, so the later stages' noise divides by G1.
+     - Noise bench at tt: 1,423 e- in all; the divider gives under 200 e-. Closed.
    * - V3
      - A class-A buffer tail small enough for the budget slews on the 2 pC edge at ff_hot.
      - Risks INL and power
      - The buffer is a class-AB follower with the load as its dominant pole; its output sinks over
        400 uA.
-     - Linearity bench at ff_hot (0.32 %), buffer step bench, power bench (0.938 mW). Closed.
+     - Linearity bench at ff_hot (0.10 %), buffer step bench, power bench (0.936 mW). Closed.
    * - V4
      - The crossings need -14 % and +23 % of gain, and every shaper2 node idles where a regular nfet
        switch has under 0.1 V of overdrive.
@@ -130,10 +130,11 @@ unless a code is named.
      - Codes near 0, -10, +10 and +20 %, with lvt switches at the summing-node end and scaled replica
        switches in the divider arm. Benches other than the gain run at code 0, or at the code of the
        corner, which the gain search must confirm.
-     - ``make trim`` at tt: 0.517, 0.464, 0.570 and 0.622 V/pC, FWHM 290 to 292 ns, baseline within
+     - ``make trim`` at tt: 0.510, 0.458, 0.563 and 0.615 V/pC, FWHM 290 to 291 ns, baseline within
        1 mV. The crossings ss_lowrc and ff_lowvdd are channel corners at code 1. At ff, 70 C,
-       1.89 V with res and cap high, code 3 gives 0.502 V/pC and 385 ns, but INL is 1.41 %, so that
-       crossing is listed. Open for that crossing.
+       1.89 V with res and cap high, the INL read 1.41 % from OTA1's class-AB hand-over. With that
+       stage rebiased it is a channel corner too (ff_highrc, code 2): 0.500 V/pC, 371 ns, INL
+       0.13 %. Closed.
    * - V5
      - A tau1 taken from a pulse's decay is large-signal, so a ratio built from it reads about 1.6
        for matched devices.

@@ -16,7 +16,7 @@ from lumcsa import measure
 
 CONFIG = "signoff/lumcsa.toml"
 RUNS = Path("build/signoff")
-CORNERS = ["tt", "ss_cold", "ff_hot", "ss_lowrc", "ff_lowvdd"]
+CORNERS = ["tt", "ss_cold", "ff_hot", "ss_lowrc", "ff_lowvdd", "ff_highrc"]
 BLOCKS = ["preamp", "shaper1", "shaper2", "buffer", "bias", "other"]
 STUDIES = [("build/enc_cdet/enc_cdet.png", "enc_cdet.png"), ("build/overload/overload_tt.png", "overload_tt.png")]
 CHARGES = ["0.25", "0.5", "1", "1.5", "2"]

@@ -10,8 +10,8 @@ XRD P SUM VSS sky130_fd_pr__res_high_po W=1.41 L=15.49 mult=1
 * G1 carries most of the chain's gain, so the noise of shaper2 and the buffer divides by it. The
 * poles sit near 75 ns, under the 85 ns of the plain CR-RC2, because the OTAs and the buffer add
 * about 20 ns of their own and the FWHM must stay under 400 ns with res and cap high.
-* Rd is 3 % above and Rf1 2.5 % below their first values, which recentres the gain now that OTA1
-* no longer loses up to 3 % of the peak in its class-AB hand-over.
+* G1 is set for 0.51 V/pC at tt with OTA1's class-AB stage biased near the sink current it carries
+* at idle, where the stage no longer loses part of the peak in its hand-over.
 XRF1 SUM S1 VSS sky130_fd_pr__res_high_po W=1.41 L=59.89 mult=1
 XCF1 SUM S1 sky130_fd_pr__cap_mim_m3_1 W=49.87 L=49.87
 

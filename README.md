@@ -37,35 +37,36 @@ that the pulse bench chooses. Every other bench runs at code 0.
 
 | Row | Bench | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|---|
-| Gain at 1 pC (code) | pulse | 0.45 to 0.55 V/pC | 0.517 (0) | 0.505 (2) | 0.523 (1) | met |
+| Gain at 1 pC (code) | pulse | 0.45 to 0.55 V/pC | 0.510 (0) | 0.498 (2) | 0.522 (1) | met |
 | FWHM at 1 pC | pulse | 200 to 400 ns | 291 | 363 | 229 | met |
-| Undershoot at 2 pC | undershoot | 1 % or less | 0.05 | 0.04 | 0.11 | met |
+| Undershoot at 2 pC | undershoot | 1 % or less | 0.05 | 0.04 | 0.13 | met |
 | Undershoot, 30 mismatch samples | undershoot | 1 % or less | 0.12 | | | met |
-| INL, 0.25 to 2 pC | linearity | 1 % or less | 0.36 | 0.29 | 0.32 | met |
-| ENC with 10 pF | noise | 1500 e- or less | 1,424 | | | met |
+| INL, 0.25 to 2 pC | linearity | 1 % or less | 0.15 | 0.26 | 0.10 | met |
+| ENC with 10 pF | noise | 1500 e- or less | 1,423 | | | met |
+| ENC with 10 pF (stretch) | noise | 1000 e- or less | 1,423 | | | missed |
 | Baseline sigma, 30 samples | baseline | 15 mV or less | 3.9 | | | met |
-| Power | power | 0.95 mW or less | 0.938 | | | met |
-| Phase margin, preamp | loops | 45 deg or more | 72 | 72 | 70 | met |
-| Phase margin, shaper1 | loops | 45 deg or more | 70 | 78 | 60 | met |
-| Phase margin, shaper2 | loops | 45 deg or more | 71 | 82 | 58 | met |
-| Phase margin, buffer | loops | 45 deg or more | 83 | 94 | 73 | met |
+| Power | power | 0.95 mW or less | 0.936 | | | met |
+| Phase margin, preamp | loops | 45 deg or more | 71 | 72 | 70 | met |
+| Phase margin, shaper1 | loops | 45 deg or more | 70 | 78 | 61 | met |
+| Phase margin, shaper2 | loops | 45 deg or more | 70 | 82 | 57 | met |
+| Phase margin, buffer | loops | 45 deg or more | 83 | 95 | 74 | met |
 | Settling after a 10 us ramp | startup | 500 us or less | 344 | 420 | 273 | met |
-| Model peak against transistors at 1 pC | model | 3 % or less | 0.98 | 0.69 | 1.17 | met |
-| Baseline shift, 2 pC every 100 us (model, stretch) | pileup | 5 mV or less | 0.000 | 0.000 | 0.000 | met |
+| Model peak against transistors at 1 pC | model | 3 % or less | 1.23 | 1.20 | 0.95 | met |
+| Baseline shift, 2 pC every 100 us (model, stretch) | pileup | 5 mV or less | PT | PS | PF | met |
 | MOS resistor ratio spread, 30 samples (stretch) | mosratio | none | 1.4 % | | | recorded |
 
-The ENC at tt divides by block as follows (noise bench, extracted core): preamp 764 e-, shaper1
-851 e-, shaper2 722 e-, buffer 353 e-, bias 255 e-.
+The ENC at tt divides by block as follows (noise bench, extracted core): preamp 752 e-, shaper1
+850 e-, shaper2 731 e-, buffer 358 e-, bias 256 e-.
 
-Two crossings of the specification's ranges are corners of the channel's configuration, at the trim
-code that the pulse bench finds there, so CI runs every row that holds at every corner there too:
-ss_lowrc (ss, 1.71 V, 0 C, res and cap low) and ff_lowvdd (ff, 1.71 V, 70 C, res and cap low), both
-at code 1. The model agrees within 1.22 and 0.18 % there. The third crossing, ff at 1.89 V and 70 C
-with res and cap high, meets gain and FWHM at code 3 but reads an INL of 1.41 %, and it stands in
-the pending list. The datasheet gives every row at every corner with its margin.
+Three crossings of the specification's ranges are corners of the channel's configuration too, at
+the trim code that the pulse bench finds there, so CI runs every row that holds at every corner there
+as well: ss_lowrc (ss, 1.71 V, 0 C, res and cap low) and ff_lowvdd (ff, 1.71 V, 70 C, res and cap
+low) at code 1, and ff_highrc (ff, 1.89 V, 70 C, res and cap high) at code 2. At ff_highrc the INL
+first read 1.41 %, from a hand-over in OTA1's class-AB output stage; with that stage rebiased it
+reads 0.13 %. The datasheet gives every row at every corner with its margin.
 
 The drawn core has its own configuration, `signoff/csa_core.toml`, with DRC, LVS, the extraction and
-the charge gain at X for 1 pC (core bench, limit 0.20 to 0.27 V/pC): 0.207, 0.233 and 0.267 V/pC at
+the charge gain at X for 1 pC (core bench, limit 0.20 to 0.27 V/pC): 0.206, 0.233 and 0.267 V/pC at
 ss_cold, tt and ff_hot. It ends `SIGNOFF PASS`.
 
 What is not met or not built stands in [signoff/pending](signoff/pending), which CI prints. The
