@@ -150,7 +150,8 @@ are corners of the sign-off too: ss_lowrc (ss, 1.71 V, 0 C, res and cap low), ff
 70 C, res and cap low) and ff_highrc (ff, 1.89 V, 70 C, res and cap high). Each corner runs at the
 trim code that the gain search finds there, which is 0 at tt, 2 at ss_cold and ff_highrc, and 1 at
 the other three. The undershoot, linearity, loop and start-up benches run at code 0 at ss_cold and
-ff_hot. The margin is the distance to the limit at the worst corner.
+ff_hot. The margin is the distance to the limit at the worst corner. At ff_highrc the INL first
+read 1.41 %, from a hand-over in OTA1's class-AB output stage, which has since been rebiased.
 
 .. list-table::
    :header-rows: 1
@@ -267,14 +268,14 @@ ff_hot. The margin is the distance to the limit at the worst corner.
      - 1.47 %, ff_lowvdd
    * - Baseline shift, 2 pC pulses 100 us apart (model, stretch)
      - pileup
-     - PT
-     - PS
-     - PF
-     - PL
-     - PV
-     - PH
+     - 0.000
+     - 0.000
+     - 0.000
+     - 0.000
+     - 0.000
+     - 0.000
      - 5 mV or less
-     - PMARGIN
+     - 5.0 mV
 
 The rows that the specification holds at tt alone:
 
@@ -455,13 +456,16 @@ The chain's gain rises slightly with the charge, from 0.493 V/pC at 0.25 pC to 0
 at tt (linearity bench), so the peaks bow above a straight line. The INL is 0.10 to 0.26 % over the
 six corners. The fine sweep runs the model from 0 to 2 pC in 0.05 pC steps at every corner
 (``make fine_linearity``, fine_linearity bench). The model carries the back end's static curve and
-M1's conductance law, fitted from the block runs, and reads 0.35 to 0.49 %, under the 1 % limit at
+M1's conductance law, fitted from the block runs, and reads 0.31 to 0.48 %, under the 1 % limit at
 every corner. The largest residual sits at 0 pC, where the straight line through the peaks misses
-the origin, at every corner but ff_hot, where it sits at 2 pC.
+the origin, except at ff_hot and ff_highrc, where it sits at 2 pC. The model reads 0.1 to 0.3 %
+higher than the transistors. Its curvature comes from the back end's DC sweep, which need not be the
+curvature at the peak of a 290 ns pulse.
 
 .. image:: inl.png
 
-The model's INL is as follows (model, fine_linearity bench, 41 points from 0 to 2 pC):
+The INL at each corner, from the model's fine sweep (fine_linearity bench, 41 points from 0 to
+2 pC) and from the transistors (linearity bench):
 
 .. list-table::
    :header-rows: 1
@@ -472,24 +476,28 @@ The model's INL is as follows (model, fine_linearity bench, 41 points from 0 to 
      - ff_hot
      - ss_lowrc
      - ff_lowvdd
+     - ff_highrc
    * - Code
      - 0
      - 0
      - 0
      - 1
      - 1
+     - 2
    * - INL, model
      - 0.39 %
-     - 0.35 %
-     - 0.35 %
-     - 0.49 %
-     - 0.47 %
-   * - INL, transistors, 0.25 to 2 pC
-     - 0.36 %
-     - 0.29 %
-     - 0.32 %
      - 0.34 %
+     - 0.36 %
+     - 0.47 %
+     - 0.48 %
      - 0.31 %
+   * - INL, transistors, 0.25 to 2 pC
+     - 0.15 %
+     - 0.26 %
+     - 0.10 %
+     - 0.23 %
+     - 0.16 %
+     - 0.13 %
 
 Operating ranges
 ----------------
@@ -1027,9 +1035,9 @@ Keep the following in mind when you use the model:
 
 The model carries the pile-up record and the fine linearity sweep. The pile-up bench sends ten 2 pC
 pulses 100 us apart into the model and reads OUT 1 us before each pulse and at the end. The baseline
-shift is 0.000 mV at every corner (model, pileup bench, printed to 1 uV). tau1 is 12 us at the most
-and the pole-zero network is matched within 2 %, so less than 1 uV of each pulse is left after
-100 us.
+shift is 0.000 mV at every corner but ff_highrc, where it is -0.0001 mV (model, pileup bench,
+printed to 0.1 uV). tau1 is 15 us at the most and the pole-zero network is matched within 2 %, so
+less than 1 uV of each pulse is left after 100 us.
 
 Layout
 ------
@@ -1147,7 +1155,7 @@ are left out.
        three branches of Rin2, with the divider arm switched in the same proportions. FWHM and
        baseline stay put across the codes.
      - C1 moves by 12 % either way over the corners against a gain window of ±10 %, so the untrimmed
-       gain reads 0.459 to 0.583 V/pC. You choose the code by injecting 1 pC at each code and keeping
+       gain reads 0.452 to 0.582 V/pC. You choose the code by injecting 1 pC at each code and keeping
        the one nearest 0.50 V/pC.
    * - Output buffer
      - ABUF, a buffer block reused from other ASICs. It drives 10 pF at 2 pC and follows the -2 V
