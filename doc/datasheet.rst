@@ -139,7 +139,7 @@ baseline stay put (``make trim``, pulse bench at tt).
 To choose a code, inject 1 pC through a known capacitor at each code and keep the code whose gain is
 nearest 0.50 V/pC. That is what the pulse bench does at every corner. The untrimmed gain reads
 0.452 V/pC at ss_cold and 0.582 V/pC at ff_hot, because C1 moves by about 12 % either way, so every
-part needs its code. The code changes neither the pulse shape nor the noise figure.
+part needs its code. The code leaves the pulse shape and the baseline as they are.
 
 Characteristics
 ---------------
@@ -835,9 +835,8 @@ the shaper1 poles come from its waveforms at 1 pC. A second run drives shaper2 a
 the S1 of that run and gives their parameters. Each stage's gain is then held to that stage's own
 peak, and the whole cascade, from the charge to OUT, to the peak of that chain of block runs through
 the buffer's gain. kmos comes from the decay of X after 2 pC, and a2 from a DC sweep of shaper2 and
-the buffer.
-The bench then runs the model and the transistor chain at 1 pC at the code that the gain search
-chooses, and prints the difference of the peaks.
+the buffer. The bench then runs the model and the transistor chain at 1 pC at the code that the
+gain search chooses, and prints the difference of the peaks.
 
 .. list-table:: Model against transistors (model bench)
    :header-rows: 1
@@ -1016,6 +1015,10 @@ chooses, and prints the difference of the peaks.
      - back-end 1/f noise, at 1 Hz
      - 2.4 e-11 V²
      - 1.9 to 3.1 e-11 V²
+
+The fitted zero follows the circuit. With one of M2's five units left as a dummy (the planted fault
+of the sign-off), the model bench reads tauz / tau1 = 1.26 at tt instead of 1.01, and the
+undershoot bench reads 1.55 to 1.99 % over the six corners.
 
 Only g1 times taud and the set of three poles show in the shape of the first stage, so the fit names
 the pole nearest the small-signal differentiator taud, and g1 follows from it. The five noise

@@ -91,8 +91,8 @@ Run the measurement tests and then the whole sign-off of the core and of the cha
     make test
 
 `.ci/run` installs what the build uses, prints the pending list and runs `make test`. On a clean
-clone with an empty HOME it took 6 min 21 s of wall time on 8 cores, most of it the channel's sign-off
-run.
+clone with an empty HOME it took 15 min 48 s of wall time on 8 cores, most of it the channel's
+sign-off run at six corners with the model bench.
 
 Other targets:
 
@@ -132,5 +132,5 @@ that the sign-off applies to a copy. In the channel's configuration,
 `signoff/faults/c1_doubled.patch` draws C1 with eight units in the schematic and the layout, and the
 main function row catches it. `signoff/faults/m2_four_units.patch` leaves one of M2's five units as a
 dummy, which moves the model's fitted pole-zero zero from 1.01 tau1 to 1.26 tau1 (model bench, tt),
-and the undershoot row catches it (1.83 % at tt). In the core's configuration,
+and the undershoot row catches it (1.55 to 1.99 % over the six corners in the sign-off's fault run). In the core's configuration,
 `signoff/faults/m2_half_on_x.patch` wires one M2 half to X in the layout, and LVS catches it.
