@@ -55,7 +55,7 @@ Pins
      - input
      - V_in = VDD - Vsg, 0.69 to 1.04 V over the corners
      - leakage into IN 0 to 10 nA
-     - charge input; connect the pad and the test capacitor here
+     - charge input for the pad and the test capacitor
    * - OUT
      - output
      - 1 to 12 mV below VPRE at rest, falls 0.50 V/pC
@@ -386,7 +386,8 @@ Noise
 -----
 
 At tt the ENC with the 10 pF pad is 1,423 e- (noise bench). By block it is: preamp 752 e-, shaper1
-850 e-, shaper2 731 e-, buffer 358 e- and bias block 256 e-, added in quadrature. The output noise density:
+850 e-, shaper2 731 e-, buffer 358 e- and bias block 256 e-, added in quadrature. The output noise
+density:
 
 .. image:: noise_tt.png
 
