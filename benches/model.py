@@ -58,18 +58,11 @@ def control(lines):
             *lines, ".endc", ".end"]
 
 
-def corner_params():
-    # parameters that the corner or --at sets, after every default
-    skip = {"CORNER", "PROCESS", "VDD", "TEMP", "SEED", "DIR", "HEADER", "NETLIST", "RES", "CAP", "HBT", "CODE"}
-    lines = []
-    for key, value in sorted(os.environ.items()):
-        if key.startswith("SIGNOFF_") and key[8:] not in skip:
-            try:
-                float(value.rstrip("munpfkgMGT"))
-            except ValueError:
-                raise SystemExit(f"model: {key}={value} is not a parameter value") from None
-            lines.append(f".param {key[8:].lower()}={value}")
-    return lines
+def pin_levels():
+    # the fixture's pin levels, and any that the corner or --at sets
+    fixture = (ROOT / "benches" / "fixture.sp").read_text()
+    levels = next(line for line in fixture.splitlines() if line.startswith(".param ibias="))
+    return [levels, *trim_search.overrides(levels)]
 
 
 def pins():
@@ -90,7 +83,7 @@ def preamp_deck(header, netlist, code):
     trim0, trim1 = trim_pins(code)
     lines = ["lumcsa model preamp block", f".include {header}", netlist.read_text(),
              f".include {ROOT}/spice/shaper1.spice", f".include {ROOT}/spice/shaper2.spice",
-             ".param qpc=1 vpre=1.3 vfb_drop=0.1 ibias=10u", *corner_params(), "", *pins(), "",
+             ".param qpc=1", *pin_levels(), "", *pins(), "",
              "* preamp with its pole-zero network and shaper1, loaded by shaper2",
              "Ibias VDD IB {ibias}",
              "Xbias IB VREF VREFB IBCSA IBOTA1 IBOTA2 IBBUF VDD 0 bias",
@@ -125,7 +118,7 @@ def preamp_deck(header, netlist, code):
 def shaper2_deck(header, netlist, code, level):
     lines = ["lumcsa model shaper2 block", f".include {header}", netlist.read_text(),
              f".include {ROOT}/spice/shaper2.spice",
-             ".param vpre=1.3 vfb_drop=0.1 ibias=10u", *corner_params(), "", *pins()]
+             *pin_levels(), "", *pins()]
 
     # shaper2 at every code, each at the level of S1 and loaded by a buffer and the digitizer load
     for index in CODES:
@@ -164,7 +157,7 @@ def back_end_deck(header, netlist, code, time, s1):
     points = [f"+ {at:.6e} {level:.6e}" for at, level in zip(time, s1)]
     lines = ["lumcsa model back-end run", f".include {header}", netlist.read_text(),
              f".include {ROOT}/spice/shaper2.spice",
-             ".param vpre=1.3 vfb_drop=0.1 ibias=10u", *corner_params(), "", *pins(), "",
+             *pin_levels(), "", *pins(), "",
              "* shaper2 at the code, loaded by the buffer and the digitizer load",
              "Ibias VDD IB {ibias}",
              "Xbias IB VREF VREFB IBCSA IBOTA1 IBOTA2 IBBUF VDD 0 bias",
@@ -336,7 +329,7 @@ def chain_noise(folder, header, netlist, code):
     log(f"transistor chain .noise at code {code}")
     fixture = (ROOT / "benches" / "fixture.sp").read_text().replace("$ROOT", str(ROOT))
     lines = ["lumcsa chain noise", f".include {header}", netlist.read_text(), ".param qpc=1 t0=2u", fixture,
-             f".param code={code}", *corner_params()]
+             *trim_search.overrides(fixture, [f".param code={code}"])]
     lines += control(["noise v(out) Vstep dec 20 100 1g 1", "setplot noise1", "wrdata chain_noise.dat onoise_spectrum"])
     run(folder, "chain_noise.sp", "\n".join(lines) + "\n")
     data = post.load(folder, "chain_noise.dat", "frequency", ["onoise_spectrum"])
@@ -351,7 +344,7 @@ def model_fixture(code, card):
     if "Ndut" not in text:
         raise SystemExit("model: the fixture has no channel instance to replace")
     vdd = os.environ.get("SIGNOFF_VDD", "1.8")
-    return [f".param vdd={vdd}", text, f".param code={code}", *corner_params(), card]
+    return [f".param vdd={vdd}", text, *trim_search.overrides(fixture, [f".param code={code}"]), card]
 
 
 def model_pulses(folder, card, code, charges, name):

@@ -22,12 +22,12 @@ def log(message):
     print(f"trim: {message}", file=sys.stderr, flush=True)
 
 
-def overrides(fixture):
-    # fixture parameters set with --at, except the code that the search sweeps
+def overrides(fixture, extra=()):
+    # fixture parameters set with --at, except the code that the search sweeps, then any extra lines
     names = [word.split("=")[0].lower() for line in fixture.splitlines() if line.lower().startswith(".param")
              for word in line.split()[1:]]
     lines = [f".param {name}={os.environ[f'SIGNOFF_{name.upper()}']}" for name in names
-             if name != "code" and f"SIGNOFF_{name.upper()}" in os.environ]
+             if name != "code" and f"SIGNOFF_{name.upper()}" in os.environ] + list(extra)
 
     # ngspice can lose one of the last parameters defined twice, so spares follow them as in signoff's own decks
     if lines:

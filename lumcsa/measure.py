@@ -13,7 +13,8 @@ class MeasureError(ValueError):
     pass
 
 
-def read_wrdata(path):
+def read_table(path):
+    """Read an ngspice wrdata file into its column names and a finite numeric table."""
     path = Path(path)
     if not path.is_file():
         raise FileNotFoundError(f"{path}: no such file")
@@ -26,8 +27,6 @@ def read_wrdata(path):
     header_line, names = numbered[0]
     if any(_is_number(name) for name in names):
         raise MeasureError(f"{path}: line {header_line} is not a header of vector names")
-    if len(set(names)) != len(names):
-        raise MeasureError(f"{path}: repeated column names in {names}")
 
     # parse the rows
     rows = []
@@ -41,11 +40,18 @@ def read_wrdata(path):
     if len(rows) < 2:
         raise MeasureError(f"{path}: {len(rows)} data rows, need at least 2")
     table = np.array(rows)
-
-    # check values and scale
     if not np.all(np.isfinite(table)):
         row = int(np.nonzero(~np.all(np.isfinite(table), axis=1))[0][0])
         raise MeasureError(f"{path}: non-finite value in data row {row + 1}")
+    return names, table
+
+
+def read_wrdata(path):
+    names, table = read_table(path)
+    if len(set(names)) != len(names):
+        raise MeasureError(f"{path}: repeated column names in {names}")
+
+    # check the scale
     steps = np.diff(table[:, 0])
     if np.any(steps <= 0):
         row = int(np.nonzero(steps <= 0)[0][0])

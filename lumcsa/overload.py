@@ -11,6 +11,7 @@ from pathlib import Path
 
 import numpy as np
 
+from lumcsa import measure
 from lumcsa.measure import MeasureError
 from lumcsa.plot import figure, save
 
@@ -31,30 +32,9 @@ def log(message):
 # reading the node record
 def read_nodes(path):
     """Read a wrdata file of many vectors, whose scale ngspice repeats between column groups."""
-    path = Path(path)
-    if not path.is_file():
-        raise FileNotFoundError(f"{path}: no such file")
-    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
-    if not lines:
-        raise MeasureError(f"{path}: empty file")
-    names = lines[0]
+    names, table = measure.read_table(path)
     if names[0] != "time":
         raise MeasureError(f"{path}: first column is {names[0]!r}, expected 'time'")
-
-    # parse the rows
-    rows = []
-    for number, fields in enumerate(lines[1:], 2):
-        if len(fields) != len(names):
-            raise MeasureError(f"{path}: row {number} has {len(fields)} fields, header has {len(names)}")
-        try:
-            rows.append([float(field) for field in fields])
-        except ValueError:
-            raise MeasureError(f"{path}: row {number} is not numeric") from None
-    if len(rows) < 2:
-        raise MeasureError(f"{path}: {len(rows)} data rows, need at least 2")
-    table = np.array(rows)
-    if not np.all(np.isfinite(table)):
-        raise MeasureError(f"{path}: non-finite value")
 
     # check each copy of the scale, then keep the node voltages
     time = table[:, 0]
