@@ -1,4 +1,4 @@
-lumcsa linearity, 0.25 to 2 pC
+lumcsa linearity, 0.02 to 2 pC
 .param qpc=1 t0=2u
 .include $ROOT/benches/fixture.sp
 
@@ -10,7 +10,7 @@ option numdgt=9
 save v(out)
 
 * one pulse per charge
-foreach charge 0.25 0.5 1 1.5 2
+foreach charge 0.02 0.1 0.25 0.5 0.6 0.8 1 1.5 2
   alterparam qpc = $charge
   reset
   tran 0.5n 6u

@@ -318,7 +318,7 @@ def fit_blocks(folder, header, netlist, code):
 def chain_pulse(folder, header, netlist):
     """Transistor chain at 1 pC at every code; keep the code the pulse bench would choose."""
     log("transistor chain at 1 pC, every trim code")
-    run(folder, "chain.sp", trim_search.deck(header, netlist))
+    run(folder, "chain.sp", trim_search.deck(header, netlist, "chain, 1 pC", trim_search.CHARGE, CODES, "pulse"))
     figures = [trim_search.measure_code(folder, code) for code in CODES]
     chosen = CODES[measure.nearest_code([figure["gain"] for figure in figures], trim_search.TARGET)]
     log(f"chain chooses code {chosen}: {figures[chosen]['gain']:.4f} V/pC, {figures[chosen]['fwhm']:.1f} ns")

@@ -1,5 +1,5 @@
-lumcsa noise, 1 pC reference
-.param qpc=1 t0=2u
+lumcsa noise, 5 fC reference
+.param qpc=0.005 t0=2u
 .include $ROOT/benches/fixture.sp
 
 .control
@@ -16,7 +16,7 @@ setplot noise2
 set filetype=ascii
 write noise_contrib.raw
 
-* gain of the same circuit
+* small-signal gain of the same circuit
 save v(out)
 tran 0.5n 6u
 let out = v(out)

@@ -15,6 +15,7 @@ from lumcsa import measure, post  # noqa: E402
 CODES = [0, 1, 2, 3]
 TARGET = 0.50
 CHARGE = 1e-12
+SMALL_CHARGE = 5e-15
 START = 2e-6
 
 
@@ -35,16 +36,24 @@ def overrides(fixture, extra=()):
     return lines
 
 
-def deck(header, netlist):
+def deck(header, netlist, title, charge, codes, prefix):
     fixture = (ROOT / "benches" / "fixture.sp").read_text().replace("$ROOT", str(ROOT))
-    lines = ["lumcsa trim search, 1 pC", f".include {header}", netlist.read_text(), ".param qpc=1 t0=2u", fixture,
-             *overrides(fixture), ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option numdgt=9",
-             "save v(out) v(in) v(xdut.vref) v(xdut.xcsa.x)"]
-    for code in CODES:
+    lines = [f"lumcsa {title}", f".include {header}", netlist.read_text(), f".param qpc={charge / 1e-12:g} t0=2u",
+             fixture, *overrides(fixture), ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+             "option numdgt=9", "save v(out) v(in) v(xdut.vref) v(xdut.xcsa.x) v(xdut.p)"]
+    for code in codes:
         lines += [f"* code {code}", f"alterparam code = {code}", "reset", "tran 0.5n 6u",
                   "let out = v(out)", "let vin = v(in)", "let vref = v(xdut.vref)", "let x = v(xdut.xcsa.x)",
-                  f"wrdata pulse_{code}.dat out vin vref x"]
+                  "let p = v(xdut.p)", f"wrdata {prefix}_{code}.dat out vin vref x p"]
     return "\n".join(lines + [".endc", ".end"]) + "\n"
+
+
+def simulate(folder, name, text):
+    (folder / f"{name}.sp").write_text(text)
+    result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
+    (folder / f"{name}.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0 or re.search(r"^\s*error", result.stdout + result.stderr, re.I | re.M):
+        raise SystemExit(f"trim: ngspice failed, see {name}.log")
 
 
 def sample(time, value, at):
@@ -52,17 +61,25 @@ def sample(time, value, at):
 
 
 def measure_code(folder, code):
-    data = post.load(folder, f"pulse_{code}.dat", "time", ["out", "vin", "vref", "x"])
+    data = post.load(folder, f"pulse_{code}.dat", "time", ["out", "vin", "vref", "x", "p"])
     time = data["time"]
     base, peak, _ = post.find_pulse(time, data["out"], START)
     tau1 = measure.decay_time([sample(time, data["x"], t) for t in (1.9e-6, 3e-6, 5e-6)], (3e-6, 5e-6))
+    vin = sample(time, data["vin"], 1.9e-6)
     return {
         "gain": abs(peak) / CHARGE * 1e-12,
         "fwhm": measure.fwhm(time, data["out"], base) / 1e-9,
         "baseline": base,
-        "vref_offset": 1000 * (sample(time, data["vref"], 1.9e-6) - sample(time, data["vin"], 1.9e-6)),
+        "vref_offset": 1000 * (sample(time, data["vref"], 1.9e-6) - vin),
+        "p_offset": 1000 * (sample(time, data["p"], 1.9e-6) - vin),
         "tau1": tau1 / 1e-6,
     }
+
+
+def small_gain(folder, code):
+    data = post.load(folder, f"small_{code}.dat", "time", ["out"])
+    _, peak, _ = post.find_pulse(data["time"], data["out"], START)
+    return abs(peak) / SMALL_CHARGE * 1e-12
 
 
 def main():
@@ -72,11 +89,7 @@ def main():
 
     # every code in one run
     log(f"running codes {', '.join(map(str, CODES))}")
-    (folder / "trim.sp").write_text(deck(header, netlist))
-    result = subprocess.run(["ngspice", "-b", "trim.sp"], cwd=folder, capture_output=True, text=True)
-    (folder / "trim.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0 or re.search(r"^\s*error", result.stdout + result.stderr, re.I | re.M):
-        raise SystemExit("trim: ngspice failed, see trim.log")
+    simulate(folder, "trim", deck(header, netlist, "trim search, 1 pC", CHARGE, CODES, "pulse"))
 
     # keep the code nearest the target, as a production test would
     figures = [measure_code(folder, code) for code in CODES]
@@ -90,9 +103,16 @@ def main():
     if preset is not None and int(float(preset)) != CODES[chosen]:
         raise SystemExit(f"trim: the search chose code {CODES[chosen]}, but this corner runs at code {preset}")
 
+    # small-signal gain at the chosen code
+    log(f"running 5 fC at code {CODES[chosen]}")
+    simulate(folder, "small", deck(header, netlist, "small-signal gain, 5 fC", SMALL_CHARGE, [CODES[chosen]], "small"))
+    gain_small = small_gain(folder, CODES[chosen])
+    log(f"code {CODES[chosen]}: {gain_small:.4f} V/pC at 5 fC")
+
     print(f"code = {CODES[chosen]}")
-    for name in ("gain", "fwhm", "baseline", "vref_offset", "tau1"):
+    for name in ("gain", "fwhm", "baseline", "vref_offset", "p_offset", "tau1"):
         print(f"{name} = {figures[chosen][name]:.6g}")
+    print(f"gain_small = {gain_small:.6g}")
     for code, figure in zip(CODES, figures):
         for name in ("gain", "fwhm", "baseline"):
             print(f"{name}_code{code} = {figure[name]:.6g}")

@@ -194,6 +194,31 @@ def undershoot(time, value, base, window):
     return 100 * deepest / abs(peak)
 
 
+def same_side_tail(time, value, base, delay, window):
+    """Return the largest excursion on the peak's side from delay to window after the peak, in % of |peak|."""
+    time, value = _waveform(time, value)
+    delay = _finite(delay, "delay")
+    window = _finite(window, "window")
+    if not 0 < delay < window:
+        raise MeasureError("tail span must start after the peak and before the window closes")
+    base = _finite(base, "base")
+    peak, peak_time = absolute_peak(time, value, base)
+    if time[-1] < peak_time + window:
+        raise MeasureError(
+            f"record ends at {time[-1]:g} s, before the window closes at {peak_time + window:g} s"
+        )
+
+    # take the peak's side only
+    selected = (time >= peak_time + delay) & (time <= peak_time + window)
+    if not np.any(selected):
+        raise MeasureError("no samples in the tail span")
+    near = np.sign(peak) * (value[selected] - base)
+    largest = float(np.max(near))
+    if largest <= 0:
+        return 0.0
+    return 100 * largest / abs(peak)
+
+
 def inl(charges, peaks):
     """Return the largest fit residual in % of the fitted full scale."""
     charges = np.asarray(charges, dtype=float)

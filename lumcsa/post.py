@@ -73,7 +73,10 @@ def run_pulse(arguments, folder):
 def run_undershoot(arguments, folder):
     time, value = load_transient(folder, arguments.file, arguments.node)
     base, _, _ = find_pulse(time, value, arguments.start)
-    return [("undershoot", measure.undershoot(time, value, base, arguments.window))]
+    figures = [("undershoot", measure.undershoot(time, value, base, arguments.window))]
+    if arguments.tail_from is not None:
+        figures.append(("tail", measure.same_side_tail(time, value, base, arguments.tail_from, arguments.window)))
+    return figures
 
 
 def run_linearity(arguments, folder):
@@ -82,6 +85,11 @@ def run_linearity(arguments, folder):
     labels = [charge_label(charge) for charge in arguments.charges]
     if len(set(labels)) != len(labels):
         raise MeasureError(f"charges must be distinct, got {', '.join(labels)} pC")
+
+    fitted = arguments.inl_charges or arguments.charges
+    unknown = [charge_label(charge) for charge in fitted if charge_label(charge) not in labels]
+    if unknown:
+        raise MeasureError(f"INL charges {', '.join(unknown)} pC have no file")
 
     # measure each pulse
     peaks = []
@@ -96,7 +104,10 @@ def run_linearity(arguments, folder):
     if len({math.copysign(1, peak) for peak in peaks}) != 1:
         raise MeasureError(f"pulses of both polarities: {', '.join(f'{peak:.4g}' for peak in peaks)} V")
 
-    return [("inl", measure.inl(arguments.charges, peaks))] + figures
+    # fit the INL charges alone
+    chosen = [labels.index(charge_label(charge)) for charge in fitted]
+    inl = measure.inl([arguments.charges[index] for index in chosen], [peaks[index] for index in chosen])
+    return [("inl", inl)] + figures
 
 
 def run_noise(arguments, folder):
@@ -197,12 +208,14 @@ def build_parser():
     bench.add_argument("--node", required=True)
     bench.add_argument("--start", type=number, required=True, help="pulse start (s)")
     bench.add_argument("--window", type=positive, required=True, help="search span after the peak (s)")
+    bench.add_argument("--tail-from", type=positive, help="also print the same-side tail from this time after the peak (s)")
     bench.set_defaults(run=run_undershoot)
 
     # linearity
     bench = benches.add_parser("linearity", help="INL and gain of a set of pulses")
     bench.add_argument("--files", nargs="+", required=True)
     bench.add_argument("--charges", nargs="+", type=positive, required=True, help="charges in file order (C)")
+    bench.add_argument("--inl-charges", nargs="+", type=positive, help="charges of the INL fit (default: all)")
     bench.add_argument("--node", required=True)
     bench.add_argument("--start", type=number, required=True, help="pulse start (s)")
     bench.set_defaults(run=run_linearity)

@@ -239,6 +239,52 @@ def test_undershoot_short_record_raises():
         measure.undershoot(time, value, 1.3, 20e-6)
 
 
+# same-side tail
+def pulse_with_same_side_tail(time, base, amplitude, tails):
+    value = base + gaussian(time, START, GAUSSIAN_SIGMA, amplitude)
+    for centre, share in tails:
+        value += gaussian(time, centre, 0.5e-6, share / 100 * amplitude)
+    return value
+
+
+@pytest.mark.parametrize("base, amplitude", [(0.83, 0.5), (1.30, -1.0)])
+def test_tail_known(base, amplitude):
+    time = np.arange(0, 30e-6, 5e-9)
+    value = pulse_with_same_side_tail(time, base, amplitude, [(5e-6, 0.16)])
+    assert measure.same_side_tail(time, value, base, 1e-6, 20e-6) == pytest.approx(0.16, abs=1e-3)
+
+
+@pytest.mark.parametrize("amplitude", [0.5, -1.0])
+def test_tail_ignores_far_side(amplitude):
+    time = np.arange(0, 30e-6, 5e-9)
+    value = pulse_with_tail(time, 1.3, amplitude, [(5e-6, 0.5)])
+    assert measure.same_side_tail(time, value, 1.3, 1e-6, 20e-6) == 0.0
+    assert measure.undershoot(time, value, 1.3, 20e-6) == pytest.approx(0.5, abs=1e-3)
+
+
+@pytest.mark.parametrize("amplitude", [0.5, -1.0])
+@pytest.mark.parametrize("tails", [[(4e-6, 0.1), (9e-6, 0.3)], [(4e-6, 0.3), (9e-6, 0.1)]])
+def test_tail_picks_largest_either_order(amplitude, tails):
+    time = np.arange(0, 30e-6, 5e-9)
+    value = pulse_with_same_side_tail(time, 1.3, amplitude, tails)
+    assert measure.same_side_tail(time, value, 1.3, 1e-6, 20e-6) == pytest.approx(0.3, abs=1e-3)
+
+
+def test_tail_ignores_pulse_and_after_window():
+    # the pulse itself, 1 us after its peak, is still 2 % high; a bump 25 us after the peak is out
+    time = np.arange(0, 40e-6, 5e-9)
+    value = pulse_with_same_side_tail(time, 1.3, -1.0, [(2.2e-6, 2.0), (6e-6, 0.2), (28e-6, 0.9)])
+    assert measure.same_side_tail(time, value, 1.3, 2.5e-6, 20e-6) == pytest.approx(0.2, abs=1e-3)
+
+
+@pytest.mark.parametrize("delay, window, stop", [(1e-6, 20e-6, 10e-6), (0, 20e-6, 30e-6), (25e-6, 20e-6, 30e-6)])
+def test_tail_bad_span_raises(delay, window, stop):
+    time = np.arange(0, stop, 5e-9)
+    value = pulse_with_same_side_tail(time, 1.3, -1.0, [(5e-6, 0.2)])
+    with pytest.raises(MeasureError):
+        measure.same_side_tail(time, value, 1.3, delay, window)
+
+
 # linearity
 CHARGES = np.array([0.25e-12, 0.5e-12, 1e-12, 1.5e-12, 2e-12])
 
@@ -390,6 +436,15 @@ def test_cli_undershoot(tmp_path):
     assert values["undershoot"] == pytest.approx(0.5, abs=2e-3)
 
 
+def test_cli_undershoot_with_tail(tmp_path):
+    write_pulse(tmp_path / "undershoot.dat", -1.0, stop=30e-6, tails=[(5e-6, 0.5), (9e-6, -0.2)])
+    arguments = ["undershoot", "--file", "undershoot.dat", "--node", "v(out)", "--start", "1e-6", "--window", "20e-6"]
+    values = figures(post(arguments + ["--tail-from", "1e-6"], tmp_path))
+    assert set(values) == {"undershoot", "tail"}
+    assert values["undershoot"] == pytest.approx(0.5, abs=2e-3)
+    assert values["tail"] == pytest.approx(0.2, abs=2e-3)
+
+
 def test_cli_linearity(tmp_path):
     labels = ["0p25", "0p5", "1", "1p5", "2"]
     outputs = 0.5e12 * CHARGES
@@ -403,6 +458,36 @@ def test_cli_linearity(tmp_path):
     assert values["inl"] == pytest.approx(expected_inl(CHARGES, outputs, moves), rel=1e-3)
     assert values["gain_1"] == pytest.approx(0.502, rel=1e-4)
     assert values["gain_0p25"] == pytest.approx(0.5, rel=1e-4)
+
+
+def test_cli_linearity_fits_inl_charges_alone(tmp_path):
+    # a small pulse at half gain prints its gain but stays out of the INL fit
+    labels = ["0p1", "0p25", "0p5", "1", "1p5", "2"]
+    charges = np.concatenate(([0.1e-12], CHARGES))
+    moves = np.array([0, 0, 0, 0.002, 0, 0])
+    outputs = 0.5e12 * charges * np.array([0.5, 1, 1, 1, 1, 1]) + moves
+    for label, output in zip(labels, outputs):
+        write_pulse(tmp_path / f"lin_{label}.dat", -output)
+    arguments = ["linearity", "--files", *[f"lin_{label}.dat" for label in labels]]
+    arguments += ["--charges", *[f"{charge:g}" for charge in charges], "--node", "v(out)", "--start", "1e-6"]
+    values = figures(post(arguments + ["--inl-charges", *[f"{charge:g}" for charge in CHARGES]], tmp_path))
+    assert set(values) == {"inl"} | {f"gain_{label}" for label in labels}
+    assert values["inl"] == pytest.approx(expected_inl(CHARGES, 0.5e12 * CHARGES, moves[1:]), rel=1e-3)
+    assert values["gain_0p1"] == pytest.approx(0.25, rel=1e-3)
+
+    # the same set fitted whole reads the small pulse
+    values = figures(post(arguments, tmp_path))
+    assert values["inl"] > 1.5 * expected_inl(CHARGES, 0.5e12 * CHARGES, moves[1:])
+
+
+def test_cli_linearity_unknown_inl_charge_fails(tmp_path):
+    labels = ["0p25", "0p5", "1"]
+    for label, output in zip(labels, [-0.125, -0.25, -0.5]):
+        write_pulse(tmp_path / f"lin_{label}.dat", output)
+    arguments = ["linearity", "--files", *[f"lin_{label}.dat" for label in labels]]
+    arguments += ["--charges", "0.25e-12", "0.5e-12", "1e-12", "--inl-charges", "0.25e-12", "2e-12", "--node", "v(out)", "--start", "1e-6"]
+    result = post(arguments, tmp_path)
+    assert result.returncode != 0 and result.stdout == ""
 
 
 def test_cli_noise(tmp_path):
