@@ -12,7 +12,7 @@ RUNS := build/signoff/lumcsa.sim
 ROWLESS := drive buffer_sweep buffer_step shaper_block
 STUDIES := overload enc_cdet power_blocks
 
-.PHONY: all setup netlist layout model pulse bench trim ranges fine_linearity $(ROWLESS) $(STUDIES) mosratio_check test plots clean
+.PHONY: all setup netlist layout model pulse bench trim ranges optable fine_linearity $(ROWLESS) $(STUDIES) mosratio_check test plots clean
 
 all: netlist layout model
 
@@ -65,6 +65,10 @@ trim: setup netlist layout model
 ranges: setup netlist layout model
 	$(PYTHON) -m lumcsa.ranges
 
+# idle of every output stage and its floating devices: every corner, every code at tt and ss_lowrc, VPRE 1.1 to 1.5 V
+optable: setup netlist layout model
+	$(PYTHON) -m lumcsa.optable
+
 # benches that no row reads, at every corner
 $(ROWLESS): setup netlist layout model
 	for corner in tt ss_cold ff_hot; do signoff sim $(CONFIG) $@ --corner $$corner || exit 1; done
@@ -77,9 +81,9 @@ $(STUDIES): setup netlist layout model
 fine_linearity: setup netlist layout model
 	signoff sim $(CONFIG) fine_linearity --corner tt,ss_cold,ff_hot,ss_lowrc,ff_lowvdd,ff_highrc
 
-# MOS resistor ratio on the extracted core, as drawn and with M2 at four units (reads 1.25)
+# MOS resistor ratio on the extracted core at tt and the fast corners, as drawn, and at tt with M2 at four units (reads 1.25)
 mosratio_check: setup netlist layout model
-	signoff sim $(CONFIG) mosratio --corner tt --samples 0
+	signoff sim $(CONFIG) mosratio --corner tt,ff_hot,ff_lowvdd,ff_highrc --samples 0
 	rm -rf build/m2_four && mkdir -p build/m2_four
 	git ls-files | tar -cf - -T - | tar -xf - -C build/m2_four
 	cd build/m2_four && patch -s -p1 < signoff/faults/m2_four_units.patch && $(MAKE) --no-print-directory netlist layout \
