@@ -17,8 +17,8 @@ Rstep STEP INJ 50
 Cinj INJ IN 1p
 
 * core loaded by the first low-pass stage, biased as in the channel
-Xbias IBIAS VREF VREFB IBCSA IBOTA1 IBOTA2 IBBUF VDD 0 bias
-Xcsa IN P VFB VDD 0 IBCSA csa_core
+Xbias IBIAS VREF VREFB IBCSA IBOTA1 IBOTA2 IBBUF VDD 0 VR bias
+Xcsa IN P VFB VDD 0 IBCSA VR csa_core
 Xsh1 P S1 VREF VDD 0 IBOTA1 shaper1
 Rload2 VREFB 0 1meg
 

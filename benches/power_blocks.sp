@@ -32,8 +32,8 @@ Vsup_buffer VDD VDD_BUFFER 0
 Ibias VDD_BIAS IBIAS {ibias}
 
 * the channel's blocks, wired as in lumcsa.spice
-Xbias IBIAS VREF VREFB IBCSA IBOTA1 IBOTA2 IBBUF VDD_BIAS 0 bias
-Xcsa IN P VFB VDD_PREAMP 0 IBCSA csa_core
+Xbias IBIAS VREF VREFB IBCSA IBOTA1 IBOTA2 IBBUF VDD_BIAS 0 VR bias
+Xcsa IN P VFB VDD_PREAMP 0 IBCSA VR csa_core
 Xsh1 P S1 VREF VDD_SHAPER1 0 IBOTA1 shaper1
 Xsh2 S1 S2 VPRE VREFB TRIM0 TRIM1 VDD_SHAPER2 0 IBOTA2 shaper2
 Xbuf S2 OUT VDD_BUFFER 0 IBBUF buffer

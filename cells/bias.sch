@@ -6,7 +6,7 @@ S {}
 E {}
 T {Reference} -40 -140 0 0 0.35 0.35 {}
 T {Block currents} 480 -140 0 0 0.35 0.35 {}
-T {VREF replica and filter} 1000 -140 0 0 0.35 0.35 {}
+T {VREF filter} 1000 -140 0 0 0.35 0.35 {}
 T {VREFB copy} 1520 -140 0 0 0.35 0.35 {}
 T {} 2040 -140 0 0 0.35 0.35 {}
 T {Wire loads} 2560 -140 0 0 0.35 0.35 {}
@@ -82,29 +82,11 @@ C {devices/lab_pin.sym} 500 480 0 0 {name=l31 sig_type=std_logic lab=PBF}
 C {devices/lab_pin.sym} 540 510 0 1 {name=l32 sig_type=std_logic lab=IBBUF}
 C {devices/lab_pin.sym} 540 480 0 1 {name=l33 sig_type=std_logic lab=VDD}
 T {5 uA to the buffer} 580 430 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1040 0 0 0 {name=Mrep W=18 L=0.5 nf=2 mult=1 model=pfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1060 -30 0 1 {name=l34 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1020 0 0 0 {name=l35 sig_type=std_logic lab=VRR}
-C {devices/lab_pin.sym} 1060 30 0 1 {name=l36 sig_type=std_logic lab=VRR}
-C {devices/lab_pin.sym} 1060 0 0 1 {name=l37 sig_type=std_logic lab=VDD}
-T {replica, the input device density of 0.155 uA/um in 9 um fingers} 1100 -50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1040 160 0 0 {name=Mn2 W=1.25 L=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1060 130 0 1 {name=l38 sig_type=std_logic lab=VRR}
-C {devices/lab_pin.sym} 1020 160 0 0 {name=l39 sig_type=std_logic lab=IBIAS}
-C {devices/lab_pin.sym} 1060 190 0 1 {name=l40 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1060 160 0 1 {name=l41 sig_type=std_logic lab=VSS}
-T {2.8 uA replica current} 1100 110 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1040 320 0 0 {name=Rf W=0.35 L=1075 mult=1 model=res_high_po spiceprefix=X}
-C {devices/lab_pin.sym} 1040 290 0 1 {name=l42 sig_type=std_logic lab=VRR}
+C {devices/lab_pin.sym} 1040 290 0 1 {name=l42 sig_type=std_logic lab=VR}
 C {devices/lab_pin.sym} 1040 350 0 1 {name=l43 sig_type=std_logic lab=VREF}
 C {devices/lab_pin.sym} 1020 320 0 0 {name=l44 sig_type=std_logic lab=VSS}
-T {1 MOhm filter} 1100 270 0 0 0.2 0.2 {}
+T {1 MOhm filter from the replica in csa_core} 1100 270 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1040 480 0 0 {name=Cf W=112 L=112 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 1040 450 0 1 {name=l45 sig_type=std_logic lab=VREF}
 C {devices/lab_pin.sym} 1040 510 0 1 {name=l46 sig_type=std_logic lab=VDD}
@@ -209,6 +191,10 @@ C {devices/capa.sym} 2600 320 0 0 {name=Cbzb value=120f}
 C {devices/lab_pin.sym} 2600 290 0 1 {name=l86 sig_type=std_logic lab=CZB}
 C {devices/lab_pin.sym} 2600 350 0 1 {name=l87 sig_type=std_logic lab=VSS}
 T {bottom plate of Ccb} 2660 270 0 0 0.2 0.2 {}
+C {devices/capa.sym} 2600 480 0 0 {name=Cwvr value=100f}
+C {devices/lab_pin.sym} 2600 450 0 1 {name=l88 sig_type=std_logic lab=VR}
+C {devices/lab_pin.sym} 2600 510 0 1 {name=l89 sig_type=std_logic lab=VSS}
+T {wire, VR from the core} 2660 430 0 0 0.2 0.2 {}
 C {devices/ipin.sym} -300 0 0 0 {name=p1 lab=IBIAS}
 C {devices/opin.sym} -300 40 0 0 {name=p2 lab=VREF}
 C {devices/iopin.sym} -300 80 0 0 {name=p3 lab=VREFB}
@@ -218,3 +204,4 @@ C {devices/opin.sym} -300 200 0 0 {name=p6 lab=IBOTA2}
 C {devices/opin.sym} -300 240 0 0 {name=p7 lab=IBBUF}
 C {devices/iopin.sym} -300 280 0 0 {name=p8 lab=VDD}
 C {devices/iopin.sym} -300 320 0 0 {name=p9 lab=VSS}
+C {devices/ipin.sym} -300 360 0 0 {name=p10 lab=VR}

@@ -38,5 +38,8 @@ T {VDD} 75 74 0 1 0.2 0.2 {}
 L 4 100 120 80 120 {}
 B 5 97.5 117.5 102.5 122.5 {name=VSS dir=inout}
 T {VSS} 75 114 0 1 0.2 0.2 {}
+L 4 -100 -120 -80 -120 {}
+B 5 -102.5 -122.5 -97.5 -117.5 {name=VR dir=in}
+T {VR} -75 -126 0 0 0.2 0.2 {}
 T {@symname} -40 185 0 0 0.3 0.3 {}
 T {@name} -80 -205 0 0 0.2 0.2 {}

@@ -28,7 +28,7 @@ C {devices/lab_pin.sym} -20 320 0 0 {name=l9 sig_type=std_logic lab=NB}
 C {devices/lab_pin.sym} 20 350 0 1 {name=l10 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 20 320 0 1 {name=l11 sig_type=std_logic lab=VSS}
 T {7 pF of gate: the sink copies its diode 30 times} 60 270 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 480 0 0 {name=Mn1 W=2 L=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 0 480 0 0 {name=Mn1 W=1 L=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -36,8 +36,8 @@ C {devices/lab_pin.sym} 20 450 0 1 {name=l12 sig_type=std_logic lab=PB}
 C {devices/lab_pin.sym} -20 480 0 0 {name=l13 sig_type=std_logic lab=IB}
 C {devices/lab_pin.sym} 20 510 0 1 {name=l14 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 20 480 0 1 {name=l15 sig_type=std_logic lab=VSS}
-T {5 uA into the PMOS reference} 60 430 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 640 0 0 {name=Mpr W=4 L=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+T {2.2 uA into the PMOS reference, half of Mib} 60 430 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 640 0 0 {name=Mpr W=10 L=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -45,7 +45,7 @@ C {devices/lab_pin.sym} 20 610 0 1 {name=l16 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} -20 640 0 0 {name=l17 sig_type=std_logic lab=PB}
 C {devices/lab_pin.sym} 20 670 0 1 {name=l18 sig_type=std_logic lab=PB}
 C {devices/lab_pin.sym} 20 640 0 1 {name=l19 sig_type=std_logic lab=VDD}
-T {PMOS reference diode} 60 590 0 0 0.2 0.2 {}
+T {PMOS reference diode, one Mpx finger; wide so that Mn1 keeps 0.16 V at ss_cold} 60 590 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 800 0 0 {name=Mcpb W=20 L=20 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -55,7 +55,7 @@ C {devices/lab_pin.sym} -20 800 0 0 {name=l21 sig_type=std_logic lab=PB}
 C {devices/lab_pin.sym} 20 830 0 1 {name=l22 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 20 800 0 1 {name=l23 sig_type=std_logic lab=VDD}
 T {bypass, pull-up gate} 60 750 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 960 0 0 {name=Mpr2 W=4 L=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 0 960 0 0 {name=Mpr2 W=10 L=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -63,21 +63,16 @@ C {devices/lab_pin.sym} 20 930 0 1 {name=l24 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} -20 960 0 0 {name=l25 sig_type=std_logic lab=PB}
 C {devices/lab_pin.sym} 20 990 0 1 {name=l26 sig_type=std_logic lab=VCN}
 C {devices/lab_pin.sym} 20 960 0 1 {name=l27 sig_type=std_logic lab=VDD}
-T {5 uA into the cascode bias} 60 910 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1120 0 0 {name=Mcb W=5 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+T {2.2 uA into the cascode bias} 60 910 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1120 0 0 {name=Mcb W=0.42 L=10 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 20 1090 0 1 {name=l28 sig_type=std_logic lab=VCN}
 C {devices/lab_pin.sym} -20 1120 0 0 {name=l29 sig_type=std_logic lab=VCN}
-C {devices/lab_pin.sym} 20 1150 0 1 {name=l30 sig_type=std_logic lab=CR}
+C {devices/lab_pin.sym} 20 1150 0 1 {name=l30 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 20 1120 0 1 {name=l31 sig_type=std_logic lab=VSS}
-T {half the cascode at the fold node level, so the Vgs match} 60 1070 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 0 1280 0 0 {name=Rcb W=0.35 L=116.5 mult=1 model=res_high_po spiceprefix=X}
-C {devices/lab_pin.sym} 0 1250 0 1 {name=l32 sig_type=std_logic lab=CR}
-C {devices/lab_pin.sym} 0 1310 0 1 {name=l33 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} -20 1280 0 0 {name=l34 sig_type=std_logic lab=VSS}
-T {108 kOhm puts the fold node near 0.53 V} 60 1230 0 0 0.2 0.2 {}
+T {cascode gate diode, long as the sink at 2.4 times its current density: F follows the sink's Vdsat 0.16 V above it} 60 1070 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 1440 0 0 {name=Mccn W=20 L=20 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -115,7 +110,7 @@ C {devices/lab_pin.sym} 580 320 0 0 {name=l48 sig_type=std_logic lab=VCN}
 C {devices/lab_pin.sym} 620 350 0 1 {name=l49 sig_type=std_logic lab=F}
 C {devices/lab_pin.sym} 620 320 0 1 {name=l50 sig_type=std_logic lab=VSS}
 T {cascode, 10 uA idle, the whole input current on a pulse} 660 270 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 480 0 0 {name=Mpd W=4 L=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 480 0 0 {name=Mpd W=8 L=2 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -123,8 +118,8 @@ C {devices/lab_pin.sym} 620 450 0 1 {name=l51 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 580 480 0 0 {name=l52 sig_type=std_logic lab=G}
 C {devices/lab_pin.sym} 620 510 0 1 {name=l53 sig_type=std_logic lab=G}
 C {devices/lab_pin.sym} 620 480 0 1 {name=l54 sig_type=std_logic lab=VDD}
-T {load diode; lvt leaves the cascode 0.18 V at ss_cold} 660 430 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 640 0 0 {name=Mp W=4 L=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+T {load diode, two 4 um fingers; lvt and wide leave the cascode 0.22 V at ss_cold} 660 430 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 640 0 0 {name=Mp W=8 L=2 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -152,7 +147,7 @@ C {devices/lab_pin.sym} 1180 0 0 0 {name=l64 sig_type=std_logic lab=D}
 C {devices/lab_pin.sym} 1220 30 0 1 {name=l65 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1220 0 0 1 {name=l66 sig_type=std_logic lab=VSS}
 T {X sink, 22 uA idle; X reaches 0.18 V at 2 pC with low cap} 1260 -50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 160 0 0 {name=Mpx W=20 L=4 nf=2 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 1200 160 0 0 {name=Mpx W=100 L=4 nf=10 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -160,7 +155,7 @@ C {devices/lab_pin.sym} 1220 130 0 1 {name=l67 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1180 160 0 0 {name=l68 sig_type=std_logic lab=PB}
 C {devices/lab_pin.sym} 1220 190 0 1 {name=l69 sig_type=std_logic lab=X}
 C {devices/lab_pin.sym} 1220 160 0 1 {name=l70 sig_type=std_logic lab=VDD}
-T {X pull-up, 22 uA} 1260 110 0 0 0.2 0.2 {}
+T {X pull-up, ten times Mpr: 22 uA idle} 1260 110 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 320 0 0 {name=Cca W=30 L=30 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 1200 290 0 1 {name=l71 sig_type=std_logic lab=D}
 C {devices/lab_pin.sym} 1200 350 0 1 {name=l72 sig_type=std_logic lab=CZ}
@@ -348,9 +343,65 @@ C {devices/lab_pin.sym} 3020 1410 0 1 {name=l170 sig_type=std_logic lab=N2e}
 C {devices/lab_pin.sym} 2980 1440 0 0 {name=l171 sig_type=std_logic lab=VFB}
 C {devices/lab_pin.sym} 3020 1470 0 1 {name=l172 sig_type=std_logic lab=P}
 C {devices/lab_pin.sym} 3020 1440 0 1 {name=l173 sig_type=std_logic lab=VSS}
+T {VREF replica} 3560 -140 0 0 0.35 0.35 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3560 0 0 0 {name=Mr W=32.76 L=0.5 nf=3 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 3580 -30 0 1 {name=lr1d sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 3540 0 0 0 {name=lr1g sig_type=std_logic lab=VR}
+C {devices/lab_pin.sym} 3580 30 0 1 {name=lr1s sig_type=std_logic lab=FR}
+C {devices/lab_pin.sym} 3580 0 0 1 {name=lr1b sig_type=std_logic lab=VDD}
+T {three input fingers, 10.92 um for the current density of Min; drain at the fold level} 3620 -50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3560 160 0 0 {name=Msra W=7 L=20 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 3580 130 0 1 {name=lr2d sig_type=std_logic lab=FR}
+C {devices/lab_pin.sym} 3540 160 0 0 {name=lr2g sig_type=std_logic lab=NB}
+C {devices/lab_pin.sym} 3580 190 0 1 {name=lr2s sig_type=std_logic lab=SR}
+C {devices/lab_pin.sym} 3580 160 0 1 {name=lr2b sig_type=std_logic lab=VSS}
+T {sink, 5.2 uA: Mf over 31.7 on the fold sink's own gate} 3620 110 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3560 320 0 0 {name=Msrb W=15 L=20 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 3580 290 0 1 {name=lr3d sig_type=std_logic lab=SR}
+C {devices/lab_pin.sym} 3540 320 0 0 {name=lr3g sig_type=std_logic lab=NB}
+C {devices/lab_pin.sym} 3580 350 0 1 {name=lr3s sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 3580 320 0 1 {name=lr3b sig_type=std_logic lab=VSS}
+T {the 7 and 15 um pair tracks Mf within 0.2 % over the corners} 3620 270 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3560 480 0 0 {name=Mcr W=0.42 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 3580 450 0 1 {name=lr4d sig_type=std_logic lab=VR}
+C {devices/lab_pin.sym} 3540 480 0 0 {name=lr4g sig_type=std_logic lab=VCN}
+C {devices/lab_pin.sym} 3580 510 0 1 {name=lr4s sig_type=std_logic lab=FR}
+C {devices/lab_pin.sym} 3580 480 0 1 {name=lr4b sig_type=std_logic lab=VSS}
+T {cascode on VCN, holds FR at F} 3620 430 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3560 640 0 0 {name=Mur W=0.42 L=6 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 3580 610 0 1 {name=lr5d sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 3540 640 0 0 {name=lr5g sig_type=std_logic lab=PB}
+C {devices/lab_pin.sym} 3580 670 0 1 {name=lr5s sig_type=std_logic lab=VR}
+C {devices/lab_pin.sym} 3580 640 0 1 {name=lr5b sig_type=std_logic lab=VDD}
+T {0.2 uA through the cascode; small so that its spread barely moves VR} 3620 590 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3560 800 0 0 {name=Mcvr W=20 L=10 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 3580 770 0 1 {name=lr6d sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 3540 800 0 0 {name=lr6g sig_type=std_logic lab=VR}
+C {devices/lab_pin.sym} 3580 830 0 1 {name=lr6s sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 3580 800 0 1 {name=lr6b sig_type=std_logic lab=VSS}
+T {1.7 pF at VR, damps the replica loop} 3620 750 0 0 0.2 0.2 {}
 C {devices/ipin.sym} -300 0 0 0 {name=p1 lab=IN}
 C {devices/iopin.sym} -300 40 0 0 {name=p2 lab=P}
 C {devices/ipin.sym} -300 80 0 0 {name=p3 lab=VFB}
 C {devices/iopin.sym} -300 120 0 0 {name=p4 lab=VDD}
 C {devices/iopin.sym} -300 160 0 0 {name=p5 lab=VSS}
 C {devices/ipin.sym} -300 200 0 0 {name=p6 lab=IB}
+C {devices/opin.sym} -300 240 0 0 {name=p7 lab=VR}

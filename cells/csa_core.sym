@@ -29,5 +29,8 @@ T {VSS} 75 14 0 1 0.2 0.2 {}
 L 4 -100 20 -80 20 {}
 B 5 -102.5 17.5 -97.5 22.5 {name=IB dir=in}
 T {IB} -75 14 0 0 0.2 0.2 {}
+L 4 100 60 80 60 {}
+B 5 97.5 57.5 102.5 62.5 {name=VR dir=out}
+T {VR} 75 54 0 1 0.2 0.2 {}
 T {@symname} -40 85 0 0 0.3 0.3 {}
 T {@name} -80 -105 0 0 0.2 0.2 {}

@@ -224,13 +224,12 @@ mos Mcnf nfet_01v8 20 20 2 {VSS NB VSS VSS}
 mos Mccn nfet_01v8 20 20 1 {VSS VCN VSS VSS}
 mos Mcpb pfet_01v8 20 20 1 {VDD PB VDD VDD}
 resistor Rnf res_high_po_0p35 0.35 22.5 24 NB IB
-resistor Rcb res_high_po_0p35 0.35 20 6 CR VSS
 mos Mib nfet_01v8 2 8 1 {IB IB VSS VSS}
-mos Mn1 nfet_01v8 2 8 1 {PB IB VSS VSS}
+mos Mn1 nfet_01v8 1 8 1 {PB IB VSS VSS}
 mos Mnb nfet_01v8 4 8 1 {D NB VSS VSS}
-mos Mpr pfet_01v8 4 4 1 {PB PB VDD VDD}
-mos Mpr2 pfet_01v8 4 4 1 {VCN PB VDD VDD}
-mos Mcb nfet_01v8 5 1 1 {VCN VCN CR VSS}
+mos Mpr pfet_01v8 10 4 1 {PB PB VDD VDD}
+mos Mpr2 pfet_01v8 10 4 1 {VCN PB VDD VDD}
+mos Mcb nfet_01v8 0.42 10 1 {VCN VCN VSS VSS}
 
 # Miller capacitor, two units stacked right of the lower rows
 set cc_x [expr {$array_right - 31.0}]
@@ -246,11 +245,21 @@ set cursor $origin
 mos Mf nfet_01v8 15 8 4 {F NB VSS VSS}
 mos Mc nfet_01v8 5 1 2 {G VCN F VSS}
 mos Min pfet_01v8 10 0.5 100 {VDD IN F VDD}
-mos Mpd pfet_01v8_lvt 4 2 1 {G G VDD VDD}
-mos Mp pfet_01v8_lvt 4 2 1 {D G VDD VDD}
+mos Mpd pfet_01v8_lvt 4 2 2 {G G VDD VDD}
+mos Mp pfet_01v8_lvt 4 2 2 {D G VDD VDD}
 mos Ms nfet_01v8 5 0.5 4 {X D VSS VSS}
-mos Mpx pfet_01v8 10 4 2 {X PB VDD VDD}
 resistor Rz res_high_po_1p41 1.41 14.1 1 CZ X
+channel
+
+# X pull-up and the VREF replica
+set cursor $origin
+mos Mpx pfet_01v8 10 4 10 {X PB VDD VDD}
+mos Mr pfet_01v8 10.92 0.5 3 {VDD VR FR VDD}
+mos Msra nfet_01v8 7 20 1 {FR NB SR VSS}
+mos Msrb nfet_01v8 15 20 1 {SR NB VSS VSS}
+mos Mcr nfet_01v8 0.42 1 1 {VR VCN FR VSS}
+mos Mur pfet_01v8 0.42 6 1 {VR PB VDD VDD}
+mos Mcvr nfet_01v8 20 10 1 {VSS VR VSS VSS}
 channel
 
 # resistor row under the array
@@ -387,7 +396,7 @@ rect metal5 [expr {$dx - 0.9}] [expr {$by2 - 4.9}] [expr {$dx + 0.9}] [expr {$ty
 stack $dx $ty
 
 # spines, then the tracks, with the ports labelled at their left ends
-set ports {VSS VDD IB IN P VFB}
+set ports {VSS VDD IB IN P VFB VR}
 set labelled {}
 set index 0
 foreach net $spines {
