@@ -4,13 +4,14 @@ lumcsa drive at 2 pC
 
 .control
 set num_threads=1
-save v(xdut.xcsa.x) i(vload)
+save v(xdut.xcsa.x) v(xdut.xcsa.f) i(vload)
 + @m.xdut.xsh1.xota.xmo1.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xsh1.xota.xmo2.msky130_fd_pr__nfet_01v8_lvt[id]
 + @m.xdut.xsh2.xota.xmo1.msky130_fd_pr__pfet_01v8[id] @m.xdut.xsh2.xota.xmo2.msky130_fd_pr__nfet_01v8_lvt[id]
 tran 0.5n 4u
 
-* lowest X; the core is extracted, so its device currents are not probed
+* lowest X and fold node; the core is extracted, so its device currents are not probed
 meas tran x_min min v(xdut.xcsa.x)
+meas tran f_min min v(xdut.xcsa.f)
 
 * output stage currents of OTA1 and OTA2, drain currents of their output devices
 let ota1_source = @m.xdut.xsh1.xota.xmo1.msky130_fd_pr__pfet_01v8_lvt[id]*1e6

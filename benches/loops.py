@@ -23,6 +23,7 @@ LOOPS = [
     ("shaper2", "ota_n", "xdut.xsh2.xota", "OUT", None),
     ("buffer", "buffer", "xdut.xbuf", "OUTI", ["XMPO", "XMNO"]),
     ("vrefb", "bias", "xdut.xbias", "VREFB", ["XMsk", "XMpu", "XRzb"]),
+    ("vref", "csa_core", "xdut.xcsa", "VR", {"gates": {"VCN", "PB"}, "ends": set()}),
 ]
 
 ROOT = Path(__file__).resolve().parent.parent

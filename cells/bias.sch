@@ -82,6 +82,15 @@ C {devices/lab_pin.sym} 500 480 0 0 {name=l31 sig_type=std_logic lab=PBF}
 C {devices/lab_pin.sym} 540 510 0 1 {name=l32 sig_type=std_logic lab=IBBUF}
 C {devices/lab_pin.sym} 540 480 0 1 {name=l33 sig_type=std_logic lab=VDD}
 T {5 uA to the buffer} 580 430 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1040 0 0 0 {name=Msu W=4 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1060 -30 0 1 {name=l34 sig_type=std_logic lab=VREF}
+C {devices/lab_pin.sym} 1020 0 0 0 {name=l35 sig_type=std_logic lab=IBCSA}
+C {devices/lab_pin.sym} 1060 30 0 1 {name=l36 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1060 0 0 1 {name=l37 sig_type=std_logic lab=VREF}
+T {start-up clamp: holds VREF near one PMOS threshold until the core's bias is up, then off by 0.8 V} 1100 -50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1040 320 0 0 {name=Rf W=0.35 L=1075 mult=1 model=res_high_po spiceprefix=X}
 C {devices/lab_pin.sym} 1040 290 0 1 {name=l42 sig_type=std_logic lab=VR}
 C {devices/lab_pin.sym} 1040 350 0 1 {name=l43 sig_type=std_logic lab=VREF}
