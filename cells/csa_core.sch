@@ -72,7 +72,7 @@ C {devices/lab_pin.sym} 20 1090 0 1 {name=l28 sig_type=std_logic lab=VCN}
 C {devices/lab_pin.sym} -20 1120 0 0 {name=l29 sig_type=std_logic lab=VCN}
 C {devices/lab_pin.sym} 20 1150 0 1 {name=l30 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 20 1120 0 1 {name=l31 sig_type=std_logic lab=VSS}
-T {cascode gate diode, long as the sink at 2.4 times its current density: F follows the sink's Vdsat 0.16 V above it} 60 1070 0 0 0.2 0.2 {}
+T {cascode gate diode, long like the sink and at 2.4 times its current density, so F follows the sink's Vdsat 0.16 V above it} 60 1070 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 1440 0 0 {name=Mccn W=20 L=20 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
