@@ -157,7 +157,7 @@ C {devices/lab_pin.sym} 1560 930 0 1 {name=lRLba sig_type=std_logic lab=SB}
 C {devices/lab_pin.sym} 1560 990 0 1 {name=lRLbb sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1540 960 0 0 {name=lRLbc sig_type=std_logic lab=VSS}
 T {as RLa} 1620 910 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2080 0 0 0 {name=Msk W=2 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 2080 0 0 0 {name=Msk W=3 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -165,7 +165,7 @@ C {devices/lab_pin.sym} 2100 -30 0 1 {name=l67 sig_type=std_logic lab=VREFB}
 C {devices/lab_pin.sym} 2060 0 0 0 {name=l68 sig_type=std_logic lab=O1}
 C {devices/lab_pin.sym} 2100 30 0 1 {name=l69 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 2100 0 0 1 {name=l70 sig_type=std_logic lab=VSS}
-T {sink for the pull-up current and the divider current of 0.6 uA; W/L = 1 lifts its gate so that Mlb stays saturated at ff_lowvdd and ff_highrc} 2140 -50 0 0 0.2 0.2 {}
+T {sink for the pull-up current and the divider current of 0.6 uA; W/L = 3 lifts its gate, so Mlb stays saturated at ff_lowvdd and ff_highrc} 2140 -50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2080 160 0 0 {name=Mpu W=10 L=8 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
