@@ -86,12 +86,12 @@ def preamp_deck(header, netlist, code):
              ".param qpc=1", *pin_levels(), "", *pins(), "",
              "* preamp with its pole-zero network and shaper1, loaded by shaper2",
              "Ibias VDD IB {ibias}",
-             "Xbias IB VREF VREFB IBCSA IBOTA1 IBOTA2 IBBUF VDD 0 bias",
+             "Xbias IB VREF VREFB IBCSA IBOTA1 IBOTA2 IBBUF VDD 0 VR bias",
              "Cdet IN 0 10p",
              "Vstep STEP 0 pwl(0 0 2u 0 2.005u {qpc}) ac 1",
              "Rstep STEP INJ 50",
              "Cinj INJ IN 1p",
-             "Xcsa IN P VFB VDD 0 IBCSA csa_core",
+             "Xcsa IN P VFB VDD 0 IBCSA VR csa_core",
              "Xsh1 P S1 VREF VDD 0 IBOTA1 shaper1",
              f"Xload2 S1 LOAD2 VPRE VREFB {trim0} {trim1} VDD 0 IBOTA2 shaper2",
              "Xloadbuf LOAD2 LOADOUT VDD 0 IBBUF buffer",
@@ -115,10 +115,15 @@ def preamp_deck(header, netlist, code):
     return "\n".join(lines + [""] + control(run_lines)) + "\n"
 
 
-def shaper2_deck(header, netlist, code, level):
+def replica_level(vsg):
+    # the core's V_in replica, which feeds the bias block's VREF filter, at the level the preamp block printed
+    return ["* V_in replica of the core", f"Vvr VR 0 {{vdd - {vsg:.6f}}}"]
+
+
+def shaper2_deck(header, netlist, code, level, vsg):
     lines = ["lumcsa model shaper2 block", f".include {header}", netlist.read_text(),
              f".include {ROOT}/spice/shaper2.spice",
-             *pin_levels(), "", *pins()]
+             *pin_levels(), "", *pins(), *replica_level(vsg)]
 
     # shaper2 at every code, each at the level of S1 and loaded by a buffer and the digitizer load
     for index in CODES:
@@ -126,7 +131,7 @@ def shaper2_deck(header, netlist, code, level):
         lines += ["", f"* code {index}",
                   f"Ibias{index} VDD IB{index} {{ibias}}",
                   f"Xbias{index} IB{index} VREF{index} VREFB{index} IBCSA{index} IBOTA1{index} "
-                  f"IBOTA2{index} IBBUF{index} VDD 0 bias",
+                  f"IBOTA2{index} IBBUF{index} VDD 0 VR bias",
                   f"Vdrive{index} DRIVE{index} 0 dc {level:.6f} ac 1",
                   f"Rdrive{index} DRIVE{index} IN2_{index} 50",
                   f"Xsh2_{index} IN2_{index} S2_{index} VPRE VREFB{index} {trim0} {trim1} VDD 0 IBOTA2{index} shaper2",
@@ -150,17 +155,17 @@ def shaper2_deck(header, netlist, code, level):
     return "\n".join(lines + [""] + control(run_lines)) + "\n"
 
 
-def back_end_deck(header, netlist, code, time, s1):
+def back_end_deck(header, netlist, code, time, s1, vsg):
     # drive shaper2 with the S1 that the preamp block made at 1 pC; the recorded node voltage
     # already carries OTA1's own output impedance, so the source has none of its own
     trim0, trim1 = trim_pins(code)
     points = [f"+ {at:.6e} {level:.6e}" for at, level in zip(time, s1)]
     lines = ["lumcsa model back-end run", f".include {header}", netlist.read_text(),
              f".include {ROOT}/spice/shaper2.spice",
-             *pin_levels(), "", *pins(), "",
+             *pin_levels(), "", *pins(), *replica_level(vsg), "",
              "* shaper2 at the code, loaded by the buffer and the digitizer load",
              "Ibias VDD IB {ibias}",
-             "Xbias IB VREF VREFB IBCSA IBOTA1 IBOTA2 IBBUF VDD 0 bias",
+             "Xbias IB VREF VREFB IBCSA IBOTA1 IBOTA2 IBBUF VDD 0 VR bias",
              "Vdrive S1 0 pwl(", *points, "+ )",
              f"Xsh2 S1 S2 VPRE VREFB {trim0} {trim1} VDD 0 IBOTA2 shaper2",
              "Xbuf S2 OUT VDD 0 IBBUF buffer",
@@ -198,7 +203,7 @@ def fit_blocks(folder, header, netlist, code):
     output = run(folder, "preamp.sp", preamp_deck(header, netlist, code))
     params = {"vin_level": printed(output, "s1level"), "vsg": printed(output, "vsg")}
     log(f"shaper2 block at every code, driven at the S1 level of {params['vin_level']:.4f} V")
-    output = run(folder, "shaper2.sp", shaper2_deck(header, netlist, code, params["vin_level"]))
+    output = run(folder, "shaper2.sp", shaper2_deck(header, netlist, code, params["vin_level"], params["vsg"]))
     params["vbase"] = printed(output, "level")
     data = measure.read_wrdata(folder / "preamp_ac.dat")
     data.update(measure.read_wrdata(folder / "shaper2_ac.dat"))
@@ -263,7 +268,8 @@ def fit_blocks(folder, header, netlist, code):
     table = post.load(folder, "preamp_medium.dat", "time", ["s1"])
     grid = np.concatenate([[0.0], np.arange(SPAN[0], SPAN[1], GRID), [SPAN[1] + 1e-6]])
     log("back-end run: shaper2 and the buffer driven by the S1 of the 1 pC run")
-    run(folder, "back_end.sp", back_end_deck(header, netlist, code, grid, np.interp(grid, table["time"], table["s1"])))
+    run(folder, "back_end.sp", back_end_deck(header, netlist, code, grid, np.interp(grid, table["time"], table["s1"]),
+                                            params["vsg"]))
     time, wave = even(folder, "back_end.dat", ["s1", "s2", "out"], SPAN)
     gain = gains[code]
     values, errors["shaper2"] = fit.fit_waveform(fit.shaper2_system, time, wave["s1"], wave["s2"],

@@ -349,3 +349,32 @@ fell from 58.0 to 57.1 deg. On block decks, MA8 at MO1/4 gave back the margin bu
 at tt by about 1.5 uW, and MA1 and MA2 at 3.75 uA brought the undershoot back to about 0.09 % but cost
 2 deg of margin, so neither was kept. The crossing is
 now a corner of the sign-off (ff_highrc) at code 2.
+
+Core bias and the V_in replica
+------------------------------
+
+The core's PMOS reference Mpr (4/4 um at 5 uA) needed 1.40 V of gate drive, which left its NMOS feed
+Mn1 in triode at 1.71 V and let the X pull-up fall from 22.4 to 20.2 uA. The cascode gate came from
+108 kOhm of poly, so the fold node F sat only 69 mV above Mf's saturation at ss_lowrc and fell to
+0.12 V on a 2 pC pulse. Mpr is now one 10/4 um finger of the X pull-up Mpx at 2.2 uA, and the cascode
+gate comes from Mcb, one 0.42/10 um diode as long as the fold sink at 2.4 times its current density,
+so F follows Mf's own saturation voltage. Mf keeps 0.15 to 0.17 V of Vds - Vdsat at every corner
+(0.07 to 0.29 V before), and the lowest F at 2 pC is 0.21 V at ss_lowrc (drive bench). Removing the
+poly resistor from the schematic first dropped the bypass device Mccn as well, which LVS caught as an
+unmatched VCN net.
+
+VREF came from a PMOS diode at the input device's current density, which sat 4.2 to 4.4 mV from V_in
+at ff_hot and ff_lowvdd, because the diode's drain sits 0.4 V higher than the input device's and its
+current was a copy of IBIAS rather than of the input device's. The replica Mr now lives in the core.
+Its drain is held at the fold level by a cascode on the core's own cascode gate, and its sink is a
+7/20 over 15/20 um pair on the fold sink's gate NB, in Mf's own model bin. A 2 um copy tracked the
+15 um fold fingers only within 3.7 % because of the kit's width term on the threshold, which alone
+moves VREF by 2 mV. The first replica took 0.55 uA of cascode current from PB, whose spread put VR
+3 to 4.5 mV off. At 0.2 uA VREF - V_in reads -0.10 to +0.07 mV at the six corners (pulse bench).
+
+The replica only works once the core's bias is up, about 70 us after the supply ramp, so VREF's
+50 us filter started its approach from VDD and the start-up at ff_highrc missed 500 us. A PMOS clamp
+in the bias block (Msu, gated from IBCSA) holds VREF near one threshold below VDD until the core's
+bias comes up, and the start-up reads 363 us at ff_highrc and 416 us at ss_cold. The VREFB copy
+amplifier's sink Msk is now 3/1 um, so the mirror load keeps saturation at the fast corners. At
+W/L = 1 its margin fell to 46 deg at ff_hot, and at 0.42/2 um to 24 deg.
