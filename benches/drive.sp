@@ -6,7 +6,7 @@ lumcsa drive at 2 pC
 set num_threads=1
 save v(xdut.xcsa.x) i(vload)
 + @m.xdut.xsh1.xota.xmo1.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xsh1.xota.xmo2.msky130_fd_pr__nfet_01v8_lvt[id]
-+ @m.xdut.xsh2.xota.xmo1.msky130_fd_pr__pfet_01v8[id] @m.xdut.xsh2.xota.xmo2.msky130_fd_pr__nfet_01v8_lvt[id]
++ @m.xdut.xsh2.xota.xmo1.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xsh2.xota.xmo2.msky130_fd_pr__nfet_01v8_lvt[id]
 tran 0.5n 4u
 
 * lowest X; the core is extracted, so its device currents are not probed
@@ -15,7 +15,7 @@ meas tran x_min min v(xdut.xcsa.x)
 * output stage currents of OTA1 and OTA2, drain currents of their output devices
 let ota1_source = @m.xdut.xsh1.xota.xmo1.msky130_fd_pr__pfet_01v8_lvt[id]*1e6
 let ota1_sink = @m.xdut.xsh1.xota.xmo2.msky130_fd_pr__nfet_01v8_lvt[id]*1e6
-let ota2_source = @m.xdut.xsh2.xota.xmo1.msky130_fd_pr__pfet_01v8[id]*1e6
+let ota2_source = @m.xdut.xsh2.xota.xmo1.msky130_fd_pr__pfet_01v8_lvt[id]*1e6
 let ota2_sink = @m.xdut.xsh2.xota.xmo2.msky130_fd_pr__nfet_01v8_lvt[id]*1e6
 meas tran ota1_source_ua max ota1_source
 meas tran ota1_sink_ua max ota1_sink

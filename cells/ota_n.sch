@@ -26,7 +26,7 @@ C {sky130_fd_pr/nfet_01v8_lvt.sym} 840 200 0 0 {name=M2 W=160 L=1 nf=16 mult=1 m
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 860 170 0 1 {name=l9 sig_type=std_logic lab=GP}
+C {devices/lab_pin.sym} 860 170 0 1 {name=l9 sig_type=std_logic lab=G1}
 C {devices/lab_pin.sym} 820 200 0 0 {name=l10 sig_type=std_logic lab=INP}
 C {devices/lab_pin.sym} 860 230 0 1 {name=l11 sig_type=std_logic lab=TAIL}
 C {devices/lab_pin.sym} 860 200 0 1 {name=l12 sig_type=std_logic lab=VSS}
@@ -44,7 +44,7 @@ C {sky130_fd_pr/pfet_01v8_lvt.sym} 1680 200 0 0 {name=M4 W=40 L=1 nf=4 mult=1 mo
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1700 230 0 1 {name=l17 sig_type=std_logic lab=GP}
+C {devices/lab_pin.sym} 1700 230 0 1 {name=l17 sig_type=std_logic lab=G1}
 C {devices/lab_pin.sym} 1660 200 0 0 {name=l18 sig_type=std_logic lab=D1}
 C {devices/lab_pin.sym} 1700 170 0 1 {name=l19 sig_type=std_logic lab=S4}
 C {devices/lab_pin.sym} 1700 200 0 1 {name=l20 sig_type=std_logic lab=VDD}
@@ -58,7 +58,7 @@ C {devices/lab_pin.sym} 2080 200 0 0 {name=l22 sig_type=std_logic lab=IB}
 C {devices/lab_pin.sym} 2120 230 0 1 {name=l23 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 2120 200 0 1 {name=l24 sig_type=std_logic lab=VSS}
 T {IB diode, 5 uA, long for mirror accuracy} 2140 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 460 0 0 {name=MB1 W=6.4 L=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 0 460 0 0 {name=MB1 W=12.8 L=16 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -67,7 +67,7 @@ C {devices/lab_pin.sym} -20 460 0 0 {name=l26 sig_type=std_logic lab=IB}
 C {devices/lab_pin.sym} 20 490 0 1 {name=l27 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 20 460 0 1 {name=l28 sig_type=std_logic lab=VSS}
 T {half of IB, 2.5 uA, feeds the PMOS reference; long for low 1/f noise} 40 500 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 420 460 0 0 {name=MB2 W=4 L=8 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 420 460 0 0 {name=MB2 W=16 L=8 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -75,8 +75,8 @@ C {devices/lab_pin.sym} 440 490 0 1 {name=l29 sig_type=std_logic lab=VBP}
 C {devices/lab_pin.sym} 400 460 0 0 {name=l30 sig_type=std_logic lab=VBP}
 C {devices/lab_pin.sym} 440 430 0 1 {name=l31 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 440 460 0 1 {name=l32 sig_type=std_logic lab=VDD}
-T {PMOS reference diode at 2.5 uA, long and narrow for low gm} 460 500 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 840 460 0 0 {name=MA1 W=4 L=8 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+T {PMOS reference diode at 2 uA, long for low 1/f noise; W/L = 2 keeps MA1 and MA5 near 0.2 V of saturation voltage} 460 500 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 840 460 0 0 {name=MA1 W=16 L=8 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -85,7 +85,7 @@ C {devices/lab_pin.sym} 820 460 0 0 {name=l34 sig_type=std_logic lab=VBP}
 C {devices/lab_pin.sym} 860 430 0 1 {name=l35 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 860 460 0 1 {name=l36 sig_type=std_logic lab=VDD}
 T {2.5 uA into GP, long for low noise; with less, GN stalls after 2 pC and both outputs conduct} 880 500 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1260 460 0 0 {name=MA2 W=6.4 L=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 1260 460 0 0 {name=MA2 W=12.8 L=16 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -94,7 +94,7 @@ C {devices/lab_pin.sym} 1240 460 0 0 {name=l38 sig_type=std_logic lab=IB}
 C {devices/lab_pin.sym} 1280 490 0 1 {name=l39 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1280 460 0 1 {name=l40 sig_type=std_logic lab=VSS}
 T {2.5 uA out of GN, matches MA1, long for the same reason} 1300 500 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1680 460 0 0 {name=MA3 W=2 L=0.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1680 460 0 0 {name=MA3 W=6 L=1 nf=3 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -102,17 +102,17 @@ C {devices/lab_pin.sym} 1700 430 0 1 {name=l41 sig_type=std_logic lab=GP}
 C {devices/lab_pin.sym} 1660 460 0 0 {name=l42 sig_type=std_logic lab=VABN}
 C {devices/lab_pin.sym} 1700 490 0 1 {name=l43 sig_type=std_logic lab=GN}
 C {devices/lab_pin.sym} 1700 460 0 1 {name=l44 sig_type=std_logic lab=VSS}
-T {floating NMOS, half of the 2.5 uA class-AB current} 1720 500 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2100 460 0 0 {name=MA4 W=4 L=0.5 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+T {floating NMOS, 1.25 uA; 0.75 x MA6: idle 8 x 0.75 x 1.25 = 7.5 uA} 1720 500 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2100 460 0 0 {name=MA4 W=6 L=1 nf=3 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 2120 490 0 1 {name=l45 sig_type=std_logic lab=GN}
 C {devices/lab_pin.sym} 2080 460 0 0 {name=l46 sig_type=std_logic lab=VABP}
 C {devices/lab_pin.sym} 2120 430 0 1 {name=l47 sig_type=std_logic lab=GP}
-C {devices/lab_pin.sym} 2120 460 0 1 {name=l48 sig_type=std_logic lab=VDD}
-T {floating PMOS, other half} 2140 500 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 720 0 0 {name=MA5 W=2 L=8 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {devices/lab_pin.sym} 2120 460 0 1 {name=l48 sig_type=std_logic lab=GP}
+T {floating PMOS, 1.25 uA, in its own n-well; 3/8 of MA9: idle 16 x 0.375 x 1.25 = 7.5 uA} 2140 500 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 720 0 0 {name=MA5 W=8 L=8 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -121,7 +121,7 @@ C {devices/lab_pin.sym} -20 720 0 0 {name=l50 sig_type=std_logic lab=VBP}
 C {devices/lab_pin.sym} 20 690 0 1 {name=l51 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 20 720 0 1 {name=l52 sig_type=std_logic lab=VDD}
 T {1.25 uA for the NMOS translinear stack} 40 760 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 420 720 0 0 {name=MA6 W=2 L=0.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 420 720 0 0 {name=MA6 W=8 L=1 nf=4 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -129,8 +129,8 @@ C {devices/lab_pin.sym} 440 690 0 1 {name=l53 sig_type=std_logic lab=VABN}
 C {devices/lab_pin.sym} 400 720 0 0 {name=l54 sig_type=std_logic lab=VABN}
 C {devices/lab_pin.sym} 440 750 0 1 {name=l55 sig_type=std_logic lab=SN}
 C {devices/lab_pin.sym} 440 720 0 1 {name=l56 sig_type=std_logic lab=VSS}
-T {replica of MA3 at the same current density} 460 760 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 840 720 0 0 {name=MA7 W=1.6 L=0.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
+T {replica of MA3} 460 760 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 840 720 0 0 {name=MA7 W=2 L=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -138,8 +138,8 @@ C {devices/lab_pin.sym} 860 690 0 1 {name=l57 sig_type=std_logic lab=SN}
 C {devices/lab_pin.sym} 820 720 0 0 {name=l58 sig_type=std_logic lab=SN}
 C {devices/lab_pin.sym} 860 750 0 1 {name=l59 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 860 720 0 1 {name=l60 sig_type=std_logic lab=VSS}
-T {MO2 / 5: output idles near 6 uA} 880 760 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1260 720 0 0 {name=MA8 W=4.8 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+T {MO2 / 8} 880 760 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1260 720 0 0 {name=MA8 W=2 L=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -147,17 +147,17 @@ C {devices/lab_pin.sym} 1280 750 0 1 {name=l61 sig_type=std_logic lab=SP}
 C {devices/lab_pin.sym} 1240 720 0 0 {name=l62 sig_type=std_logic lab=SP}
 C {devices/lab_pin.sym} 1280 690 0 1 {name=l63 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1280 720 0 1 {name=l64 sig_type=std_logic lab=VDD}
-T {MO1 / 5, same device type as MO1: output idles near 6 uA} 1300 760 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1680 720 0 0 {name=MA9 W=4 L=0.5 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+T {MO1 / 16 at MO1's density} 1300 760 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1680 720 0 0 {name=MA9 W=16 L=1 nf=8 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 1700 750 0 1 {name=l65 sig_type=std_logic lab=VABP}
 C {devices/lab_pin.sym} 1660 720 0 0 {name=l66 sig_type=std_logic lab=VABP}
 C {devices/lab_pin.sym} 1700 690 0 1 {name=l67 sig_type=std_logic lab=SP}
-C {devices/lab_pin.sym} 1700 720 0 1 {name=l68 sig_type=std_logic lab=VDD}
-T {replica of MA4 at the same current density} 1720 760 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2100 720 0 0 {name=MA10 W=3.2 L=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {devices/lab_pin.sym} 1700 720 0 1 {name=l68 sig_type=std_logic lab=SP}
+T {replica of MA4, its own n-well} 1720 760 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 720 0 0 {name=MA10 W=6.4 L=16 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -166,7 +166,7 @@ C {devices/lab_pin.sym} 2080 720 0 0 {name=l70 sig_type=std_logic lab=IB}
 C {devices/lab_pin.sym} 2120 750 0 1 {name=l71 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 2120 720 0 1 {name=l72 sig_type=std_logic lab=VSS}
 T {1.25 uA for the PMOS translinear stack} 2140 760 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 980 0 0 {name=MO1 W=24 L=0.5 nf=2 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 980 0 0 {name=MO1 W=32 L=1 nf=16 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -174,8 +174,8 @@ C {devices/lab_pin.sym} 20 1010 0 1 {name=l73 sig_type=std_logic lab=OUT}
 C {devices/lab_pin.sym} -20 980 0 0 {name=l74 sig_type=std_logic lab=GP}
 C {devices/lab_pin.sym} 20 950 0 1 {name=l75 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 20 980 0 1 {name=l76 sig_type=std_logic lab=VDD}
-T {sources the 37 to 54 uA level shift; regular Vt holds GP low enough for M4 to stay saturated at ff_hot} 40 1020 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 420 980 0 0 {name=MO2 W=8 L=0.5 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X
+T {lvt, 2 um fingers, L = 1 for a small drain-induced offset from its replica; W/L = 32 for 0.15 V of headroom at VPRE = 1.5 V; idles at 7.5 uA} 40 1020 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 420 980 0 0 {name=MO2 W=16 L=1 nf=8 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -183,12 +183,12 @@ C {devices/lab_pin.sym} 440 950 0 1 {name=l77 sig_type=std_logic lab=OUT}
 C {devices/lab_pin.sym} 400 980 0 0 {name=l78 sig_type=std_logic lab=GN}
 C {devices/lab_pin.sym} 440 1010 0 1 {name=l79 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 440 980 0 1 {name=l80 sig_type=std_logic lab=VSS}
-T {lvt, sinks up to about 200 uA at the 2 pC peak (ff_hot)} 460 1020 0 0 0.2 0.2 {}
+T {lvt, 2 um fingers, L = 1 as MO1; sinks about 200 uA at the 2 pC peak (ff_hot); idles at 7.5 uA} 460 1020 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 840 980 0 0 {name=CC1 model=cap_mim_m3_1 W=15 L=15 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 840 950 0 1 {name=l81 sig_type=std_logic lab=OUT}
 C {devices/lab_pin.sym} 840 1010 0 1 {name=l82 sig_type=std_logic lab=CP}
-T {Miller cap on the PMOS gate, sets the unity-gain frequency} 880 1020 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1260 980 0 0 {name=RZ1 W=1.41 L=32 model=res_high_po spiceprefix=X mult=1}
+T {Miller cap on the first-stage output G1, sets the unity-gain frequency} 880 1020 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1260 980 0 0 {name=RZ1 W=1.41 L=80 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1260 950 0 1 {name=l83 sig_type=std_logic lab=CP}
 C {devices/lab_pin.sym} 1260 1010 0 1 {name=l84 sig_type=std_logic lab=GP}
 C {devices/lab_pin.sym} 1240 980 0 0 {name=l85 sig_type=std_logic lab=VSS}
@@ -197,7 +197,7 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1680 980 0 0 {name=CC2 model=cap_mim_m3_1 W=15
 C {devices/lab_pin.sym} 1680 950 0 1 {name=l86 sig_type=std_logic lab=OUT}
 C {devices/lab_pin.sym} 1680 1010 0 1 {name=l87 sig_type=std_logic lab=CN}
 T {Miller cap on the NMOS gate} 1720 1020 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 2100 980 0 0 {name=RZ2 W=1.41 L=32 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 2100 980 0 0 {name=RZ2 W=1.41 L=80 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2100 950 0 1 {name=l88 sig_type=std_logic lab=CN}
 C {devices/lab_pin.sym} 2100 1010 0 1 {name=l89 sig_type=std_logic lab=GN}
 C {devices/lab_pin.sym} 2080 980 0 0 {name=l90 sig_type=std_logic lab=VSS}
@@ -269,6 +269,37 @@ C {devices/capa.sym} 0 2020 0 0 {name=CB3 value=12f}
 C {devices/lab_pin.sym} 0 1990 0 1 {name=lCB3a sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 0 2050 0 1 {name=lCB3b sig_type=std_logic lab=VSS}
 T {MIM bottom plate of CV3} 40 2060 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1260 1500 0 0 {name=MX1 W=8 L=8 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1280 1530 0 1 {name=ln126 sig_type=std_logic lab=GP}
+C {devices/lab_pin.sym} 1240 1500 0 0 {name=ln127 sig_type=std_logic lab=VBP}
+C {devices/lab_pin.sym} 1280 1470 0 1 {name=ln128 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1280 1500 0 1 {name=ln129 sig_type=std_logic lab=VDD}
+T {1.4 uA through RG, MB2 / 2} 1300 1540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1680 1500 0 0 {name=MX2 W=6.4 L=16 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1700 1470 0 1 {name=ln130 sig_type=std_logic lab=G1}
+C {devices/lab_pin.sym} 1660 1500 0 0 {name=ln131 sig_type=std_logic lab=IB}
+C {devices/lab_pin.sym} 1700 1530 0 1 {name=ln132 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1700 1500 0 1 {name=ln133 sig_type=std_logic lab=VSS}
+T {returns MX1's current from G1} 1720 1540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 2100 1500 0 0 {name=RG W=0.35 L=282 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 2100 1470 0 1 {name=ln134 sig_type=std_logic lab=GP}
+C {devices/lab_pin.sym} 2100 1530 0 1 {name=ln135 sig_type=std_logic lab=G1}
+C {devices/lab_pin.sym} 2080 1500 0 0 {name=ln136 sig_type=std_logic lab=VSS}
+T {about 280 kOhm: G1 idles 0.40 V below GP, at M3's drain level, so that the pair and the mirror see equal drain voltages and the systematic offset goes} 2140 1540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 420 2020 0 0 {name=CG model=cap_mim_m3_1 W=50 L=50 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 420 1990 0 1 {name=ln137 sig_type=std_logic lab=GP}
+C {devices/lab_pin.sym} 420 2050 0 1 {name=ln138 sig_type=std_logic lab=G1}
+T {about 5 pF across RG, many times GP's own capacitance, so that GP follows G1 above 30 kHz without loss} 460 2060 0 0 0.2 0.2 {}
+C {devices/capa.sym} 840 2020 0 0 {name=CW8 value=60f}
+C {devices/lab_pin.sym} 840 1990 0 1 {name=ln139 sig_type=std_logic lab=G1}
+C {devices/lab_pin.sym} 840 2050 0 1 {name=ln140 sig_type=std_logic lab=VSS}
+T {wire and CG bottom plate} 880 2060 0 0 0.2 0.2 {}
 C {devices/ipin.sym} -300 -200 0 0 {name=p_INP lab=INP}
 C {devices/ipin.sym} -300 -160 0 0 {name=p_INN lab=INN}
 C {devices/opin.sym} -300 -120 0 0 {name=p_OUT lab=OUT}

@@ -7,10 +7,10 @@
 * The base holds 0.894 of the code-0 conductance and each trim branch 0.106, so code 0 (base and A)
 * is the untrimmed 3.00 kOhm. Rin2 sits in no time constant, so the trim moves G2 alone. The steps
 * are slightly over a tenth because the loss in OTA2 grows with the noise gain.
-XRIN2 S1 SUM VSS sky130_fd_pr__res_high_po W=1.41 L=13.34 mult=1
-XRIN2A S1 NA VSS sky130_fd_pr__res_high_po W=1.41 L=120.1 mult=1
-XRIN2B S1 NB VSS sky130_fd_pr__res_high_po W=1.41 L=120.1 mult=1
-XRIN2C S1 NC VSS sky130_fd_pr__res_high_po W=1.41 L=120.1 mult=1
+XRIN2 S1 SUM VSS sky130_fd_pr__res_high_po W=1.41 L=20.61 mult=1
+XRIN2A S1 NA VSS sky130_fd_pr__res_high_po W=1.41 L=181.4 mult=1
+XRIN2B S1 NB VSS sky130_fd_pr__res_high_po W=1.41 L=181.4 mult=1
+XRIN2C S1 NC VSS sky130_fd_pr__res_high_po W=1.41 L=181.4 mult=1
 
 * trim switches at the summing-node end
 * SUM idles at 0.71 V or more, where a regular nfet gated from VDD is barely on at ff, 70 C, 1.71 V,
@@ -24,8 +24,8 @@ XSWC NC ENC SUM VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=8 nf=1 ad='int((nf+1)/2
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1
 
 * feedback, 6.64 kOhm for a gain of 2.21, 11.9 pF for 79 ns
-XRF2 SUM S2 VSS sky130_fd_pr__res_high_po W=1.41 L=27.78 mult=1
-XCF2 SUM S2 sky130_fd_pr__cap_mim_m3_1 W=77.00 L=77.00
+XRF2 SUM S2 VSS sky130_fd_pr__res_high_po W=1.41 L=42.27 mult=1
+XCF2 SUM S2 sky130_fd_pr__cap_mim_m3_1 W=62.87 L=62.87
 
 * divider onto the + input in the ratio of RF2 to RIN2 (2.21), so that S2 idles at VPRE
 * RIN2 carries the level-shift current, so RB is split and switched in the same proportions. Its
@@ -35,11 +35,11 @@ XRB VREFB REF VSS sky130_fd_pr__res_high_po W=0.35 L=240.6 mult=1
 XRBA VREFB RA VSS sky130_fd_pr__res_high_po W=0.35 L=2016 mult=1
 XRBB VREFB RB VSS sky130_fd_pr__res_high_po W=0.35 L=2016 mult=1
 XRBC VREFB RC VSS sky130_fd_pr__res_high_po W=0.35 L=2016 mult=1
-XSWRA RA ENA REF VSS sky130_fd_pr__nfet_01v8_lvt L=0.6 W=0.42 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
+XSWRA RA ENA REF VSS sky130_fd_pr__nfet_01v8_lvt L=0.4 W=0.42 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1
-XSWRB RB ENB REF VSS sky130_fd_pr__nfet_01v8_lvt L=0.6 W=0.42 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
+XSWRB RB ENB REF VSS sky130_fd_pr__nfet_01v8_lvt L=0.4 W=0.42 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1
-XSWRC RC ENC REF VSS sky130_fd_pr__nfet_01v8_lvt L=0.6 W=0.42 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
+XSWRC RC ENC REF VSS sky130_fd_pr__nfet_01v8_lvt L=0.4 W=0.42 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1
 
 * divider filter, 200 pF with about 140 kOhm, corner near 6 kHz
@@ -109,4 +109,7 @@ XMC3P ENC CN VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad='int((nf+1)/2) *
 XDEC TRIM0 TRIM1 ENA ENB ENC VDD VSS shaper2_decoder
 XNET S1 SUM S2 REF VPRE VREFB ENA ENB ENC VSS shaper2_network
 XOTA REF SUM S2 VDD VSS IB ota_n
+
+* level-shift current supplied at S2 and returned at S1 from a 1:20 copy of Rin2 and Rf2
+XSHIFT VPRE VREFB ENA ENB ENC S1 S2 VDD VSS IB level_shift
 .ends shaper2
