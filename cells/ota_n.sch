@@ -17,7 +17,7 @@ C {sky130_fd_pr/nfet_01v8_lvt.sym} 420 200 0 0 {name=M1 W=160 L=1 nf=16 mult=1 m
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 440 170 0 1 {name=l5 sig_type=std_logic lab=D1}
+C {devices/lab_pin.sym} 440 170 0 1 {name=l5 sig_type=std_logic lab=X1}
 C {devices/lab_pin.sym} 400 200 0 0 {name=l6 sig_type=std_logic lab=INN}
 C {devices/lab_pin.sym} 440 230 0 1 {name=l7 sig_type=std_logic lab=TAIL}
 C {devices/lab_pin.sym} 440 200 0 1 {name=l8 sig_type=std_logic lab=VSS}
@@ -26,7 +26,7 @@ C {sky130_fd_pr/nfet_01v8_lvt.sym} 840 200 0 0 {name=M2 W=160 L=1 nf=16 mult=1 m
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 860 170 0 1 {name=l9 sig_type=std_logic lab=G1}
+C {devices/lab_pin.sym} 860 170 0 1 {name=l9 sig_type=std_logic lab=X2}
 C {devices/lab_pin.sym} 820 200 0 0 {name=l10 sig_type=std_logic lab=INP}
 C {devices/lab_pin.sym} 860 230 0 1 {name=l11 sig_type=std_logic lab=TAIL}
 C {devices/lab_pin.sym} 860 200 0 1 {name=l12 sig_type=std_logic lab=VSS}
@@ -184,7 +184,7 @@ C {devices/lab_pin.sym} 400 980 0 0 {name=l78 sig_type=std_logic lab=GN}
 C {devices/lab_pin.sym} 440 1010 0 1 {name=l79 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 440 980 0 1 {name=l80 sig_type=std_logic lab=VSS}
 T {lvt, 2 um fingers, L = 1 as MO1; sinks about 200 uA at the 2 pC peak (ff_hot); idles at 7.5 uA} 460 1020 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 840 980 0 0 {name=CC1 model=cap_mim_m3_1 W=15 L=15 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 840 980 0 0 {name=CC1 model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 840 950 0 1 {name=l81 sig_type=std_logic lab=OUT}
 C {devices/lab_pin.sym} 840 1010 0 1 {name=l82 sig_type=std_logic lab=CP}
 T {Miller cap on the first-stage output G1, sets the unity-gain frequency} 880 1020 0 0 0.2 0.2 {}
@@ -193,7 +193,7 @@ C {devices/lab_pin.sym} 1260 950 0 1 {name=l83 sig_type=std_logic lab=CP}
 C {devices/lab_pin.sym} 1260 1010 0 1 {name=l84 sig_type=std_logic lab=GP}
 C {devices/lab_pin.sym} 1240 980 0 0 {name=l85 sig_type=std_logic lab=VSS}
 T {about 7.6 kOhm, three times 1/gm of the idling output; its zero near the crossing buys back phase at ff_hot} 1300 1020 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1680 980 0 0 {name=CC2 model=cap_mim_m3_1 W=15 L=15 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1680 980 0 0 {name=CC2 model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1680 950 0 1 {name=l86 sig_type=std_logic lab=OUT}
 C {devices/lab_pin.sym} 1680 1010 0 1 {name=l87 sig_type=std_logic lab=CN}
 T {Miller cap on the NMOS gate} 1720 1020 0 0 0.2 0.2 {}
@@ -300,6 +300,55 @@ C {devices/capa.sym} 840 2020 0 0 {name=CW8 value=60f}
 C {devices/lab_pin.sym} 840 1990 0 1 {name=ln139 sig_type=std_logic lab=G1}
 C {devices/lab_pin.sym} 840 2050 0 1 {name=ln140 sig_type=std_logic lab=VSS}
 T {wire and CG bottom plate} 880 2060 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1260 2020 0 0 {name=MC1 W=40 L=0.5 nf=4 mult=1 model=nfet_01v8_lvt spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1280 1990 0 1 {name=ln141 sig_type=std_logic lab=D1}
+C {devices/lab_pin.sym} 1240 2020 0 0 {name=ln142 sig_type=std_logic lab=VC}
+C {devices/lab_pin.sym} 1280 2050 0 1 {name=ln143 sig_type=std_logic lab=X1}
+C {devices/lab_pin.sym} 1280 2020 0 1 {name=ln144 sig_type=std_logic lab=VSS}
+T {cascode, holds M1's drain 0.12 V over TAIL} 1300 2060 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1680 2020 0 0 {name=MC2 W=40 L=0.5 nf=4 mult=1 model=nfet_01v8_lvt spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1700 1990 0 1 {name=ln145 sig_type=std_logic lab=G1}
+C {devices/lab_pin.sym} 1660 2020 0 0 {name=ln146 sig_type=std_logic lab=VC}
+C {devices/lab_pin.sym} 1700 2050 0 1 {name=ln147 sig_type=std_logic lab=X2}
+C {devices/lab_pin.sym} 1700 2020 0 1 {name=ln148 sig_type=std_logic lab=VSS}
+T {as MC1: M1 and M2 see equal drain voltages, and G1's output resistance rises well above RG} 1720 2060 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2100 2020 0 0 {name=MD W=1 L=0.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 2120 1990 0 1 {name=ln149 sig_type=std_logic lab=VC}
+C {devices/lab_pin.sym} 2080 2020 0 0 {name=ln150 sig_type=std_logic lab=VC}
+C {devices/lab_pin.sym} 2120 2050 0 1 {name=ln151 sig_type=std_logic lab=YC}
+C {devices/lab_pin.sym} 2120 2020 0 1 {name=ln152 sig_type=std_logic lab=VSS}
+T {MC1 / 40 at MC1's density} 2140 2060 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 0 2280 0 0 {name=RC W=0.35 L=240 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 0 2250 0 1 {name=ln153 sig_type=std_logic lab=YC}
+C {devices/lab_pin.sym} 0 2310 0 1 {name=ln154 sig_type=std_logic lab=TAIL}
+C {devices/lab_pin.sym} -20 2280 0 0 {name=ln155 sig_type=std_logic lab=VSS}
+T {about 240 kOhm, the 0.12 V of the pair's drain headroom} 40 2320 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 420 2280 0 0 {name=MSC W=3 L=8 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 440 2310 0 1 {name=ln156 sig_type=std_logic lab=VC}
+C {devices/lab_pin.sym} 400 2280 0 0 {name=ln157 sig_type=std_logic lab=VBP}
+C {devices/lab_pin.sym} 440 2250 0 1 {name=ln158 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 440 2280 0 1 {name=ln159 sig_type=std_logic lab=VDD}
+T {0.5 uA into MD and RC, returned through the tail} 460 2320 0 0 0.2 0.2 {}
+C {devices/capa.sym} 840 2280 0 0 {name=CW9 value=5f}
+C {devices/lab_pin.sym} 840 2250 0 1 {name=ln160 sig_type=std_logic lab=X1}
+C {devices/lab_pin.sym} 840 2310 0 1 {name=ln161 sig_type=std_logic lab=VSS}
+T {wire} 880 2320 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1260 2280 0 0 {name=CW10 value=5f}
+C {devices/lab_pin.sym} 1260 2250 0 1 {name=ln162 sig_type=std_logic lab=X2}
+C {devices/lab_pin.sym} 1260 2310 0 1 {name=ln163 sig_type=std_logic lab=VSS}
+T {wire} 1300 2320 0 0 0.2 0.2 {}
 C {devices/ipin.sym} -300 -200 0 0 {name=p_INP lab=INP}
 C {devices/ipin.sym} -300 -160 0 0 {name=p_INN lab=INN}
 C {devices/opin.sym} -300 -120 0 0 {name=p_OUT lab=OUT}
