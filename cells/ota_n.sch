@@ -184,20 +184,20 @@ C {devices/lab_pin.sym} 400 980 0 0 {name=l78 sig_type=std_logic lab=GN}
 C {devices/lab_pin.sym} 440 1010 0 1 {name=l79 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 440 980 0 1 {name=l80 sig_type=std_logic lab=VSS}
 T {lvt, 2 um fingers, L = 1 as MO1; sinks about 200 uA at the 2 pC peak (ff_hot); idles at 7.5 uA} 460 1020 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 840 980 0 0 {name=CC1 model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 840 980 0 0 {name=CC1 model=cap_mim_m3_1 W=25 L=25 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 840 950 0 1 {name=l81 sig_type=std_logic lab=OUT}
 C {devices/lab_pin.sym} 840 1010 0 1 {name=l82 sig_type=std_logic lab=CP}
 T {Miller cap on the first-stage output G1, sets the unity-gain frequency} 880 1020 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1260 980 0 0 {name=RZ1 W=1.41 L=80 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1260 980 0 0 {name=RZ1 W=1.41 L=32 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1260 950 0 1 {name=l83 sig_type=std_logic lab=CP}
 C {devices/lab_pin.sym} 1260 1010 0 1 {name=l84 sig_type=std_logic lab=GP}
 C {devices/lab_pin.sym} 1240 980 0 0 {name=l85 sig_type=std_logic lab=VSS}
 T {about 7.6 kOhm, three times 1/gm of the idling output; its zero near the crossing buys back phase at ff_hot} 1300 1020 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1680 980 0 0 {name=CC2 model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1680 980 0 0 {name=CC2 model=cap_mim_m3_1 W=25 L=25 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1680 950 0 1 {name=l86 sig_type=std_logic lab=OUT}
 C {devices/lab_pin.sym} 1680 1010 0 1 {name=l87 sig_type=std_logic lab=CN}
 T {Miller cap on the NMOS gate} 1720 1020 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 2100 980 0 0 {name=RZ2 W=1.41 L=80 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 2100 980 0 0 {name=RZ2 W=1.41 L=32 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2100 950 0 1 {name=l88 sig_type=std_logic lab=CN}
 C {devices/lab_pin.sym} 2100 1010 0 1 {name=l89 sig_type=std_logic lab=GN}
 C {devices/lab_pin.sym} 2080 980 0 0 {name=l90 sig_type=std_logic lab=VSS}
