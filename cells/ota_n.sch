@@ -102,7 +102,7 @@ C {devices/lab_pin.sym} 1700 430 0 1 {name=l41 sig_type=std_logic lab=GP}
 C {devices/lab_pin.sym} 1660 460 0 0 {name=l42 sig_type=std_logic lab=VABN}
 C {devices/lab_pin.sym} 1700 490 0 1 {name=l43 sig_type=std_logic lab=GN}
 C {devices/lab_pin.sym} 1700 460 0 1 {name=l44 sig_type=std_logic lab=VSS}
-T {floating NMOS, 1.25 uA; 0.75 x MA6: idle 8 x 0.75 x 1.25 = 7.5 uA} 1720 500 0 0 0.2 0.2 {}
+T {floating NMOS, 1.25 uA; 0.6 x MA6: idle 8 x 0.6 x 1.25 = 6 uA} 1720 500 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2100 460 0 0 {name=MA4 W=6 L=1 nf=3 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -111,7 +111,7 @@ C {devices/lab_pin.sym} 2120 490 0 1 {name=l45 sig_type=std_logic lab=GN}
 C {devices/lab_pin.sym} 2080 460 0 0 {name=l46 sig_type=std_logic lab=VABP}
 C {devices/lab_pin.sym} 2120 430 0 1 {name=l47 sig_type=std_logic lab=GP}
 C {devices/lab_pin.sym} 2120 460 0 1 {name=l48 sig_type=std_logic lab=GP}
-T {floating PMOS, 1.25 uA, in its own n-well; 3/8 of MA9: idle 16 x 0.375 x 1.25 = 7.5 uA} 2140 500 0 0 0.2 0.2 {}
+T {floating PMOS, 1.25 uA, in its own n-well; 0.3 x MA9: idle 16 x 0.3 x 1.25 = 6 uA} 2140 500 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 720 0 0 {name=MA5 W=8 L=8 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -121,7 +121,7 @@ C {devices/lab_pin.sym} -20 720 0 0 {name=l50 sig_type=std_logic lab=VBP}
 C {devices/lab_pin.sym} 20 690 0 1 {name=l51 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 20 720 0 1 {name=l52 sig_type=std_logic lab=VDD}
 T {1.25 uA for the NMOS translinear stack} 40 760 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 420 720 0 0 {name=MA6 W=8 L=1 nf=4 mult=1 model=nfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 420 720 0 0 {name=MA6 W=10 L=1 nf=5 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -148,7 +148,7 @@ C {devices/lab_pin.sym} 1240 720 0 0 {name=l62 sig_type=std_logic lab=SP}
 C {devices/lab_pin.sym} 1280 690 0 1 {name=l63 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1280 720 0 1 {name=l64 sig_type=std_logic lab=VDD}
 T {MO1 / 16 at MO1's density} 1300 760 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1680 720 0 0 {name=MA9 W=16 L=1 nf=8 mult=1 model=pfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1680 720 0 0 {name=MA9 W=20 L=1 nf=10 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -269,7 +269,7 @@ C {devices/capa.sym} 0 2020 0 0 {name=CB3 value=12f}
 C {devices/lab_pin.sym} 0 1990 0 1 {name=lCB3a sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 0 2050 0 1 {name=lCB3b sig_type=std_logic lab=VSS}
 T {MIM bottom plate of CV3} 40 2060 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1260 1500 0 0 {name=MX1 W=8 L=8 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 1260 1500 0 0 {name=MX1 W=4 L=8 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -277,8 +277,8 @@ C {devices/lab_pin.sym} 1280 1530 0 1 {name=ln126 sig_type=std_logic lab=GP}
 C {devices/lab_pin.sym} 1240 1500 0 0 {name=ln127 sig_type=std_logic lab=VBP}
 C {devices/lab_pin.sym} 1280 1470 0 1 {name=ln128 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1280 1500 0 1 {name=ln129 sig_type=std_logic lab=VDD}
-T {1.4 uA through RG, MB2 / 2} 1300 1540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1680 1500 0 0 {name=MX2 W=6.4 L=16 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+T {0.7 uA through RG, MB2 / 4} 1300 1540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1680 1500 0 0 {name=MX2 W=3.2 L=16 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -287,11 +287,11 @@ C {devices/lab_pin.sym} 1660 1500 0 0 {name=ln131 sig_type=std_logic lab=IB}
 C {devices/lab_pin.sym} 1700 1530 0 1 {name=ln132 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1700 1500 0 1 {name=ln133 sig_type=std_logic lab=VSS}
 T {returns MX1's current from G1} 1720 1540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 2100 1500 0 0 {name=RG W=0.35 L=282 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 2100 1500 0 0 {name=RG W=0.35 L=564 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2100 1470 0 1 {name=ln134 sig_type=std_logic lab=GP}
 C {devices/lab_pin.sym} 2100 1530 0 1 {name=ln135 sig_type=std_logic lab=G1}
 C {devices/lab_pin.sym} 2080 1500 0 0 {name=ln136 sig_type=std_logic lab=VSS}
-T {about 280 kOhm: G1 idles 0.40 V below GP, at M3's drain level, so that the pair and the mirror see equal drain voltages and the systematic offset goes} 2140 1540 0 0 0.2 0.2 {}
+T {about 560 kOhm: G1 idles 0.40 V below GP, at M3's drain level, so that the pair and the mirror see equal drain voltages and the systematic offset goes; well under the first stage's output resistance, whose ratio to it sets how much GP's bias noise grows} 2140 1540 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 420 2020 0 0 {name=CG model=cap_mim_m3_1 W=50 L=50 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 420 1990 0 1 {name=ln137 sig_type=std_logic lab=GP}
 C {devices/lab_pin.sym} 420 2050 0 1 {name=ln138 sig_type=std_logic lab=G1}
