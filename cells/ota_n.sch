@@ -94,7 +94,7 @@ C {devices/lab_pin.sym} 1240 460 0 0 {name=l38 sig_type=std_logic lab=IB}
 C {devices/lab_pin.sym} 1280 490 0 1 {name=l39 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1280 460 0 1 {name=l40 sig_type=std_logic lab=VSS}
 T {2.5 uA out of GN, matches MA1, long for the same reason} 1300 500 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1680 460 0 0 {name=MA3 W=6 L=1 nf=3 mult=1 model=nfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1680 460 0 0 {name=MA3 W=6 L=0.5 nf=3 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -121,7 +121,7 @@ C {devices/lab_pin.sym} -20 720 0 0 {name=l50 sig_type=std_logic lab=VBP}
 C {devices/lab_pin.sym} 20 690 0 1 {name=l51 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 20 720 0 1 {name=l52 sig_type=std_logic lab=VDD}
 T {1.25 uA for the NMOS translinear stack} 40 760 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 420 720 0 0 {name=MA6 W=10 L=1 nf=5 mult=1 model=nfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 420 720 0 0 {name=MA6 W=10 L=0.5 nf=5 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -130,7 +130,7 @@ C {devices/lab_pin.sym} 400 720 0 0 {name=l54 sig_type=std_logic lab=VABN}
 C {devices/lab_pin.sym} 440 750 0 1 {name=l55 sig_type=std_logic lab=SN}
 C {devices/lab_pin.sym} 440 720 0 1 {name=l56 sig_type=std_logic lab=VSS}
 T {replica of MA3} 460 760 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 840 720 0 0 {name=MA7 W=2 L=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 840 720 0 0 {name=MA7 W=2 L=0.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -175,7 +175,7 @@ C {devices/lab_pin.sym} -20 980 0 0 {name=l74 sig_type=std_logic lab=GP}
 C {devices/lab_pin.sym} 20 950 0 1 {name=l75 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 20 980 0 1 {name=l76 sig_type=std_logic lab=VDD}
 T {lvt, 2 um fingers, L = 1 for a small drain-induced offset from its replica; W/L = 32 for 0.15 V of headroom at VPRE = 1.5 V; idles at 7.5 uA} 40 1020 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 420 980 0 0 {name=MO2 W=16 L=1 nf=8 mult=1 model=nfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 420 980 0 0 {name=MO2 W=16 L=0.5 nf=8 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -183,11 +183,11 @@ C {devices/lab_pin.sym} 440 950 0 1 {name=l77 sig_type=std_logic lab=OUT}
 C {devices/lab_pin.sym} 400 980 0 0 {name=l78 sig_type=std_logic lab=GN}
 C {devices/lab_pin.sym} 440 1010 0 1 {name=l79 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 440 980 0 1 {name=l80 sig_type=std_logic lab=VSS}
-T {lvt, 2 um fingers, L = 1 as MO1; sinks about 200 uA at the 2 pC peak (ff_hot); idles at 7.5 uA} 460 1020 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 840 980 0 0 {name=CC1 model=cap_mim_m3_1 W=25 L=25 MF=1 spiceprefix=X}
+T {lvt, 2 um fingers; L = 0.5 for a low saturation voltage at the 2 pC peak, where it sinks about 250 uA with S2 at 0.25 V, MSP's level-shift current included} 460 1020 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 840 980 0 0 {name=CC1 model=cap_mim_m3_1 W=12 L=12 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 840 950 0 1 {name=l81 sig_type=std_logic lab=OUT}
 C {devices/lab_pin.sym} 840 1010 0 1 {name=l82 sig_type=std_logic lab=CP}
-T {Miller cap on the first-stage output G1, sets the unity-gain frequency} 880 1020 0 0 0.2 0.2 {}
+T {Miller cap on the PMOS gate, small: after a fast fall of S2 it would drag GP down faster than MA1 pulls it up, and MO1 would fight MO2} 880 1020 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1260 980 0 0 {name=RZ1 W=1.41 L=32 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1260 950 0 1 {name=l83 sig_type=std_logic lab=CP}
 C {devices/lab_pin.sym} 1260 1010 0 1 {name=l84 sig_type=std_logic lab=GP}
@@ -196,7 +196,7 @@ T {about 7.6 kOhm, three times 1/gm of the idling output; its zero near the cros
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1680 980 0 0 {name=CC2 model=cap_mim_m3_1 W=25 L=25 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1680 950 0 1 {name=l86 sig_type=std_logic lab=OUT}
 C {devices/lab_pin.sym} 1680 1010 0 1 {name=l87 sig_type=std_logic lab=CN}
-T {Miller cap on the NMOS gate} 1720 1020 0 0 0.2 0.2 {}
+T {Miller cap on the NMOS gate, which the first stage drives through CG; sets the unity-gain frequency} 1720 1020 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 2100 980 0 0 {name=RZ2 W=1.41 L=32 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2100 950 0 1 {name=l88 sig_type=std_logic lab=CN}
 C {devices/lab_pin.sym} 2100 1010 0 1 {name=l89 sig_type=std_logic lab=GN}
@@ -273,7 +273,7 @@ C {sky130_fd_pr/pfet_01v8.sym} 1260 1500 0 0 {name=MX1 W=4 L=8 nf=1 mult=1 model
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1280 1530 0 1 {name=ln126 sig_type=std_logic lab=GP}
+C {devices/lab_pin.sym} 1280 1530 0 1 {name=ln126 sig_type=std_logic lab=G1}
 C {devices/lab_pin.sym} 1240 1500 0 0 {name=ln127 sig_type=std_logic lab=VBP}
 C {devices/lab_pin.sym} 1280 1470 0 1 {name=ln128 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1280 1500 0 1 {name=ln129 sig_type=std_logic lab=VDD}
@@ -282,20 +282,20 @@ C {sky130_fd_pr/nfet_01v8.sym} 1680 1500 0 0 {name=MX2 W=3.2 L=16 nf=1 mult=1 mo
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1700 1470 0 1 {name=ln130 sig_type=std_logic lab=G1}
+C {devices/lab_pin.sym} 1700 1470 0 1 {name=ln130 sig_type=std_logic lab=GN}
 C {devices/lab_pin.sym} 1660 1500 0 0 {name=ln131 sig_type=std_logic lab=IB}
 C {devices/lab_pin.sym} 1700 1530 0 1 {name=ln132 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1700 1500 0 1 {name=ln133 sig_type=std_logic lab=VSS}
-T {returns MX1's current from G1} 1720 1540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 2100 1500 0 0 {name=RG W=0.35 L=564 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 2100 1470 0 1 {name=ln134 sig_type=std_logic lab=GP}
-C {devices/lab_pin.sym} 2100 1530 0 1 {name=ln135 sig_type=std_logic lab=G1}
+T {returns MX1's current from GN} 1720 1540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 2100 1500 0 0 {name=RG W=0.35 L=515 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 2100 1470 0 1 {name=ln134 sig_type=std_logic lab=G1}
+C {devices/lab_pin.sym} 2100 1530 0 1 {name=ln135 sig_type=std_logic lab=GN}
 C {devices/lab_pin.sym} 2080 1500 0 0 {name=ln136 sig_type=std_logic lab=VSS}
-T {about 560 kOhm: G1 idles 0.40 V below GP, at M3's drain level, so that the pair and the mirror see equal drain voltages and the systematic offset goes; well under the first stage's output resistance, whose ratio to it sets how much GP's bias noise grows} 2140 1540 0 0 0.2 0.2 {}
+T {about 510 kOhm: G1 idles 0.36 V above GN, at M3's drain level, so that the pair and the mirror see equal drain voltages and the systematic offset goes. The first stage drives GN, so that GN rises with the first stage's current on a falling S2} 2140 1540 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 420 2020 0 0 {name=CG model=cap_mim_m3_1 W=50 L=50 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 420 1990 0 1 {name=ln137 sig_type=std_logic lab=GP}
-C {devices/lab_pin.sym} 420 2050 0 1 {name=ln138 sig_type=std_logic lab=G1}
-T {about 5 pF across RG, many times GP's own capacitance, so that GP follows G1 above 30 kHz without loss} 460 2060 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 420 1990 0 1 {name=ln137 sig_type=std_logic lab=G1}
+C {devices/lab_pin.sym} 420 2050 0 1 {name=ln138 sig_type=std_logic lab=GN}
+T {about 5 pF across RG, many times GN's own capacitance, so that GN follows G1 above 60 kHz without loss} 460 2060 0 0 0.2 0.2 {}
 C {devices/capa.sym} 840 2020 0 0 {name=CW8 value=60f}
 C {devices/lab_pin.sym} 840 1990 0 1 {name=ln139 sig_type=std_logic lab=G1}
 C {devices/lab_pin.sym} 840 2050 0 1 {name=ln140 sig_type=std_logic lab=VSS}
