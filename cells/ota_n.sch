@@ -130,7 +130,7 @@ C {devices/lab_pin.sym} 400 720 0 0 {name=l54 sig_type=std_logic lab=VABN}
 C {devices/lab_pin.sym} 440 750 0 1 {name=l55 sig_type=std_logic lab=SN}
 C {devices/lab_pin.sym} 440 720 0 1 {name=l56 sig_type=std_logic lab=VSS}
 T {replica of MA3} 460 760 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 840 720 0 0 {name=MA7 W=2 L=0.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 840 720 0 0 {name=MA7 W=4 L=0.5 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -175,7 +175,7 @@ C {devices/lab_pin.sym} -20 980 0 0 {name=l74 sig_type=std_logic lab=GP}
 C {devices/lab_pin.sym} 20 950 0 1 {name=l75 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 20 980 0 1 {name=l76 sig_type=std_logic lab=VDD}
 T {lvt, 2 um fingers, L = 1 for a small drain-induced offset from its replica; W/L = 32 for 0.15 V of headroom at VPRE = 1.5 V; idles at 7.5 uA} 40 1020 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 420 980 0 0 {name=MO2 W=16 L=0.5 nf=8 mult=1 model=nfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 420 980 0 0 {name=MO2 W=32 L=0.5 nf=16 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -183,7 +183,7 @@ C {devices/lab_pin.sym} 440 950 0 1 {name=l77 sig_type=std_logic lab=OUT}
 C {devices/lab_pin.sym} 400 980 0 0 {name=l78 sig_type=std_logic lab=GN}
 C {devices/lab_pin.sym} 440 1010 0 1 {name=l79 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 440 980 0 1 {name=l80 sig_type=std_logic lab=VSS}
-T {lvt, 2 um fingers; L = 0.5 for a low saturation voltage at the 2 pC peak, where it sinks about 250 uA with S2 at 0.25 V, MSP's level-shift current included} 460 1020 0 0 0.2 0.2 {}
+T {lvt, 2 um fingers; L = 0.5 and W/L = 64 for a low gate drive at the 2 pC peak, where it sinks about 250 uA with S2 at 0.25 V, MSP's level-shift current included, while GN stays within the level-shifted first stage's swing} 460 1020 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 840 980 0 0 {name=CC1 model=cap_mim_m3_1 W=12 L=12 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 840 950 0 1 {name=l81 sig_type=std_logic lab=OUT}
 C {devices/lab_pin.sym} 840 1010 0 1 {name=l82 sig_type=std_logic lab=CP}
@@ -196,10 +196,10 @@ T {about 7.6 kOhm, three times 1/gm of the idling output; its zero near the cros
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1680 980 0 0 {name=CC2 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1680 950 0 1 {name=l86 sig_type=std_logic lab=OUT}
 C {devices/lab_pin.sym} 1680 1010 0 1 {name=l87 sig_type=std_logic lab=CN}
-T {Miller cap on the NMOS gate, which the first stage drives through CG; sets the unity-gain frequency} 1720 1020 0 0 0.2 0.2 {}
+T {Miller cap on the first-stage output G1, ahead of the level shift: on GN its charge would have to pass through CG and would hold GN back on a 2 pC edge} 1720 1020 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 2100 980 0 0 {name=RZ2 W=1.41 L=32 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2100 950 0 1 {name=l88 sig_type=std_logic lab=CN}
-C {devices/lab_pin.sym} 2100 1010 0 1 {name=l89 sig_type=std_logic lab=GN}
+C {devices/lab_pin.sym} 2100 1010 0 1 {name=l89 sig_type=std_logic lab=G1}
 C {devices/lab_pin.sym} 2080 980 0 0 {name=l90 sig_type=std_logic lab=VSS}
 T {as RZ1} 2140 1020 0 0 0.2 0.2 {}
 C {devices/capa.sym} 0 1240 0 0 {name=CB1 value=7f}
