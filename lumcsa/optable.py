@@ -15,7 +15,7 @@ OUTPUT = Path("build/optable")
 CORES = 4
 
 # design idle of each output stage (uA); the oppoint deck prints its source and sink currents
-DESIGN_IDLE = {}
+DESIGN_IDLE = {"xstage": 22.0, "ota1": 8.0, "ota2": 10.0, "buffer": 6.0}
 
 # a stage passes within this share of its design idle, a floating device at this current (uA) and margin (V)
 IDLE_WINDOW = 0.30
