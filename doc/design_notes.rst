@@ -378,3 +378,42 @@ in the bias block (Msu, gated from IBCSA) holds VREF near one threshold below VD
 bias comes up, and the start-up reads 363 us at ff_highrc and 416 us at ss_cold. The VREFB copy
 amplifier's sink Msk is now 3/1 um, so the mirror load keeps saturation at the fast corners. At
 W/L = 1 its margin fell to 46 deg at ff_hot, and at 0.42/2 um to 24 deg.
+
+Level-shift current and the OTA output stages
+---------------------------------------------
+
+S1 idles at VREF and S2 at VPRE, so a DC current of 31 to 72 uA over the corners (12 to 95 uA over
+VPRE from 1.1 to 1.5 V) flowed from S2 through Rf2 and Rin2 into S1. OTA2's output sourced it and
+OTA1's sank it, so it set their class-AB idle instead of their own loops. OTA2's floating PMOS was cut
+off at every corner and its bias devices fell into triode at ss_lowrc. The current is now supplied at
+S2 and returned at S1 by the level_shift cell. It holds a 1:20 copy of the whole Rin2 and Rf2 string,
+made of twenty units of each resistor in series with the three trim branches and scaled switches on
+the same enables, forced to VPRE - VREFB, and mirrors the copy's current into an lvt PMOS source at S2
+and an NMOS sink at S1. Rin2 and Rf2 are half again as large, which pays for the copy's current.
+
+Each OTA's output stage now idles on its own translinear loop (floating lvt pair MA3 and MA4, each
+floating PMOS in its own n-well, replicas MA6 to MA9 at 1/8 of the output devices), with lvt output
+devices. The idle is about 8 uA in OTA1 and 10 uA in OTA2. With the output stages no longer loaded,
+the first stages became the offset's main source, so both input pairs are cascoded, and P now sits
+within 0.1 mV of V_in at tt (pulse bench). The lower output idle moved the non-dominant poles, so the
+Miller capacitors act on the first-stage outputs ahead of the level shift and the nulling resistors
+sit near 4 kOhm. A Miller capacitor on GN first held GN back on the 2 pC edge, because its charge had
+to pass through the level shift.
+
+The operating-point table (``make optable``) shows OTA2 within -14 to +9 % of its idle at every case,
+and OTA1 within -11 to +21 % except at the fast and hot corners, where it idles at 11.8 to 12.5 uA
+(+48 to +56 %). The residual that the replicas leave in each output is 1.2 uA or less, under a fifth of the smaller idle in every case.
+
+Output buffer idle
+------------------
+
+The buffer's output stage idles at 0.48 uA (ss_cold) to 1.78 uA (ff_highrc), set by threshold
+differences between lvt, regular and hvt devices, so its pole on the 10 pF load moves with amplitude
+and small pulses lose gain. Its redesign on a translinear idle loop of matched devices was not
+finished in time to be merged, so the landed buffer stays, and the small-signal gain and the
+operating-point table still show it (signoff/pending).
+
+The channel also has two operating points with this buffer. A plain operating-point solve at tt
+gives OUT at 1.2979 V and a 5 fC gain of 0.4890 V/pC, and the same deck after ``alterparam`` and
+``reset``, which needs gmin stepping, gives 1.2956 V and 0.4835 V/pC. Both hold over a transient, so
+the buffer's idle is not defined by its bias alone.
