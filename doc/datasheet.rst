@@ -144,6 +144,11 @@ part needs its code. The code leaves the pulse shape and the baseline as they ar
 Characteristics
 ---------------
 
+The tables in this section and in the sections after it were run on the channel before the OTA
+output stages were put on their own class-AB loops and the level-shift current on its replicas. The
+figures of the present circuit are in the README's results, from the sign-off run of 2026-12-23, and
+these tables have not been rerun on it.
+
 The rows are the specification's. The corners are tt, ss_cold (ss, 1.71 V, 0 C, res and cap high),
 ff_hot (ff, 1.89 V, 70 C, res and cap low), and three crossings of the specification's ranges that
 are corners of the sign-off too: ss_lowrc (ss, 1.71 V, 0 C, res and cap low), ff_lowvdd (ff, 1.71 V,

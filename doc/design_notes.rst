@@ -417,3 +417,89 @@ The channel also has two operating points with this buffer. A plain operating-po
 gives OUT at 1.2979 V and a 5 fC gain of 0.4890 V/pC, and the same deck after ``alterparam`` and
 ``reset``, which needs gmin stepping, gives 1.2956 V and 0.4835 V/pC. Both hold over a transient, so
 the buffer's idle is not defined by its bias alone.
+
+Operating points of the output stages
+-------------------------------------
+
+The table below is the output of ``make optable`` on the schematic blocks (their DC levels equal the
+C-only extraction's), at the commit that merged the OTA and level-shift changes. Idle is the smaller
+of the source and sink currents, and Output is their difference. The design idles are 22 uA (X
+stage), 8 uA (OTA1), 10 uA (OTA2) and 6 uA (buffer). The buffer rows miss, as its output stage is
+not yet on its own loop.
+
+=================  ======  =========  ===============  ===========  ==========================================
+Case               Stage   Idle (uA)  From design (%)  Output (uA)  Floating devices: current, Vds - Vdsat
+=================  ======  =========  ===============  ===========  ==========================================
+tt                 buffer  0.94       -84              +0.00        none
+tt                 ota1    9.58       +20              +0.57        ma3 0.87 uA +0.803 V, ma4 1.28 uA +0.771 V
+tt                 ota2    9.89       -1               -0.61        ma3 1.42 uA +0.748 V, ma4 1.41 uA +0.700 V
+tt                 xstage  22.06      +0               +0.00        none
+ss_cold            buffer  0.48       -92              +0.00        none
+ss_cold            ota1    7.21       -10              +0.92        ma3 0.89 uA +0.565 V, ma4 1.04 uA +0.544 V
+ss_cold            ota2    8.67       -13              -0.78        ma3 1.44 uA +0.497 V, ma4 1.36 uA +0.455 V
+ss_cold            xstage  19.69      -11              -0.00        none
+ff_hot             buffer  1.60       -73              +0.00        none
+ff_hot             ota1    12.32      +54              +1.03        ma3 0.87 uA +1.065 V, ma4 1.51 uA +1.019 V
+ff_hot             ota2    10.77      +8               -1.18        ma3 1.30 uA +1.033 V, ma4 1.51 uA +0.973 V
+ff_hot             xstage  24.57      +12              +0.00        none
+ss_lowrc           buffer  0.50       -92              +0.00        none
+ss_lowrc           ota1    7.20       -10              +0.95        ma3 0.90 uA +0.565 V, ma4 1.04 uA +0.544 V
+ss_lowrc           ota2    8.68       -13              -0.76        ma3 1.44 uA +0.497 V, ma4 1.36 uA +0.455 V
+ss_lowrc           xstage  19.69      -11              +0.00        none
+ff_lowvdd          buffer  1.35       -77              +0.00        none
+ff_lowvdd          ota1    11.81      +48              +0.21        ma3 0.81 uA +0.894 V, ma4 1.53 uA +0.845 V
+ff_lowvdd          ota2    10.44      +4               -0.40        ma3 1.35 uA +0.856 V, ma4 1.42 uA +0.799 V
+ff_lowvdd          xstage  24.22      +10              +0.00        none
+ff_highrc          buffer  1.78       -70              +0.00        none
+ff_highrc          ota1    12.46      +56              +0.78        ma3 0.85 uA +1.065 V, ma4 1.52 uA +1.019 V
+ff_highrc          ota2    10.91      +9               -0.89        ma3 1.32 uA +1.032 V, ma4 1.49 uA +0.974 V
+ff_highrc          xstage  24.57      +12              +0.00        none
+ss_cold_trim       buffer  0.48       -92              +0.00        none
+ss_cold_trim       ota1    7.19       -10              +0.98        ma3 0.90 uA +0.565 V, ma4 1.04 uA +0.544 V
+ss_cold_trim       ota2    8.64       -14              -0.84        ma3 1.44 uA +0.497 V, ma4 1.37 uA +0.455 V
+ss_cold_trim       xstage  19.69      -11              +0.00        none
+ff_hot_trim        buffer  1.60       -73              +0.00        none
+ff_hot_trim        ota1    12.37      +55              +0.94        ma3 0.86 uA +1.065 V, ma4 1.52 uA +1.019 V
+ff_hot_trim        ota2    10.82      +8               -1.08        ma3 1.30 uA +1.032 V, ma4 1.50 uA +0.973 V
+ff_hot_trim        xstage  24.57      +12              +0.00        none
+tt code=0.0        buffer  0.94       -84              +0.00        none
+tt code=0.0        ota1    9.58       +20              +0.57        ma3 0.87 uA +0.803 V, ma4 1.28 uA +0.771 V
+tt code=0.0        ota2    9.89       -1               -0.61        ma3 1.42 uA +0.748 V, ma4 1.41 uA +0.700 V
+tt code=0.0        xstage  22.06      +0               +0.00        none
+tt code=1.0        buffer  0.94       -84              +0.00        none
+tt code=1.0        ota1    9.62       +20              +0.50        ma3 0.87 uA +0.803 V, ma4 1.28 uA +0.771 V
+tt code=1.0        ota2    9.93       -1               -0.53        ma3 1.42 uA +0.748 V, ma4 1.40 uA +0.700 V
+tt code=1.0        xstage  22.06      +0               +0.00        none
+tt code=2.0        buffer  0.94       -84              +0.00        none
+tt code=2.0        ota1    9.54       +19              +0.64        ma3 0.88 uA +0.803 V, ma4 1.27 uA +0.771 V
+tt code=2.0        ota2    9.85       -2               -0.69        ma3 1.41 uA +0.748 V, ma4 1.42 uA +0.700 V
+tt code=2.0        xstage  22.06      +0               +0.00        none
+tt code=3.0        buffer  0.94       -84              +0.00        none
+tt code=3.0        ota1    9.51       +19              +0.72        ma3 0.88 uA +0.803 V, ma4 1.27 uA +0.771 V
+tt code=3.0        ota2    9.80       -2               -0.77        ma3 1.40 uA +0.748 V, ma4 1.42 uA +0.700 V
+tt code=3.0        xstage  22.06      +0               +0.00        none
+ss_lowrc code=0.0  buffer  0.50       -92              +0.00        none
+ss_lowrc code=0.0  ota1    7.20       -10              +0.95        ma3 0.90 uA +0.565 V, ma4 1.04 uA +0.544 V
+ss_lowrc code=0.0  ota2    8.67       -13              -0.77        ma3 1.44 uA +0.497 V, ma4 1.36 uA +0.455 V
+ss_lowrc code=0.0  xstage  19.69      -11              +0.00        none
+ss_lowrc code=1.0  buffer  0.50       -92              +0.00        none
+ss_lowrc code=1.0  ota1    7.20       -10              +0.95        ma3 0.90 uA +0.565 V, ma4 1.04 uA +0.544 V
+ss_lowrc code=1.0  ota2    8.68       -13              -0.76        ma3 1.44 uA +0.497 V, ma4 1.36 uA +0.455 V
+ss_lowrc code=1.0  xstage  19.69      -11              +0.00        none
+ss_lowrc code=2.0  buffer  0.50       -92              +0.00        none
+ss_lowrc code=2.0  ota1    7.18       -10              +0.99        ma3 0.90 uA +0.565 V, ma4 1.04 uA +0.544 V
+ss_lowrc code=2.0  ota2    8.65       -14              -0.81        ma3 1.44 uA +0.497 V, ma4 1.37 uA +0.455 V
+ss_lowrc code=2.0  xstage  19.69      -11              +0.00        none
+ss_lowrc code=3.0  buffer  0.50       -92              +0.00        none
+ss_lowrc code=3.0  ota1    7.16       -11              +1.04        ma3 0.90 uA +0.565 V, ma4 1.03 uA +0.544 V
+ss_lowrc code=3.0  ota2    8.62       -14              -0.87        ma3 1.43 uA +0.497 V, ma4 1.37 uA +0.455 V
+ss_lowrc code=3.0  xstage  19.69      -11              +0.00        none
+tt vpre=1.1        buffer  1.10       -82              +0.00        none
+tt vpre=1.1        ota1    9.51       +19              +0.70        ma3 0.88 uA +0.803 V, ma4 1.27 uA +0.771 V
+tt vpre=1.1        ota2    9.76       -2               -0.74        ma3 1.34 uA +0.750 V, ma4 1.49 uA +0.699 V
+tt vpre=1.1        xstage  22.06      +0               +0.00        none
+tt vpre=1.5        buffer  0.80       -87              +0.00        none
+tt vpre=1.5        ota1    9.64       +21              +0.45        ma3 0.87 uA +0.803 V, ma4 1.28 uA +0.771 V
+tt vpre=1.5        ota2    9.91       -1               -0.52        ma3 1.51 uA +0.745 V, ma4 1.32 uA +0.700 V
+tt vpre=1.5        xstage  22.06      +0               +0.00        none
+=================  ======  =========  ===============  ===========  ==========================================

@@ -144,3 +144,72 @@ unless a code is named.
      - ``make mosratio_check`` on the extracted core: 0.994 as drawn and 1.244 with M2 at four units,
        1.252 times as much.
        Mismatch run, 30 samples: sigma over mean 1.4 %. Closed.
+   * - F1
+     - The buffer's output stage idles at 0.48 to 1.76 uA, set by threshold differences, so small
+       pulses lose gain (0.408 V/pC at 2 fC against 0.502 at 1 pC at ss_lowrc).
+     - Blocks the gain at small charge
+     - An output stage on its own translinear idle loop of matched devices. Not merged yet.
+     - Pulse bench, gain_small row: 0.406 V/pC at ss_lowrc, 0.452 at ss_cold, 0.486 to 0.504
+       elsewhere (sign-off run of 2026-12-23). ``make optable``: buffer idle 0.48 to 1.78 uA. Open,
+       in signoff/pending.
+   * - F2, W2
+     - The level-shift current through Rin2 and Rf2 (31 to 72 uA) set the idle of OTA2's source and
+       OTA1's sink, and left floating devices cut off or in triode.
+     - Risks INL and the class-AB loops
+     - The level_shift cell supplies it at S2 and returns it at S1 from a 1:20 copy of the whole
+       string with its trim branches, forced to VPRE - VREFB.
+     - ``make optable``: the replicas leave 1.2 uA or less in either OTA output at every corner, code
+       and VPRE, under a fifth of the smaller idle. Linearity bench: INL 0.07 to 0.42 % at eight
+       corners. Closed.
+   * - F3, W5
+     - P sat 7 to 13 mV below V_in, from OTA1's offset and the VREF replica.
+     - Risks undershoot and the ratio
+     - VREF from a replica in the core with its drain at the fold level and its sink on the fold
+       sink's gate; cascoded OTA input pairs.
+     - Pulse bench: P - V_in -0.05 to +0.24 mV, VREF - V_in within 0.1 mV at every corner.
+       ``make mosratio_check``: 0.980 to 0.994 at tt and the fast corners. Closed.
+   * - F4
+     - Mn1 left saturation at 1.71 V, and the fold node followed 108 kOhm of poly.
+     - Risks the preamp at low supply
+     - Wider reference, cascode gate from a diode as long as the fold sink.
+     - Drive bench: lowest F at 2 pC 0.21 V at ss_lowrc (0.12 V before). Core redrawn,
+       ``signoff run signoff/csa_core.toml`` SIGNOFF PASS. Closed.
+   * - F5
+     - The noise bench divided the small-signal .noise by the 1 pC gain.
+     - Blocks the ENC row
+     - The noise bench divides by the gain of a 5 fC pulse of the same run.
+     - Noise bench at tt: 1,550 e- against 1500. Open, in signoff/pending.
+   * - F8
+     - Rows other than gain and FWHM ran at code 0 at ss_cold and ff_hot.
+     - Risks every row at the searched code
+     - ss_cold_trim (code 2) and ff_hot_trim (code 1) are corners of the sign-off, and the search
+       confirms their codes.
+     - Sign-off run: every row but the three pending ones holds there. Closed.
+   * - F10, W1
+     - The channel draws 1.015 mW at ff_hot.
+     - Risks the plane's cooling budget
+     - A power_max row of 1.0 mW at every corner; the buffer's share is the cut that pays for it.
+     - Power bench: 0.926 mW at tt, 1.016 mW at ff_hot. Open, in signoff/pending.
+   * - F11
+     - README and datasheet figures that no run printed.
+     - The record misstates
+     - Figures from runs only, each naming its bench.
+     - README rows from the sign-off run of 2026-12-23. The datasheet sections after
+       Characteristics still hold figures of the earlier circuit and say so. Open.
+   * - W3
+     - At 1.71 V the PMOS half of a class-AB loop did not fit with regular or hvt devices.
+     - Blocks the class-AB rule at low supply
+     - OTA output devices and their replicas are lvt, each floating PMOS in its own n-well.
+     - ``make optable``: every floating OTA device carries 0.82 uA or more with 0.45 V or more of
+       Vds - Vdsat. The buffer is not yet changed. Open for the buffer.
+   * - W4
+     - The buffer's noise rises with its small-signal current gain if its idle is raised with the
+       present gate network.
+     - Blocks ENC or INL
+     - A gate network sized separately for idle noise and for the 2 pC sink current.
+     - Not built. Open, with F1.
+   * - F6, F7, F9
+     - The model's agreement, its pile-up record and its fine linearity (model findings).
+     - Blocks the model rows
+     - Planned with the model's rebuild from block runs alone.
+     - Open.

@@ -29,49 +29,52 @@ record and the fine linearity sweep. The datasheet, which is also the user guide
 ## Results
 
 The channel figures come from the extracted core with the other blocks from their schematics. Each
-is from the bench named in its row, run with `signoff sim signoff/lumcsa.toml BENCH --corner CORNER`
-on 2026-12-23, the same benches that `make test` runs. The sign-off run of `.ci/run` on a clean clone
-that day gave the same figures. The slow and fast corners are ss, 1.71 V, 0 C
-with res and cap high, and ff, 1.89 V, 70 C with res and cap low. The gain row reads the trim code
-that the pulse bench chooses. Every other bench runs at code 0.
+is from the bench named in its row, in the run of `signoff run signoff/lumcsa.toml` in a working
+copy on 2026-12-23 (commit after the OTA and level-shift merge), which ends SIGNOFF FAIL on the three
+rows that now stand in signoff/pending. The slow and fast corners are ss, 1.71 V, 0 C with res and cap
+high, and ff, 1.89 V, 70 C with res and cap low. The gain row reads the trim code that the pulse bench
+chooses, and ss_cold_trim and ff_hot_trim run every row again at that code (2 and 1).
 
 | Row | Bench | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|---|
-| Gain at 1 pC (code) | pulse | 0.45 to 0.55 V/pC | 0.510 (0) | 0.498 (2) | 0.522 (1) | met |
-| FWHM at 1 pC | pulse | 200 to 400 ns | 291 | 363 | 229 | met |
-| Undershoot at 2 pC | undershoot | 1 % or less | 0.05 | 0.04 | 0.13 | met |
-| Undershoot, 30 mismatch samples | undershoot | 1 % or less | 0.12 | | | met |
-| INL, 0.25 to 2 pC | linearity | 1 % or less | 0.15 | 0.26 | 0.10 | met |
-| ENC with 10 pF | noise | 1500 e- or less | 1,423 | | | met |
-| ENC with 10 pF (stretch) | noise | 1000 e- or less | 1,423 | | | missed |
-| Baseline sigma, 30 samples | baseline | 15 mV or less | 3.9 | | | met |
-| Power | power | 0.95 mW or less | 0.936 | | | met |
-| Phase margin, preamp | loops | 45 deg or more | 71 | 72 | 70 | met |
-| Phase margin, shaper1 | loops | 45 deg or more | 70 | 78 | 61 | met |
-| Phase margin, shaper2 | loops | 45 deg or more | 70 | 82 | 57 | met |
-| Phase margin, buffer | loops | 45 deg or more | 83 | 95 | 74 | met |
-| Settling after a 10 us ramp | startup | 500 us or less | 344 | 420 | 273 | met |
-| Model peak against transistors at 1 pC | model | 3 % or less | 1.23 | 1.20 | 0.95 | met |
-| Baseline shift, 2 pC every 100 us (model, stretch) | pileup | 5 mV or less | PT | PS | PF | met |
-| MOS resistor ratio spread, 30 samples (stretch) | mosratio | none | 1.4 % | | | recorded |
+| Gain at 1 pC (code) | pulse | 0.45 to 0.55 V/pC | 0.500 (0) | 0.488 (2) | 0.504 (1) | met |
+| Gain at 5 fC | pulse | 0.45 to 0.55 V/pC | 0.489 | 0.452 | 0.490 | missed at ss_lowrc (0.406) |
+| FWHM at 1 pC | pulse | 200 to 400 ns | 304 | 381 | 240 | met |
+| Undershoot at 2 pC | undershoot | 1 % or less | 0.02 | 0.01 | 0.00 | met |
+| Undershoot, 30 mismatch samples | undershoot | 1 % or less | 0.16 | | | met |
+| INL, 0.25 to 2 pC | linearity | 1 % or less | 0.39 | 0.34 | 0.22 | met |
+| ENC with 10 pF, over the 5 fC gain | noise | 1500 e- or less | 1,550 | | | missed |
+| ENC with 10 pF (stretch) | noise | 1000 e- or less | 1,550 | | | missed |
+| Baseline sigma, 30 samples | baseline | 15 mV or less | 4.3 | | | met |
+| Power | power | 0.95 mW or less | 0.926 | | | met |
+| Power, every corner | power | 1.0 mW or less | 0.926 | 0.837 | 1.016 | missed at ff_hot, ff_hot_trim, ff_highrc |
+| Phase margin, preamp | loops | 45 deg or more | 64 | 64 | 63 | met (52 at ss_lowrc) |
+| Phase margin, shaper1 | loops | 45 deg or more | 79 | 86 | 70 | met |
+| Phase margin, shaper2 | loops | 45 deg or more | 73 | 77 | 67 | met (54 at ss_lowrc) |
+| Phase margin, buffer | loops | 45 deg or more | 77 | 87 | 68 | met |
+| Settling after a 10 us ramp | startup | 500 us or less | 299 | 416 | 219 | met |
+| Model peak against transistors at 1 pC | model | 3 % or less | 0.03 | 0.05 | 0.37 | met |
+| Baseline shift, 2 pC every 100 us (model, stretch) | pileup | 5 mV or less | 0.0000 | 0.0000 | 0.0000 | met |
+| MOS resistor ratio spread, 30 samples (stretch) | mosratio | none | 1.6 % | | | recorded |
 
-The ENC at tt divides by block as follows (noise bench, extracted core): preamp 752 e-, shaper1
-850 e-, shaper2 731 e-, buffer 358 e-, bias 256 e-.
+The ENC at tt divides by block as follows (noise bench, extracted core, over the 5 fC gain):
+preamp 795 e-, shaper1 937 e-, shaper2 826 e-, buffer 374 e-, bias 249 e-. The pulse bench puts P
+within 0.25 mV of V_in at every corner.
 
-Three crossings of the specification's ranges are corners of the channel's configuration too, at
-the trim code that the pulse bench finds there, so CI runs every row that holds at every corner there
-as well: ss_lowrc (ss, 1.71 V, 0 C, res and cap low) and ff_lowvdd (ff, 1.71 V, 70 C, res and cap
-low) at code 1, and ff_highrc (ff, 1.89 V, 70 C, res and cap high) at code 2. At ff_highrc the INL
-first read 1.41 %, from a hand-over in OTA1's class-AB output stage; with that stage rebiased it
-reads 0.13 %. The datasheet gives every row at every corner with its margin.
+The output stages of OTA1 and OTA2 now idle on their own class-AB loops, and the level-shift current
+between S1 and S2 comes from the level_shift cell's replicas. The buffer's output stage is not yet on
+its own idle loop, which is why the 5 fC gain misses at ss_lowrc. `make optable` prints the idle of
+every output stage and the current and Vds - Vdsat of every floating device, over the corners, the
+trim codes and VPRE; its table is in doc/design_notes.rst.
 
 The drawn core has its own configuration, `signoff/csa_core.toml`, with DRC, LVS, the extraction and
-the charge gain at X for 1 pC (core bench, limit 0.20 to 0.27 V/pC): 0.206, 0.233 and 0.267 V/pC at
+the charge gain at X for 1 pC (core bench, limit 0.20 to 0.27 V/pC): 0.206, 0.234 and 0.268 V/pC at
 ss_cold, tt and ff_hot. It ends `SIGNOFF PASS`.
 
 What is not met or not built stands in [signoff/pending](signoff/pending), which CI prints. The
 causes of each failure met on the way are in [doc/design_notes.rst](doc/design_notes.rst), and the
-design review with its status is in [doc/design_review.rst](doc/design_review.rst).
+design review with its status is in [doc/design_review.rst](doc/design_review.rst). The datasheet's
+characteristics were taken on the circuit before this revision and have not been rerun.
 
 ## Getting started
 
@@ -108,7 +111,8 @@ Other targets:
 | `make overload` | recovery after 4 and 10 pC at three corners, into `build/overload` |
 | `make enc_cdet` | ENC against detector capacitance from 5 to 40 pF at tt, into `build/enc_cdet` |
 | `make power_blocks` | the supply power of each block at three corners, into `build/power_blocks` |
-| `make mosratio_check` | the MOS resistor ratio on the extracted core, as drawn and with M2 at four units |
+| `make mosratio_check` | the MOS resistor ratio on the extracted core at tt and the fast corners, and with M2 at four units |
+| `make optable` | the idle of every output stage and its floating devices over the corners, codes and VPRE, into `build/optable` |
 | `make drive` | 2 pC at every corner: lowest X and the peak output currents of OTA1, OTA2 and the buffer |
 | `make buffer_sweep` | sweeps the buffer input from 0.2 to 1.6 V at every corner |
 | `make plots` | simulates and redraws the datasheet curves and the layout picture in `doc/` (runs `make enc_cdet overload` first) |
