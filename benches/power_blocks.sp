@@ -29,18 +29,25 @@ Vsup_preamp VDD VDD_PREAMP 0
 Vsup_shaper1 VDD VDD_SHAPER1 0
 Vsup_shaper2 VDD VDD_SHAPER2 0
 Vsup_buffer VDD VDD_BUFFER 0
+Vsup_shift VDD VDD_SHIFT 0
 Ibias VDD_BIAS IBIAS {ibias}
 
 * the channel's blocks, wired as in lumcsa.spice
 Xbias IBIAS VREF VREFB IBCSA IBOTA1 IBOTA2 IBBUF VDD_BIAS 0 VR bias
 Xcsa IN P VFB VDD_PREAMP 0 IBCSA VR csa_core
 Xsh1 P S1 VREF VDD_SHAPER1 0 IBOTA1 shaper1
-Xsh2 S1 S2 VPRE VREFB TRIM0 TRIM1 VDD_SHAPER2 0 IBOTA2 shaper2
+
+* shaper2 as its subcircuit wires it, with the level-shift replicas on their own supply, which carries
+* the level-shift current itself
+Xsh2dec TRIM0 TRIM1 ENA ENB ENC VDD_SHAPER2 0 shaper2_decoder
+Xsh2net S1 SUM2 S2 REF2 VPRE VREFB ENA ENB ENC 0 shaper2_network
+Xsh2ota REF2 SUM2 S2 VDD_SHAPER2 0 IBOTA2 ota_n
+Xsh2shift VPRE VREFB ENA ENB ENC S1 S2 VDD_SHIFT 0 IBOTA2 level_shift
 Xbuf S2 OUT VDD_BUFFER 0 IBBUF buffer
 
 .control
 set num_threads=1
-save i(vdd) i(vpre) v(vdd) v(pre) i(vsup_bias) i(vsup_preamp) i(vsup_shaper1) i(vsup_shaper2) i(vsup_buffer)
+save i(vdd) i(vpre) v(vdd) v(pre) i(vsup_bias) i(vsup_preamp) i(vsup_shaper1) i(vsup_shaper2) i(vsup_buffer) i(vsup_shift)
 tran 10n 10u
 
 * block supplies after settling, in uW
@@ -49,6 +56,7 @@ let preamp = 1e6*i(vsup_preamp)*v(vdd)
 let shaper1 = 1e6*i(vsup_shaper1)*v(vdd)
 let shaper2 = 1e6*i(vsup_shaper2)*v(vdd)
 let buffer = 1e6*i(vsup_buffer)*v(vdd)
+let shift = 1e6*i(vsup_shift)*v(vdd)
 let prepin = -1e6*i(vpre)*v(pre)
 let total = -1e6*i(vdd)*v(vdd)
 meas tran pbias avg bias from=8u to=10u
@@ -56,6 +64,7 @@ meas tran ppreamp avg preamp from=8u to=10u
 meas tran pshaper1 avg shaper1 from=8u to=10u
 meas tran pshaper2 avg shaper2 from=8u to=10u
 meas tran pbuffer avg buffer from=8u to=10u
+meas tran pshift avg shift from=8u to=10u
 meas tran ppin avg prepin from=8u to=10u
 meas tran psupply avg total from=8u to=10u
 
@@ -64,9 +73,10 @@ let power_preamp = ppreamp
 let power_shaper1 = pshaper1
 let power_shaper2 = pshaper2 + ppin
 let power_buffer = pbuffer
+let power_level_shift = pshift
 let power_bias = pbias
-let power_sum = power_preamp + power_shaper1 + power_shaper2 + power_buffer + power_bias
+let power_sum = power_preamp + power_shaper1 + power_shaper2 + power_level_shift + power_buffer + power_bias
 let power_channel = psupply + ppin
-print power_preamp power_shaper1 power_shaper2 power_buffer power_bias power_sum power_channel
+print power_preamp power_shaper1 power_shaper2 power_level_shift power_buffer power_bias power_sum power_channel
 .endc
 .end

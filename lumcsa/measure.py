@@ -172,12 +172,14 @@ def _crossing(time_a, time_b, value_a, value_b, level):
     return time_a + (level - value_a) * (time_b - time_a) / (value_b - value_a)
 
 
-def undershoot(time, value, base, window):
-    """Return the far-side excursion after the peak in % of |peak|."""
+def _excursion_after_peak(time, value, base, delay, window, side):
+    """Return the largest excursion on one side of base (side +1: the peak's, -1: the far one)
+    from delay to window after the peak, in % of |peak|."""
     time, value = _waveform(time, value)
+    delay = _finite(delay, "delay")
     window = _finite(window, "window")
-    if window <= 0:
-        raise MeasureError("undershoot window must be positive")
+    if window <= 0 or not 0 <= delay < window:
+        raise MeasureError("the span must start at or after the peak and before the window closes")
     base = _finite(base, "base")
     peak, peak_time = absolute_peak(time, value, base)
     if time[-1] < peak_time + window:
@@ -185,38 +187,26 @@ def undershoot(time, value, base, window):
             f"record ends at {time[-1]:g} s, before the window closes at {peak_time + window:g} s"
         )
 
-    # take the far side only
-    selected = (time > peak_time) & (time <= peak_time + window)
-    far = -np.sign(peak) * (value[selected] - base)
-    deepest = float(np.max(far))
-    if deepest <= 0:
+    # take the chosen side only
+    selected = (time > peak_time) & (time >= peak_time + delay) & (time <= peak_time + window)
+    if not np.any(selected):
+        raise MeasureError("no samples in the span")
+    largest = float(np.max(side * np.sign(peak) * (value[selected] - base)))
+    if largest <= 0:
         return 0.0
-    return 100 * deepest / abs(peak)
+    return 100 * largest / abs(peak)
+
+
+def undershoot(time, value, base, window):
+    """Return the far-side excursion after the peak in % of |peak|."""
+    return _excursion_after_peak(time, value, base, 0.0, window, -1)
 
 
 def same_side_tail(time, value, base, delay, window):
     """Return the largest excursion on the peak's side from delay to window after the peak, in % of |peak|."""
-    time, value = _waveform(time, value)
-    delay = _finite(delay, "delay")
-    window = _finite(window, "window")
-    if not 0 < delay < window:
-        raise MeasureError("tail span must start after the peak and before the window closes")
-    base = _finite(base, "base")
-    peak, peak_time = absolute_peak(time, value, base)
-    if time[-1] < peak_time + window:
-        raise MeasureError(
-            f"record ends at {time[-1]:g} s, before the window closes at {peak_time + window:g} s"
-        )
-
-    # take the peak's side only
-    selected = (time >= peak_time + delay) & (time <= peak_time + window)
-    if not np.any(selected):
-        raise MeasureError("no samples in the tail span")
-    near = np.sign(peak) * (value[selected] - base)
-    largest = float(np.max(near))
-    if largest <= 0:
-        return 0.0
-    return 100 * largest / abs(peak)
+    if not _finite(delay, "delay") > 0:
+        raise MeasureError("the tail span must start after the peak")
+    return _excursion_after_peak(time, value, base, delay, window, 1)
 
 
 def inl(charges, peaks):

@@ -2,12 +2,11 @@
 
 import argparse
 import re
-import subprocess
 import sys
 from pathlib import Path
 
 from lumcsa.measure import MeasureError
-from lumcsa.ranges import parse_figures
+from lumcsa.ranges import parse_figures, signoff_lines
 
 CONFIG = "signoff/lumcsa.toml"
 BENCH = "oppoint"
@@ -42,22 +41,14 @@ def log(message):
 
 
 def simulate(name, corners, at, reuse):
-    # run signoff sim on the schematic, whose DC levels equal the C-only extraction's
-    path = OUTPUT / f"{name}.log"
-    if reuse:
-        log(f"reading {path}")
-        return path.read_text().splitlines()
+    # run on the schematic, whose DC levels equal the C-only extraction's
     command = ["signoff", "sim", CONFIG, BENCH, "--corner", corners, "--schematic", "--samples", "0",
                "-j", str(CORES), "--out", str(OUTPUT / name)]
     if at:
         command += ["--at", at]
-    log(f"running {BENCH} at {corners}" + (f", {at}" if at else ""))
-    result = subprocess.run(command, capture_output=True, text=True)
-    lines = (result.stdout + result.stderr).splitlines()
-    path.write_text("\n".join(lines) + "\n")
-    if result.returncode != 0:
-        log(f"signoff sim exited with {result.returncode}")
-    return lines
+    if not reuse:
+        log(f"running {BENCH} at {corners}" + (f", {at}" if at else ""))
+    return signoff_lines(command, OUTPUT / f"{name}.log", reuse)
 
 
 def case_label(corner, at):

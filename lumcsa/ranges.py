@@ -173,18 +173,11 @@ def runs(ranges):
     return plan
 
 
-def simulate(name, benches, parameter, values, reuse):
-    # run signoff sim, echoing its lines, and keep its output for --reuse
-    path = RUNS / f"{name}.log"
+def signoff_lines(command, path, reuse):
+    """Run a signoff command, echoing its lines, and keep them in path; with reuse, read path instead."""
     if reuse:
         log(f"reading {path}")
         return path.read_text().splitlines()
-    # --samples 0 leaves out the mismatch rows, because the undershoot bench would otherwise draw 30 samples
-    command = ["signoff", "sim", CONFIG, *benches, "--corner", CORNER, "--samples", "0", "-j", str(CORES),
-               "--out", str(RUNS / name)]
-    if parameter:
-        command += ["--at", f"{parameter}={','.join(values)}"]
-    log(f"running {' '.join(benches)} at {CORNER}" + (f", {parameter} = {', '.join(values)}" if parameter else ""))
     lines = []
     with subprocess.Popen(command, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True) as process:
         for line in process.stdout:
@@ -192,9 +185,20 @@ def simulate(name, benches, parameter, values, reuse):
             log(f"  {line.rstrip()}")
     # a missed row exits non-zero, and every point is still read from the lines
     if process.returncode != 0:
-        log(f"signoff sim exited with {process.returncode}")
+        log(f"signoff exited with {process.returncode}")
     path.write_text("\n".join(lines) + "\n")
     return lines
+
+
+def simulate(name, benches, parameter, values, reuse):
+    # --samples 0 leaves out the mismatch rows, because the undershoot bench would otherwise draw 30 samples
+    command = ["signoff", "sim", CONFIG, *benches, "--corner", CORNER, "--samples", "0", "-j", str(CORES),
+               "--out", str(RUNS / name)]
+    if parameter:
+        command += ["--at", f"{parameter}={','.join(values)}"]
+    if not reuse:
+        log(f"running {' '.join(benches)} at {CORNER}" + (f", {parameter} = {', '.join(values)}" if parameter else ""))
+    return signoff_lines(command, RUNS / f"{name}.log", reuse)
 
 
 def collect(plan, reuse):
