@@ -12,7 +12,7 @@ RUNS := build/signoff/lumcsa.sim
 ROWLESS := drive buffer_sweep buffer_step shaper_block
 STUDIES := overload enc_cdet power_blocks
 
-.PHONY: all setup netlist layout model pulse bench trim ranges optable fine_linearity $(ROWLESS) $(STUDIES) mosratio_check test plots clean
+.PHONY: all setup netlist layout model pulse bench trim ranges optable characteristics fine_linearity $(ROWLESS) $(STUDIES) mosratio_check test plots clean
 
 all: netlist layout model
 
@@ -94,6 +94,10 @@ test: setup netlist layout model
 	$(PYTHON) -m pytest -q tests
 	signoff run signoff/csa_core.toml
 	signoff run $(CONFIG)
+
+# datasheet tables from the last sign-off run (make test), committed under doc/
+characteristics:
+	$(PYTHON) -m lumcsa.characteristics --run build/signoff/lumcsa --output doc/characteristics.rst
 
 # datasheet plots, committed under doc/
 plots: setup netlist layout model enc_cdet overload

@@ -144,247 +144,20 @@ part needs its code. The code leaves the pulse shape and the baseline as they ar
 Characteristics
 ---------------
 
-The tables in this section and in the sections after it were run on the channel before the OTA
-output stages were put on their own class-AB loops and the level-shift current on its replicas. The
-figures of the present circuit are in the README's results, from the sign-off run of 2026-12-23, and
-these tables have not been rerun on it.
+The rows are the specification's, with two of the channel's own: the gain at 5 fC and the power at
+every corner. The corners are tt, ss_cold (ss, 1.71 V, 0 C, res and cap high), ff_hot (ff, 1.89 V,
+70 C, res and cap low), three crossings of the specification's ranges (ss_lowrc: ss, 1.71 V, 0 C,
+res and cap low; ff_lowvdd: ff, 1.71 V, 70 C, res and cap low; ff_highrc: ff, 1.89 V, 70 C, res and
+cap high), and ss_cold_trim and ff_hot_trim, which are ss_cold and ff_hot again at the trim code that
+the gain search finds there. Every corner but tt, ss_cold and ff_hot runs its benches at its code,
+which the gain search must confirm. The margin is the distance to the limit at the worst corner. The
+tables are generated from the sign-off run by ``make characteristics``.
 
-The rows are the specification's. The corners are tt, ss_cold (ss, 1.71 V, 0 C, res and cap high),
-ff_hot (ff, 1.89 V, 70 C, res and cap low), and three crossings of the specification's ranges that
-are corners of the sign-off too: ss_lowrc (ss, 1.71 V, 0 C, res and cap low), ff_lowvdd (ff, 1.71 V,
-70 C, res and cap low) and ff_highrc (ff, 1.89 V, 70 C, res and cap high). Each corner runs at the
-trim code that the gain search finds there, which is 0 at tt, 2 at ss_cold and ff_highrc, and 1 at
-the other three. The undershoot, linearity, loop and start-up benches run at code 0 at ss_cold and
-ff_hot. The margin is the distance to the limit at the worst corner. At ff_highrc the INL first
-read 1.41 %, from a hand-over in OTA1's class-AB output stage, which has since been rebiased.
+.. include:: characteristics.rst
 
-.. list-table::
-   :header-rows: 1
-
-   * - Row
-     - Bench
-     - tt
-     - ss_cold
-     - ff_hot
-     - ss_lowrc
-     - ff_lowvdd
-     - ff_highrc
-     - Limit
-     - Margin
-   * - Gain at 1 pC (code)
-     - pulse
-     - 0.510 (0)
-     - 0.498 (2)
-     - 0.522 (1)
-     - 0.502 (1)
-     - 0.511 (1)
-     - 0.500 (2)
-     - 0.45 to 0.55 V/pC
-     - 0.028 V/pC, ff_hot
-   * - FWHM at 1 pC
-     - pulse
-     - 291
-     - 363
-     - 229
-     - 233
-     - 233
-     - 371
-     - 200 to 400 ns
-     - 29 ns, ff_hot
-   * - Undershoot at 2 pC
-     - undershoot
-     - 0.05
-     - 0.04
-     - 0.13
-     - 0.04
-     - 0.10
-     - 0.05
-     - 1 % of the peak
-     - 0.87 %, ff_hot
-   * - INL, 0.25 to 2 pC
-     - linearity
-     - 0.15
-     - 0.26
-     - 0.10
-     - 0.23
-     - 0.16
-     - 0.13
-     - 1 % of full scale
-     - 0.74 %, ss_cold
-   * - Phase margin, preamp
-     - loops
-     - 71
-     - 72
-     - 70
-     - 67
-     - 69
-     - 76
-     - 45 deg or more
-     - 22 deg, ss_lowrc
-   * - Phase margin, shaper1
-     - loops
-     - 70
-     - 78
-     - 61
-     - 69
-     - 63
-     - 73
-     - 45 deg or more
-     - 16 deg, ff_hot
-   * - Phase margin, shaper2
-     - loops
-     - 70
-     - 82
-     - 57
-     - 72
-     - 61
-     - 69
-     - 45 deg or more
-     - 12 deg, ff_hot
-   * - Phase margin, buffer
-     - loops
-     - 83
-     - 95
-     - 74
-     - 90
-     - 79
-     - 80
-     - 45 deg or more
-     - 29 deg, ff_hot
-   * - Settling after a 10 us supply ramp
-     - startup
-     - 344
-     - 420
-     - 273
-     - 256
-     - 271
-     - 450
-     - 500 us or less
-     - 50 us, ff_highrc
-   * - Model peak at 1 pC against the transistors (model)
-     - model
-     - 1.23
-     - 1.20
-     - 0.95
-     - 1.50
-     - 1.53
-     - 0.97
-     - 3 % or less
-     - 1.47 %, ff_lowvdd
-   * - Baseline shift, 2 pC pulses 100 us apart (model, stretch)
-     - pileup
-     - 0.000
-     - 0.000
-     - 0.000
-     - 0.000
-     - 0.000
-     - 0.000
-     - 5 mV or less
-     - 5.0 mV
-
-The rows that the specification holds at tt alone:
-
-.. list-table::
-   :header-rows: 1
-
-   * - Row
-     - Bench
-     - tt
-     - Limit
-     - Margin
-   * - Gain at 1 pC, main function
-     - pulse
-     - 0.510 V/pC
-     - 0.45 to 0.55 V/pC
-     - 0.040 V/pC
-   * - ENC with 10 pF
-     - noise
-     - 1,423 e-
-     - 1500 e- or less
-     - 77 e-
-   * - ENC with 10 pF, stretch
-     - noise
-     - 1,423 e-
-     - 1000 e- or less
-     - missed by 423 e-
-   * - Power
-     - power
-     - 0.936 mW
-     - 0.95 mW or less
-     - 0.014 mW
-   * - Undershoot at 2 pC, worst of 30 mismatch samples
-     - undershoot
-     - 0.12 %
-     - 1 % or less
-     - 0.88 %
-   * - Baseline sigma, 30 mismatch samples
-     - baseline
-     - 3.9 mV
-     - 15 mV or less
-     - 11.1 mV
-   * - MOS resistor ratio spread, 30 mismatch samples (stretch)
-     - mosratio
-     - 1.4 % (sigma over mean)
-     - none
-     -
-
-Other figures from the same runs:
-
-.. list-table::
-   :header-rows: 1
-
-   * - Figure
-     - Bench
-     - tt
-     - ss_cold
-     - ff_hot
-     - ss_lowrc
-     - ff_lowvdd
-     - ff_highrc
-   * - Gain at code 0
-     - pulse
-     - 0.510
-     - 0.452
-     - 0.582
-     - 0.557
-     - 0.569
-     - 0.454
-   * - OUT - VPRE at rest (code)
-     - pulse
-     - -4.4 mV (0)
-     - -1.5 mV (2)
-     - -7.3 mV (1)
-     - -10.7 mV (1)
-     - -11.6 mV (1)
-     - +0.9 mV (2)
-   * - VREF - V_in
-     - pulse
-     - -1.0 mV
-     - 1.3 mV
-     - -4.4 mV
-     - 0.0 mV
-     - -4.2 mV
-     - -2.9 mV
-   * - tau1 from the decay of X after 1 pC
-     - pulse
-     - 3.6 us
-     - 3.3 us
-     - 4.7 us
-     - 2.6 us
-     - 4.1 us
-     - 6.3 us
-   * - Phase margin, VREFB amplifier
-     - loops
-     - 91 deg
-     - 104 deg
-     - 73 deg
-     - 90 deg
-     - 78 deg
-     - 83 deg
-
-ENC is the output noise of ``.noise``, integrated from 100 Hz to 1 GHz, divided by the transient gain
-of the same run. The drawn core alone, loaded by shaper1 and the bias block, gives a charge gain at X
-of 0.206, 0.233 and 0.267 V/pC at ss_cold, tt and ff_hot for 1 pC (core bench, limit 0.20 to
+ENC is the output noise of ``.noise``, integrated from 100 Hz to 1 GHz, divided by the gain of a 5 fC
+pulse in the same run. The drawn core alone, loaded by shaper1 and the bias block, gives a charge gain at X
+of 0.206, 0.234 and 0.268 V/pC at ss_cold, tt and ff_hot for 1 pC (core bench, limit 0.20 to
 0.27 V/pC).
 
 Noise
