@@ -4,13 +4,17 @@ lumcsa datasheet
 lumcsa is one charge-sensitive readout channel for a gas TPC pad. It converts a positive charge of
 0 to 2 pC on a 10 pF pad into a negative CR-RC² pulse of 0.50 V/pC on the baseline set by VPRE, and
 drives a 40 MS/s digitizer through 10 pF. It runs from one supply of 1.71 to 1.89 V over 0 to 70 C,
-in SKY130, and draws 0.94 mW.
+in SKY130, and draws 0.93 mW at tt (power bench).
 
 The preamp core (csa_core) is drawn in Magic, and every channel figure below is simulated on its
 extraction, with the shapers, the buffer and the bias block from their schematics (junction areas
 and estimated wire loads). Figures marked *model* come from the Verilog-A model, which is fitted to
 block runs of the same netlists at the same corner. Each figure names its bench or make target. All
 were run with ``signoff sim`` on 2026-12-23, from the same configuration that the sign-off run uses.
+The trim table, Noise (apart from its ENC at tt and the split by block), Linearity, Operating ranges,
+Power-up, Overload, Power by block, the model tables and the figures in the changes table (apart
+from its baseline and noise rows) were taken on the circuit before the present revision and have not
+been rerun.
 
 Operation
 ---------
@@ -39,6 +43,7 @@ V_in made by a pfet at the input device's current density and filtered by 1 MOhm
 Shaper2's + input is a divider from VPRE to VREFB in the ratio G2, filtered by 200 pF, which places
 its output baseline at VPRE. VREFB is a low-impedance copy of VREF. The buffer is a class-AB follower
 whose dominant pole is the 10 pF load, driven through 1 kOhm inside its loop and 600 Ohm outside it.
+The buffer is stable only with the 10 pF load on OUT. With OUT open it oscillates.
 
 Pins
 ----
@@ -58,8 +63,8 @@ Pins
      - charge input for the pad and the test capacitor
    * - OUT
      - output
-     - 1 to 12 mV below VPRE at rest, falls 0.50 V/pC
-     - load up to 10 pF
+     - 3.8 to 15.1 mV below VPRE at rest over the corners, falls 0.50 V/pC
+     - 10 pF load
      - pulse output to the digitizer
    * - VFB
      - input
@@ -163,16 +168,18 @@ of 0.206, 0.234 and 0.268 V/pC at ss_cold, tt and ff_hot for 1 pC (core bench, l
 Noise
 -----
 
-At tt the ENC with the 10 pF pad is 1,423 e- (noise bench). By block it is: preamp 752 e-, shaper1
-850 e-, shaper2 731 e-, buffer 358 e- and bias block 256 e-, added in quadrature. The output noise
-density:
+At tt the ENC with the 10 pF pad is 1,550 e- (noise bench), which misses the specification's limit of
+1500 e-. By block it is: preamp 795 e-, shaper1 937 e-, shaper2 826 e-, buffer 374 e- and bias block
+249 e-, added in quadrature. The output noise density below and the ENC against the detector
+capacitance, with its table and curve, were taken on the earlier circuit and divide by its 1 pC gain,
+so they read lower than the noise bench does now.
 
 .. image:: noise_tt.png
 
 Only the preamp's share grows with the detector capacitance. The total follows 27.8 e-/pF as a
 straight line (1,154 e- at 0 pF, largest residual 42 e-), and the preamp share 39.1 e-/pF, while the
-shapers, the buffer and the bias block hardly move. The limit of 1500 e- holds up to about 12 pF.
-The gain stays between 0.509 and 0.511 V/pC over this range (``make enc_cdet``, noise bench at tt).
+shapers, the buffer and the bias block hardly move. The gain stays between 0.509 and 0.511 V/pC over
+this range (``make enc_cdet``, noise bench at tt).
 
 .. list-table::
    :header-rows: 1
@@ -318,8 +325,9 @@ Each pin was moved over its range at tt with every other pin at its default, at 
      - 1.022, over 0.95
      - 1.108 mW, over 0.95
 
-IBIAS sets every block current, so the power follows it at about 87 uW per uA. Hold IBIAS at 10 uA or
-a little below. Gain, FWHM and noise hardly move, and the gain search keeps code 0 over the range.
+IBIAS sets every block current, so the power follows it at about 87 uW per uA. The range was run at
+tt only. Hold IBIAS at 10 uA at the other corners, because at 8 uA the 1 pC FWHM at the slow corner
+at 1.71 V and 70 C fails the 400 ns limit.
 
 .. list-table:: VFB, given as VDD - VFB
    :header-rows: 1
@@ -474,6 +482,9 @@ the start of the ramp, to 500 us.
 
 A 1 ms ramp lets the channel follow the supply, so it settles 94 us after the ramp ends. Take the
 first pulse 0.5 ms after the supply is up.
+
+These figures hold with VPRE from 1.30 V through 100 Ohm with no filter capacitor, and VFB through
+1 kOhm. A filter on VPRE adds its own settling time, because OUT follows VPRE.
 
 Overload
 --------
@@ -924,9 +935,9 @@ are left out.
      - Set by the Vpre pin through the preamp's NMOS currents (3.3.1). At Vpre = 500 mV the output
        offset averaged -251 mV on one test board and -294 mV on the other, with under 20 mV between
        channels (3.6.4, Table 3.4).
-     - Set by VPRE (1.30 V, about 0.6 uA) through the shaper2 divider. OUT - VPRE is -1.3, -4.4 and
-       -7.9 mV at ss_cold, tt and ff_hot, and the sigma is 3.9 mV over 30 mismatch samples (baseline
-       bench).
+     - Set by VPRE (1.30 V, about 0.6 uA) through the shaper2 divider. OUT - VPRE is -6.5, -7.6 and
+       -15.1 mV at ss_cold, tt and ff_hot (pulse bench), and the sigma is 4.3 mV over 30 mismatch
+       samples (baseline bench).
      - The pulse falls, so the baseline sits high in the supply to leave room for 1.0 V of swing.
        The baseline set at the last stage does not change M1, M2 or the preamp's operating point.
    * - Gain trim
@@ -956,7 +967,7 @@ are left out.
    * - Noise
      - About 1,000 e- specified (Table 3.1), about 2,000 e- measured (3.6.4, Table 3.9). The input
        capacitance for these figures is not stated.
-     - 1,423 e- at tt with a 10 pF pad (noise bench), against a limit of 1500 e-
+     - 1,550 e- at tt with a 10 pF pad (noise bench), which misses the limit of 1500 e-
      - The project's limit is set with the 10 pF pad at the input. The thesis figures give no input
        capacitance, so you cannot compare the two directly.
    * - Power

@@ -213,3 +213,9 @@ unless a code is named.
      - Blocks the model rows
      - Planned with the model's rebuild from block runs alone.
      - Open.
+   * - D1
+     - Datasheet OUT load, rest level, noise, VPRE and VFB sources and IBIAS range not as run.
+     - The record misstates
+     - Figures from the characteristics table and noise bench; sources and the tt-only IBIAS range
+       stated.
+     - Datasheet read against both. Closed.
