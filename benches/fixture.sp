@@ -25,9 +25,10 @@ Vtrim1 TRIM1S 0 pwl(0 {vdd*floor(code/2)*(1-ramp)} {tramp} {vdd*floor(code/2)})
 Rtrim1 TRIM1S TRIM1 10k
 
 * detector, its leakage into IN, and injection
+.param acinj=1
 Cdet IN 0 {cdet}
 Ileak 0 IN {ileak}
-Vstep STEP 0 pwl(0 0 {t0} 0 {t0+5n} {qpc}) ac 1
+Vstep STEP 0 pwl(0 0 {t0} 0 {t0+5n} {qpc}) ac {acinj}
 Rstep STEP INJ 50
 Cinj INJ IN 1p
 

@@ -141,6 +141,15 @@ def control(loops):
     return lines
 
 
+def deck(loop, header, lines):
+    # Silence the fixture's injection source after the fixture sets it, so that the
+    # probe alone excites the loop; with it at AC 1 it drives IN through the test capacitor too.
+    name, cell, _, node, drivers = loop
+    broken = split_node(lines, cell, node, drivers)
+    params = f"qpc=0 t0=1u vprb_{cell}=0 iprb_{cell}=0"
+    return [f"lumcsa {name} loop", f".include {header}", *broken, f".param {params}", fixture(), ".param acinj=0", *trim(), *control([loop])]
+
+
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     header = Path(os.environ["SIGNOFF_HEADER"])
@@ -151,10 +160,7 @@ def main():
     for loop in LOOPS:
         name, cell, path, node, drivers = loop
         log(f"breaking the {name} loop at {cell}.{node}")
-        broken = split_node(lines, cell, node, drivers)
-        params = f"qpc=0 t0=1u vprb_{cell}=0 iprb_{cell}=0"
-        deck = [f"lumcsa {name} loop", f".include {header}", *broken, f".param {params}", fixture(), *trim(), *control([loop])]
-        (folder / f"loop_{name}.sp").write_text("\n".join(deck) + "\n")
+        (folder / f"loop_{name}.sp").write_text("\n".join(deck(loop, header, lines)) + "\n")
 
         # run and keep only the figures
         log(f"running ngspice on the {name} loop")
