@@ -110,7 +110,7 @@ C {devices/lab_pin.sym} 580 320 0 0 {name=l48 sig_type=std_logic lab=VCN}
 C {devices/lab_pin.sym} 620 350 0 1 {name=l49 sig_type=std_logic lab=F}
 C {devices/lab_pin.sym} 620 320 0 1 {name=l50 sig_type=std_logic lab=VSS}
 T {cascode, 10 uA idle, the whole input current on a pulse} 660 270 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 480 0 0 {name=Mpd W=8 L=2 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 480 0 0 {name=Mpd W=8 L=1 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -118,8 +118,8 @@ C {devices/lab_pin.sym} 620 450 0 1 {name=l51 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 580 480 0 0 {name=l52 sig_type=std_logic lab=G}
 C {devices/lab_pin.sym} 620 510 0 1 {name=l53 sig_type=std_logic lab=G}
 C {devices/lab_pin.sym} 620 480 0 1 {name=l54 sig_type=std_logic lab=VDD}
-T {load diode, two 4 um fingers; lvt and wide leave the cascode 0.22 V at ss_cold} 660 430 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 640 0 0 {name=Mp W=8 L=2 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X
+T {load diode, four 2/1 um fingers; short for a mirror pole far above the crossing, long enough that Mp's higher Vds adds little current} 660 430 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 640 0 0 {name=Mp W=8 L=1 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -127,7 +127,7 @@ C {devices/lab_pin.sym} 620 610 0 1 {name=l55 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 580 640 0 0 {name=l56 sig_type=std_logic lab=G}
 C {devices/lab_pin.sym} 620 670 0 1 {name=l57 sig_type=std_logic lab=D}
 C {devices/lab_pin.sym} 620 640 0 1 {name=l58 sig_type=std_logic lab=VDD}
-T {1:1 copy into D, short for a fast mirror pole} 660 590 0 0 0.2 0.2 {}
+T {1:1 copy into D} 660 590 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 800 0 0 {name=Mnb W=4 L=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -159,15 +159,18 @@ T {X pull-up, ten times Mpr: 22 uA idle} 1260 110 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 320 0 0 {name=Cca W=30 L=30 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 1200 290 0 1 {name=l71 sig_type=std_logic lab=D}
 C {devices/lab_pin.sym} 1200 350 0 1 {name=l72 sig_type=std_logic lab=CZ}
-T {Miller 3.6 pF from X to D, 67 to 72 deg} 1260 270 0 0 0.2 0.2 {}
+T {Miller 5.4 pF from X to D in three units, crossing 9 to 14 MHz} 1260 270 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 480 0 0 {name=Ccb W=30 L=30 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 1200 450 0 1 {name=l73 sig_type=std_logic lab=D}
 C {devices/lab_pin.sym} 1200 510 0 1 {name=l74 sig_type=std_logic lab=CZ}
-C {sky130_fd_pr/res_high_po.sym} 1200 640 0 0 {name=Rz W=1.41 L=14.1 mult=1 model=res_high_po spiceprefix=X}
-C {devices/lab_pin.sym} 1200 610 0 1 {name=l75 sig_type=std_logic lab=CZ}
-C {devices/lab_pin.sym} 1200 670 0 1 {name=l76 sig_type=std_logic lab=X}
-C {devices/lab_pin.sym} 1180 640 0 0 {name=l77 sig_type=std_logic lab=VSS}
-T {nulling 3.3 kOhm} 1260 590 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 640 0 0 {name=Ccc W=30 L=30 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {devices/lab_pin.sym} 1200 610 0 1 {name=l174 sig_type=std_logic lab=D}
+C {devices/lab_pin.sym} 1200 670 0 1 {name=l175 sig_type=std_logic lab=CZ}
+C {sky130_fd_pr/res_high_po.sym} 1200 800 0 0 {name=Rz W=1.41 L=16.9 mult=1 model=res_high_po spiceprefix=X}
+C {devices/lab_pin.sym} 1200 770 0 1 {name=l75 sig_type=std_logic lab=CZ}
+C {devices/lab_pin.sym} 1200 830 0 1 {name=l76 sig_type=std_logic lab=X}
+C {devices/lab_pin.sym} 1180 800 0 0 {name=l77 sig_type=std_logic lab=VSS}
+T {nulling 3.9 kOhm, over 1/gm of Ms at every corner, so its zero stays in the left half-plane} 1260 750 0 0 0.2 0.2 {}
 T {Feedback} 1760 -140 0 0 0.35 0.35 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 0 0 0 {name=C1a W=22.4 L=22.4 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 1800 -30 0 1 {name=l78 sig_type=std_logic lab=IN}

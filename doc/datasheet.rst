@@ -22,11 +22,11 @@ Operation
 The input device, a 1000/0.5 um pfet_01v8 at 155 uA in weak inversion, holds IN at V_in = VDD - Vsg,
 0.69 to 1.04 V over the corners. Its drain folds into one long NMOS sink, and an NMOS cascode carries
 a 10 uA branch into an lvt PMOS diode at G. G is mirrored 1:1 into D, which drives an NMOS sink at X
-with a 22 uA PMOS pull-up, so IN to X inverts once. A Miller capacitor of 3.6 pF sits between X and
-D. When a charge arrives, the input device turns off and the whole fold current slews D, so X can
-sink the Rd current and C1's charging current of a 2 pC pulse. C1 = 4.1 pF (4.3 pF with the fringe
-that the extraction adds) and the MOS resistor M1
-close the loop from X to IN, so X falls by Q/C1 and returns with tau1 = R1 C1 (2.6 to 6.3 us over the
+with a 22 uA PMOS pull-up, so IN to X inverts once. A Miller capacitor of 5.4 pF, with a 3.9 kOhm
+nulling resistor, sits between X and D. When a charge arrives, the input device turns off and the
+whole fold current slews D, so X can sink the Rd current and C1's charging current of a 2 pC pulse.
+C1 = 4.1 pF (4.3 pF with the fringe that the extraction adds) and the MOS resistor M1 close the loop
+from X to IN, so X falls by Q/C1 and returns with tau1 = R1 C1 (2.6 to 6.3 us over the
 corners, from the decay of X after 1 pC).
 
 X drives P through C2 = 5 C1 in parallel with M2. M1 and M2 are nfet_01v8 units of W/L = 0.42/16,
@@ -162,15 +162,15 @@ tables are generated from the sign-off run by ``make characteristics``.
 
 ENC is the output noise of ``.noise``, integrated from 100 Hz to 1 GHz, divided by the gain of a 5 fC
 pulse in the same run. The drawn core alone, loaded by shaper1 and the bias block, gives a charge gain at X
-of 0.206, 0.234 and 0.268 V/pC at ss_cold, tt and ff_hot for 1 pC (core bench, limit 0.20 to
+of 0.210, 0.229 and 0.263 V/pC at ss_cold, tt and ff_hot for 1 pC (core bench, limit 0.20 to
 0.27 V/pC).
 
 Noise
 -----
 
-At tt the ENC with the 10 pF pad is 1,550 e- (noise bench), which misses the specification's limit of
-1500 e-. By block it is: preamp 795 e-, shaper1 937 e-, shaper2 826 e-, buffer 374 e- and bias block
-249 e-, added in quadrature. The output noise density below and the ENC against the detector
+At tt the ENC with the 10 pF pad is 1,553 e- (noise bench), which misses the specification's limit of
+1500 e-. By block it is: preamp 797 e-, shaper1 937 e-, shaper2 828 e-, buffer 375 e- and bias block
+251 e-, added in quadrature. The output noise density below and the ENC against the detector
 capacitance, with its table and curve, were taken on the earlier circuit and divide by its 1 pC gain,
 so they read lower than the noise bench does now.
 
@@ -835,9 +835,10 @@ less than 1 uV of each pulse is left after 100 us.
 Layout
 ------
 
-The drawn core is 232 by 229 um: the MIM array with C1 in the middle of C2 and a ring of dummy units
-on top, the M1 and M2 row under it, and the bias, input and X-stage rows below. It passes DRC and LVS
-in its own sign-off configuration, and the channel runs on its extraction.
+The drawn core is 232 by 263 um: the MIM array with C1 in the middle of C2 and a ring of dummy units
+on top, the M1 and M2 row under it, and the bias, input and X-stage rows below, with the three Miller
+units at their right. It passes DRC and LVS in its own sign-off configuration, and the channel runs on
+its extraction.
 
 .. image:: csa_core_layout.png
 
@@ -882,7 +883,7 @@ are left out.
        folding, and load are not stated.
      - Folded cascode. A 1000/0.5 um pfet_01v8 at 155 uA folds into one NMOS sink, and the cascode
        branch (10 uA) feeds an lvt PMOS diode at G. G is mirrored 1:1 into D, and D drives the X
-       stage, an NMOS sink at X with a 22 uA PMOS pull-up. The Miller capacitor (3.6 pF) sits between
+       stage, an NMOS sink at X with a 22 uA PMOS pull-up. The Miller capacitor (5.4 pF) sits between
        X and D.
      - At 2 pC, X must sink about 250 uA (the Rd current and C1's charge) while it idles near V_in,
        0.69 to 1.04 V. A follower can only source, so X is a common-source sink. The fold inverts, and
@@ -936,7 +937,7 @@ are left out.
        offset averaged -251 mV on one test board and -294 mV on the other, with under 20 mV between
        channels (3.6.4, Table 3.4).
      - Set by VPRE (1.30 V, about 0.6 uA) through the shaper2 divider. OUT - VPRE is -6.5, -7.6 and
-       -15.1 mV at ss_cold, tt and ff_hot (pulse bench), and the sigma is 4.3 mV over 30 mismatch
+       -15.1 mV at ss_cold, tt and ff_hot (pulse bench), and the sigma is 4.5 mV over 30 mismatch
        samples (baseline bench).
      - The pulse falls, so the baseline sits high in the supply to leave room for 1.0 V of swing.
        The baseline set at the last stage does not change M1, M2 or the preamp's operating point.
@@ -967,7 +968,7 @@ are left out.
    * - Noise
      - About 1,000 e- specified (Table 3.1), about 2,000 e- measured (3.6.4, Table 3.9). The input
        capacitance for these figures is not stated.
-     - 1,550 e- at tt with a 10 pF pad (noise bench), which misses the limit of 1500 e-
+     - 1,553 e- at tt with a 10 pF pad (noise bench), which misses the limit of 1500 e-
      - The project's limit is set with the 10 pF pad at the input. The thesis figures give no input
        capacitance, so you cannot compare the two directly.
    * - Power

@@ -22,8 +22,9 @@ Preamp loop stability
 ---------------------
 
 With a 1.8 pF Miller capacitor and a 1 kOhm nulling resistor, the preamp loop had 39 to 41 deg of
-phase margin at the three corners and rang by about 5 % on a 2 pC step. Cc is now 3.2 pF with 3.3 kOhm,
-which gives 71 to 76 deg in the channel.
+phase margin at the three corners and rang by about 5 % on a 2 pC step. Cc was then made 3.2 pF with
+3.3 kOhm, which read 71 to 76 deg in the channel with the injection source still exciting the loop
+(see Preamp margin without the injection source).
 
 Bias noise copied into the preamp
 ---------------------------------
@@ -149,7 +150,7 @@ drives the NMOS sink at X. IN to D is non-inverting and D to X inverts, so the M
 with 3.3 kOhm) sits between X and D. When a charge arrives, the input device turns off and the whole
 fold current reaches D through the mirror, which slews D with about 100 uA. A PMOS diode at G that
 is as long as the fold sink put the mirror pole at 13 MHz, under the loop's crossing, and the margin
-was 8 deg. The diode is now 4/2 um, with the same overdrive. The loop bench read 74 to 79 deg at
+was 8 deg. The diode was made 4/2 um, with the same overdrive. The loop bench read 74 to 79 deg at
 7 to 10 MHz over the three corners, and the start-up bench settles with the right gain. The preamp
 then drew 167 uA instead of 242 uA, and the channel 0.743 mW instead of 0.896 mW (power bench, tt),
 before the fold sink was raised for noise (attempt 12 below).
@@ -417,6 +418,51 @@ The channel also has two operating points with this buffer. A plain operating-po
 gives OUT at 1.2979 V and a 5 fC gain of 0.4890 V/pC, and the same deck after ``alterparam`` and
 ``reset``, which needs gmin stepping, gives 1.2956 V and 0.4835 V/pC. Both hold over a transient, so
 the buffer's idle is not defined by its bias alone.
+
+Preamp margin without the injection source
+------------------------------------------
+
+The loop decks inline the channel fixture, whose injection source carried an AC magnitude of 1. In
+both runs of the Tian probe it also drove IN through the 1 pF test capacitor, so every margin that
+the loop bench printed was off, and the preamp's compensation had been sized against 64 deg at tt
+and 52 deg at ss_lowrc. With the source silent the preamp read 37.7 deg at 13.1 MHz at ss_lowrc,
+45.3 deg at ff_lowvdd, 45.9 deg at ff_hot and 49.1 deg at tt, and the response from the test input to
+X peaked 5.2 dB above its mid-band at ss_lowrc. The margins in the notes above were read with the
+source exciting the loop. The loop decks now set the source's AC magnitude to 0.
+
+The loop's phase fell from -131 deg at 10 MHz to -193 deg at 30 MHz at ss_lowrc. By estimate two
+poles sat near 35 MHz, the mirror diode at G (4/2 um lvt fingers, 67 uS into about 0.3 pF) and the
+fold node F behind the cascode's 5.6 kOhm. At ss_lowrc the nulling resistor (about 2.8 kOhm with res
+low) barely exceeded 1/gm of the X sink (2.5 kOhm), so its zero lay far above the crossing. Three
+attempts were run on the extracted netlist of the loop bench at the six corners:
+
+1. Rz alone, 1.25 to 3 times: at best 53 deg (1.5 times, ss_lowrc and ss_cold). A larger Rz puts
+   the zero below the crossing, which then moves into the poles near 35 MHz (4 deg at tt with 3 times).
+2. The mirror at L = 0.5 um, which moves its pole to an estimated 200 MHz, with Rz 1.2 to 1.4 times:
+   60.3 deg at worst with 1.4 times, but the response at X then peaked 4.0 dB at ff_highrc, where
+   res high puts the zero low.
+3. The mirror at L = 0.5 um, a third Miller unit (5.4 pF) and Rz 1.2 times (3.9 kOhm): 67.7 deg at
+   worst (ss_lowrc), and the response at X peaked by 1.0 dB at most.
+
+The third was drawn, and on its extraction the loop bench read 68.3 to 83.7 deg over the eight
+corners of the configuration. Mpd and Mp became four 2/0.5 um fingers each, because with two
+4/0.5 um fingers the gate riser came within 0.075 um of the drain riser on metal2, which DRC caught.
+The sign-off run then showed VREF 0.66 to 1.41 mV above V_in (0.1 mV or less before). Mp's drain sits
+0.5 to 0.7 V below Mpd's, and at L = 0.5 um that adds enough current to Mp to move the input device's
+current and V_in. At L = 1 um VREF - V_in reads 0.14 to 0.23 mV, and the loop 67.6 deg at
+worst with a peak at X of 0.4 dB, so the mirror is drawn as four 2/1 um fingers.
+
+On the extraction the loop bench reads 67.5 to 87.0 deg at 9 to 14 MHz over the eight corners, and
+the response from the test input to X peaks by 0.4 dB at most. The cascode keeps 0.44 V or more of
+Vds at every corner. The ENC reads 1,553 e- at tt (1,550 before) and the power is unchanged (noise
+and power benches, sign-off run).
+
+The gains at 1 pC fell by about 1 % (pulse bench, 0.495 V/pC at tt against 0.500). That is the old
+loop's overshoot. At ss_cold X peaked 82 ns after the charge in the old core and near 130 ns now,
+and 200 ns after the charge the two lie within 0.5 % of each other. The core bench takes the lowest X
+within 1 us, which at ss_cold now falls on a kick 9 ns after the 5 ns edge (0.210 V/pC), ahead of
+the settled drop of 0.202 V/pC. What drives the kick was not traced. The 5 fC gain at ss_cold reads 0.452 V/pC, 2 mV/pC over its
+limit, until the buffer's idle loop lands.
 
 Operating points of the output stages
 -------------------------------------

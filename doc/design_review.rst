@@ -108,7 +108,7 @@ unless a code is named.
      - G is a PMOS diode mirrored 1:1 into D, a high-impedance node that drives the NMOS sink at X, so
        IN to X inverts once. The Miller capacitor sits between X and D, and the whole fold current
        reaches D when the input device turns off.
-     - Loop bench: preamp margin 70 to 72 deg at tt, ss_cold and ff_hot. Start-up bench: settles, and
+     - Loop bench: preamp margin 67 to 87 deg at the eight corners. Start-up bench: settles, and
        the gain after the ramp equals the operating-point start's. Linearity bench at every corner:
        INL 0.26 % or less. Closed.
    * - V2
@@ -166,7 +166,7 @@ unless a code is named.
      - Risks undershoot and the ratio
      - VREF from a replica in the core with its drain at the fold level and its sink on the fold
        sink's gate; cascoded OTA input pairs.
-     - Pulse bench: P - V_in -0.05 to +0.24 mV, VREF - V_in within 0.1 mV at every corner.
+     - Pulse bench: P - V_in +0.08 to +0.34 mV, VREF - V_in +0.14 to +0.23 mV at every corner.
        ``make mosratio_check``: 0.980 to 0.994 at tt and the fast corners. Closed.
    * - F4
      - Mn1 left saturation at 1.71 V, and the fold node followed 108 kOhm of poly.
@@ -178,7 +178,7 @@ unless a code is named.
      - The noise bench divided the small-signal .noise by the 1 pC gain.
      - Blocks the ENC row
      - The noise bench divides by the gain of a 5 fC pulse of the same run.
-     - Noise bench at tt: 1,550 e- against 1500. Open, in signoff/pending.
+     - Noise bench at tt: 1,553 e- against 1500. Open, in signoff/pending.
    * - F8
      - Rows other than gain and FWHM ran at code 0 at ss_cold and ff_hot.
      - Risks every row at the searched code
@@ -213,6 +213,11 @@ unless a code is named.
      - Blocks the model rows
      - Planned with the model's rebuild from block runs alone.
      - Open.
+   * - L1
+     - Loop decks' injection source had AC 1, so margins read high; preamp 37.7 deg at ss_lowrc.
+     - Blocks pm_preamp
+     - Source silent in loop decks; shorter mirror, third Miller unit, Rz 3.9 kOhm.
+     - Loops bench, eight corners: preamp 67 to 87 deg. Closed.
    * - D1
      - Datasheet OUT load, rest level, noise, VPRE and VFB sources and IBIAS range not as run.
      - The record misstates

@@ -231,13 +231,21 @@ mos Mpr pfet_01v8 10 4 1 {PB PB VDD VDD}
 mos Mpr2 pfet_01v8 10 4 1 {VCN PB VDD VDD}
 mos Mcb nfet_01v8 0.42 10 1 {VCN VCN VSS VSS}
 
-# Miller capacitor, two units stacked right of the lower rows
+# Miller capacitor, three units stacked right of the lower rows
 set cc_x [expr {$array_right - 31.0}]
-lassign [mim Cca 30 $cc_x 0.0] ax1 ay1 ax2 ay2
-lassign [mim Ccb 30 $cc_x [expr {$ay2 + 1.2}]] bx1 by1 bx2 by2
-set ccx [expr {($ax1 + $ax2) / 2.0 - 1.0}]
-rect metal3 [expr {$ccx - 1.0}] [expr {$ay2 - 0.5}] [expr {$ccx + 1.0}] [expr {$by1 + 0.5}]
-rect metal4 [expr {$ccx - 1.0}] [expr {$ay2 - 1.0}] [expr {$ccx + 1.0}] [expr {$by1 + 1.0}]
+set below {}
+foreach name {Cca Ccb Ccc} {
+    set y [expr {$below eq {} ? 0.0 : $below + 1.2}]
+    lassign [mim $name 30 $cc_x $y] bx1 by1 bx2 by2
+    set ccx [expr {($bx1 + $bx2) / 2.0 - 1.0}]
+
+    # join to the unit below: bottom plates on metal3, top plates on metal4
+    if {$below ne {}} {
+        rect metal3 [expr {$ccx - 1.0}] [expr {$below - 0.5}] [expr {$ccx + 1.0}] [expr {$by1 + 0.5}]
+        rect metal4 [expr {$ccx - 1.0}] [expr {$below - 1.0}] [expr {$ccx + 1.0}] [expr {$by1 + 1.0}]
+    }
+    set below $by2
+}
 channel
 
 # input, fold and X stage
@@ -245,10 +253,10 @@ set cursor $origin
 mos Mf nfet_01v8 15 8 4 {F NB VSS VSS}
 mos Mc nfet_01v8 5 1 2 {G VCN F VSS}
 mos Min pfet_01v8 10 0.5 100 {VDD IN F VDD}
-mos Mpd pfet_01v8_lvt 4 2 2 {G G VDD VDD}
-mos Mp pfet_01v8_lvt 4 2 2 {D G VDD VDD}
+mos Mpd pfet_01v8_lvt 2 1 4 {G G VDD VDD}
+mos Mp pfet_01v8_lvt 2 1 4 {D G VDD VDD}
 mos Ms nfet_01v8 5 0.5 4 {X D VSS VSS}
-resistor Rz res_high_po_1p41 1.41 14.1 1 CZ X
+resistor Rz res_high_po_1p41 1.41 16.9 1 CZ X
 channel
 
 # X pull-up and the VREF replica
@@ -276,7 +284,7 @@ foreach half $row {
     mos Mr$place nfet_01v8 0.42 8 1 [list {*}$half VSS]
     incr place
 }
-# Lift the top channel clear of the CZ tab on the upper Miller unit.
+# Lift the top channel clear of the CZ tab on the top Miller unit.
 set row_top [expr {max($row_top, $by2 + 2.0)}]
 channel {X P IN VSS D CZ}
 

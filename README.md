@@ -30,36 +30,38 @@ record and the fine linearity sweep. The datasheet, which is also the user guide
 
 The channel figures come from the extracted core with the other blocks from their schematics. Each
 is from the bench named in its row, in the run of `signoff run signoff/lumcsa.toml` in a working
-copy on 2026-12-23 (commit after the OTA and level-shift merge), which ends SIGNOFF FAIL on the three
-rows that now stand in signoff/pending. The slow and fast corners are ss, 1.71 V, 0 C with res and cap
+copy on 2026-12-23 with the core redrawn for the preamp's phase margin, which ends SIGNOFF OPEN on the
+three rows in signoff/pending. The slow and fast corners are ss, 1.71 V, 0 C with res and cap
 high, and ff, 1.89 V, 70 C with res and cap low. The gain row reads the trim code that the pulse bench
 chooses, and ss_cold_trim and ff_hot_trim run every row again at that code (2 and 1).
 
 | Row | Bench | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|---|
-| Gain at 1 pC (code) | pulse | 0.45 to 0.55 V/pC | 0.500 (0) | 0.488 (2) | 0.504 (1) | met |
-| Gain at 5 fC | pulse | 0.45 to 0.55 V/pC | 0.489 | 0.452 | 0.490 | missed at ss_lowrc (0.406) |
-| FWHM at 1 pC | pulse | 200 to 400 ns | 304 | 381 | 240 | met |
-| Undershoot at 2 pC | undershoot | 1 % or less | 0.02 | 0.01 | 0.00 | met |
-| Undershoot, 30 mismatch samples | undershoot | 1 % or less | 0.16 | | | met |
-| INL, 0.25 to 2 pC | linearity | 1 % or less | 0.39 | 0.34 | 0.22 | met |
-| ENC with 10 pF, over the 5 fC gain | noise | 1500 e- or less | 1,550 | | | missed |
-| ENC with 10 pF (stretch) | noise | 1000 e- or less | 1,550 | | | missed |
-| Baseline sigma, 30 samples | baseline | 15 mV or less | 4.3 | | | met |
+| Gain at 1 pC (code) | pulse | 0.45 to 0.55 V/pC | 0.495 (0) | 0.484 (2) | 0.497 (1) | met |
+| Gain at 5 fC | pulse | 0.45 to 0.55 V/pC | 0.487 | 0.452 | 0.487 | missed at ss_lowrc (0.406) |
+| FWHM at 1 pC | pulse | 200 to 400 ns | 308 | 385 | 244 | met |
+| Undershoot at 2 pC | undershoot | 1 % or less | 0.04 | 0.03 | 0.00 | met |
+| Undershoot, 30 mismatch samples | undershoot | 1 % or less | 0.19 | | | met |
+| INL, 0.25 to 2 pC | linearity | 1 % or less | 0.38 | 0.31 | 0.14 | met |
+| ENC with 10 pF, over the 5 fC gain | noise | 1500 e- or less | 1,553 | | | missed |
+| ENC with 10 pF (stretch) | noise | 1000 e- or less | 1,553 | | | missed |
+| Baseline sigma, 30 samples | baseline | 15 mV or less | 4.5 | | | met |
 | Power | power | 0.95 mW or less | 0.926 | | | met |
 | Power, every corner | power | 1.0 mW or less | 0.926 | 0.837 | 1.016 | missed at ff_hot, ff_hot_trim, ff_highrc |
-| Phase margin, preamp | loops | 45 deg or more | 64 | 64 | 63 | met (52 at ss_lowrc) |
-| Phase margin, shaper1 | loops | 45 deg or more | 79 | 86 | 70 | met |
-| Phase margin, shaper2 | loops | 45 deg or more | 73 | 77 | 67 | met (54 at ss_lowrc) |
-| Phase margin, buffer | loops | 45 deg or more | 77 | 87 | 68 | met |
+| Phase margin, preamp | loops | 45 deg or more | 80 | 83 | 74 | met (67 at ss_lowrc) |
+| Phase margin, shaper1 | loops | 45 deg or more | 83 | 90 | 72 | met (62 at ff_highrc) |
+| Phase margin, shaper2 | loops | 45 deg or more | 75 | 79 | 71 | met (59 at ss_lowrc) |
+| Phase margin, buffer | loops | 45 deg or more | 86 | 87 | 84 | met |
 | Settling after a 10 us ramp | startup | 500 us or less | 299 | 416 | 219 | met |
-| Model peak against transistors at 1 pC | model | 3 % or less | 0.03 | 0.05 | 0.37 | met |
+| Model peak against transistors at 1 pC | model | 3 % or less | 0.01 | 0.01 | 0.37 | met |
 | Baseline shift, 2 pC every 100 us (model, stretch) | pileup | 5 mV or less | 0.0000 | 0.0000 | 0.0000 | met |
-| MOS resistor ratio spread, 30 samples (stretch) | mosratio | none | 1.6 % | | | recorded |
+| MOS resistor ratio spread, 30 samples (stretch) | mosratio | none | 1.5 % | | | recorded |
 
 The ENC at tt divides by block as follows (noise bench, extracted core, over the 5 fC gain):
-preamp 795 e-, shaper1 937 e-, shaper2 826 e-, buffer 374 e-, bias 249 e-. The pulse bench puts P
-within 0.25 mV of V_in at every corner.
+preamp 797 e-, shaper1 937 e-, shaper2 828 e-, buffer 375 e-, bias 251 e-. The pulse bench puts P
+within 0.34 mV of V_in at every corner. The loop bench runs every loop with the injection source
+silent in AC, so that only its probe excites the loop, and the channel's configuration holds the
+preamp's margin at ss_lowrc, its worst corner, as a row of its own (pm_preamp_lowrc).
 
 The output stages of OTA1 and OTA2 now idle on their own class-AB loops, and the level-shift current
 between S1 and S2 comes from the level_shift cell's replicas. The buffer's output stage is not yet on
@@ -68,7 +70,7 @@ every output stage and the current and Vds - Vdsat of every floating device, ove
 trim codes and VPRE; its table is in doc/design_notes.rst.
 
 The drawn core has its own configuration, `signoff/csa_core.toml`, with DRC, LVS, the extraction and
-the charge gain at X for 1 pC (core bench, limit 0.20 to 0.27 V/pC): 0.206, 0.234 and 0.268 V/pC at
+the charge gain at X for 1 pC (core bench, limit 0.20 to 0.27 V/pC): 0.210, 0.229 and 0.263 V/pC at
 ss_cold, tt and ff_hot. It ends `SIGNOFF PASS`.
 
 What is not met or not built stands in [signoff/pending](signoff/pending), which CI prints. The
