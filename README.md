@@ -96,8 +96,8 @@ Run the measurement tests and then the whole sign-off of the core and of the cha
     make test
 
 `.ci/run` installs what the build uses, prints the pending list and runs `make test`. On a clean
-clone with an empty HOME it took 21 min 57 s of wall time on 8 cores (2026-12-23), most of it the channel's
-sign-off run at eight corners with the model bench.
+clone with an empty HOME it took 28 min 54 s of wall time on 8 cores (2026-12-24), most of it the
+channel's sign-off run at eight corners with the model bench.
 
 Other targets:
 
