@@ -448,9 +448,8 @@ def pileup():
     points = ["0 0"]
     for index, time in enumerate(times):
         points += [f"{time:.9g} {index * PILEUP_CHARGE:g}", f"{time + 5e-9:.9g} {(index + 1) * PILEUP_CHARGE:g}"]
-    fixture = model_fixture(code, card)
-    fixture = [line.replace("Vstep STEP 0 pwl(0 0 {t0} 0 {t0+5n} {qpc}) ac {acinj}", "Vstep STEP 0 pwl(" + " ".join(points) + ")")
-               for line in fixture]
+    staircase = "Vstep STEP 0 pwl(" + " ".join(points) + ")"
+    fixture = [re.sub(r"^Vstep STEP 0 .*$", staircase, block, flags=re.M) for block in model_fixture(code, card)]
     if "Vstep STEP 0 pwl(0 0 " + points[1] not in "\n".join(fixture):
         raise SystemExit("model: the fixture's step source was not replaced")
     end = times[-1] + PILEUP_PERIOD
